@@ -1,8 +1,9 @@
-.PHONY: test signoff
+.PHONY: test unit signoff
 
-test:
+test: unit signoff
+
+unit:
 	python3 -m pytest -q tests
-	signoff run signoff/rx_chain.toml
 
 signoff:
 	signoff run signoff/rx_chain.toml
