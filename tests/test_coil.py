@@ -11,7 +11,7 @@ DECK = """coil check
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 X1 p1 0 coil l=100p q=15 cp=0
 .control
-ac lin 3 10g 60g 110g
+ac lin 3 10g 60g
 let z = v(p1)/(-i(v1))
 wrdata {out} real(z) imag(z)
 .endc

@@ -1,0 +1,181 @@
+import argparse
+import pathlib
+import sys
+
+import numpy
+
+from dahlia import errors, noise, power, stability, steering, touchstone, wrdata
+
+CODES = range(32)
+VCTRL_MV = (0, 600, 1200)
+BAND = touchstone.linear_grid(57e9, 64e9, 8)
+WIDE = touchstone.decade_grid(1e9, 100e9, 200)
+CENTRE = 60e9
+
+
+def figure(name, value):
+    if not numpy.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def band_index(frequency):
+    return int(numpy.argmin(numpy.abs(BAND - frequency)))
+
+
+def read_set(directory, pattern, grid):
+    """S-parameters shaped (vctrl, code, frequency, 2, 2) of one file per vctrl and code."""
+    directory = pathlib.Path(directory)
+    return numpy.array(
+        [[touchstone.read_two_port(directory / pattern.format(v=v, k=k), grid) for k in CODES] for v in VCTRL_MV]
+    )
+
+
+def decibels(value):
+    return 20 * numpy.log10(numpy.abs(value))
+
+
+# SUBCOMMANDS
+
+
+def chain(arguments):
+    s = read_set(arguments.directory, "chain_{v}_{k}.s2p", BAND)
+    centre = band_index(CENTRE)
+    mid = s[VCTRL_MV.index(600), :, centre, 1, 0]
+    top = s[VCTRL_MV.index(1200), :, centre, 1, 0]
+
+    lags = errors.phase_lags(mid)
+    phase_errors = errors.phase_errors(mid).round(2) + 0.0  # no "-0.00" in the listing
+    gains = errors.gain_db(mid)
+    for code in CODES:
+        print(f"code {code}: lag {round(lags[code], 2) % 360:.2f} deg, error {phase_errors[code]:+.2f} deg, gain {gains[code]:.2f} dB")
+
+    worst_error, worst_code = errors.worst_phase_error(mid)
+    lowest, lowest_code = errors.lowest_gain(top)
+    figure("rms_phase_deg", errors.rms_phase_error(mid))
+    figure("rms_gain_db", errors.rms_gain_error(mid))
+    print(f"worst phase error {worst_error:+.2f} deg at code {worst_code}")
+    figure("gain_worst_db", lowest)
+    print(f"lowest gain at code {lowest_code}, vctrl 1200 mV")
+
+    for name, row, column in (("s11", 0, 0), ("s22", 1, 1)):
+        match = decibels(s[..., row, column])
+        v, k, f = numpy.unravel_index(numpy.argmax(match), match.shape)
+        figure(f"{name}_worst_db", match[v, k, f])
+        print(f"{name} worst at {BAND[f] / 1e9:.0f} GHz, code {k}, vctrl {VCTRL_MV[v]} mV")
+
+
+def vga_sweep(arguments):
+    directory = pathlib.Path(arguments.directory)
+    steps = range(0, 1201, 100)
+    centre = band_index(CENTRE)
+    s21 = numpy.array([touchstone.read_two_port(directory / f"vga_{mv}.s2p", BAND)[centre, 1, 0] for mv in steps])
+    gain = decibels(s21)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(s21)))
+    for mv, level, angle in zip(steps, gain, phase):
+        print(f"vctrl {mv} mV: gain {level:.2f} dB, phase {angle:.2f} deg")
+    figure("range_db", gain.max() - gain.min())
+    figure("phase_var_deg", phase.max() - phase.min())
+
+
+def stability_figures(arguments):
+    s = read_set(arguments.directory, "stab_{v}_{k}.s2p", WIDE)
+    k, delta = stability.rollett(s)
+    for name, values, pick in (("k_min", k, numpy.argmin), ("delta_max", delta, numpy.argmax)):
+        v, code, f = numpy.unravel_index(pick(values), values.shape)
+        figure(name, values[v, code, f])
+        print(f"{name} at {WIDE[f] / 1e9:.3f} GHz, code {code}, vctrl {VCTRL_MV[v]} mV")
+
+
+def power_figures(arguments):
+    _, rows = wrdata.read_columns(arguments.file, columns=3)
+    watts = power.supply_power(rows[:, 0], rows[:, 1], rows[:, 2], arguments.vdd, arguments.vdd_logic, arguments.iref)
+    figure("supply_mw", watts * 1e3)
+
+
+def steer(arguments):
+    _, rows = wrdata.read_columns(arguments.file, min_columns=3)
+    result = steering.measure_steering(
+        rows[:, 0],
+        rows[:, 1],
+        rows[:, 2:].T,
+        frequency=arguments.frequency,
+        slot=arguments.slot,
+        slots=arguments.slots,
+        cycles=arguments.cycles,
+        rail=arguments.rail,
+        guard=arguments.guard,
+    )
+    for index, (lag, level, start) in enumerate(zip(result.lag_deg, result.amplitude_db, result.window_start)):
+        print(f"slot {index}: lag {round(lag, 2) % 360:.2f} deg, amplitude {level:.2f} dB, window from {start * 1e9:.3f} ns")
+    figure("states_in_order", result.states_in_order)
+    figure("settle_latest_ns", result.settle_latest * 1e9)
+    figure("window_start_earliest_ns", result.window_start_earliest * 1e9)
+    figure("window_margin_ns", result.window_margin * 1e9)
+
+
+def noise_figures(arguments):
+    codes, density = noise.read_table(arguments.file, len(CODES))
+    nf = noise.noise_figure_db(density, arguments.temperature)
+    for code, value in zip(codes, nf):
+        print(f"code {code}: noise figure {value:.2f} dB")
+    worst = int(numpy.argmax(nf))
+    figure("nf_db", nf[worst])
+    print(f"worst noise figure at code {codes[worst]}")
+
+
+# COMMAND LINE
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m dahlia.figures")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("chain")
+    command.add_argument("directory")
+    command.set_defaults(run=chain)
+
+    command = commands.add_parser("vga_sweep")
+    command.add_argument("directory")
+    command.set_defaults(run=vga_sweep)
+
+    command = commands.add_parser("stability")
+    command.add_argument("directory")
+    command.set_defaults(run=stability_figures)
+
+    command = commands.add_parser("power")
+    command.add_argument("file")
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--vdd-logic", type=float, required=True)
+    command.add_argument("--iref", type=float, required=True)
+    command.set_defaults(run=power_figures)
+
+    command = commands.add_parser("steer")
+    command.add_argument("file")
+    command.add_argument("--frequency", type=float, required=True)
+    command.add_argument("--slot", type=float, required=True)
+    command.add_argument("--slots", type=int, required=True)
+    command.add_argument("--cycles", type=int, required=True)
+    command.add_argument("--rail", type=float, required=True)
+    command.add_argument("--guard", type=float, required=True)
+    command.set_defaults(run=steer)
+
+    command = commands.add_parser("noise")
+    command.add_argument("file")
+    command.add_argument("--temperature", type=float, required=True)
+    command.set_defaults(run=noise_figures)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+import pathlib
+
+import numpy
+from scipy.constants import Boltzmann, zero_Celsius
+
+SOURCE_OHM = 50.0
+
+
+def noise_figure_db(input_noise, temperature_c, source_ohm=SOURCE_OHM):
+    """Noise figure from ngspice's input-referred noise density in V/sqrt(Hz).
+
+    The density already holds the source resistor's own noise, so it is
+    divided by that resistor's thermal noise alone.
+    """
+    input_noise = numpy.asarray(input_noise, dtype=float)
+    if numpy.any(~(input_noise > 0)):
+        raise ValueError("input noise density must be positive")
+    source = 4 * Boltzmann * (temperature_c + zero_Celsius) * source_ohm
+    return 10 * numpy.log10(input_noise**2 / source)
+
+
+def read_table(path, codes):
+    """Rows of code and input noise density, one for every code from 0."""
+    path = pathlib.Path(path)
+    if not path.read_text().endswith("\n"):
+        raise ValueError(f"{path}: file does not end with a complete line")
+    try:
+        rows = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if rows.shape != (codes, 2):
+        raise ValueError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} values, expected {codes} rows of 2")
+    if sorted(rows[:, 0]) != list(range(codes)):
+        raise ValueError(f"{path}: codes are not 0 to {codes - 1}, each once")
+    return rows[:, 0].astype(int), rows[:, 1]

@@ -1,0 +1,119 @@
+from dataclasses import dataclass
+
+import numpy
+
+from dahlia.errors import wrap_deg
+
+BAND = 0.01  # of the logic rail, either rail
+STEP_MAX_DEG = 22.5
+LEVEL_DB = 3.0
+
+
+@dataclass
+class Steering:
+    lag_deg: numpy.ndarray
+    amplitude_db: numpy.ndarray
+    window_start: numpy.ndarray
+    states_in_order: int
+    settle_latest: float
+    window_start_earliest: float
+    window_margin: float
+
+
+def gates_quiet(gates, rail):
+    """True at every sample where all gates sit within the band of a rail."""
+    tolerance = BAND * rail
+    near = (numpy.abs(gates) <= tolerance) | (numpy.abs(gates - rail) <= tolerance)
+    return near.all(axis=0)
+
+
+def correlate(time, value, frequency, start, stop):
+    """Amplitude and phase (deg) of value = A cos(w t + phase) over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    t = numpy.concatenate(([start], time[inside], [stop]))
+    v = numpy.concatenate(([numpy.interp(start, time, value)], value[inside], [numpy.interp(stop, time, value)]))
+    omega = 2 * numpy.pi * frequency
+    in_phase = 2 / (stop - start) * numpy.trapezoid(v * numpy.cos(omega * t), t)
+    quadrature = 2 / (stop - start) * numpy.trapezoid(v * numpy.sin(omega * t), t)
+    return numpy.hypot(in_phase, quadrature), numpy.degrees(numpy.arctan2(-quadrature, in_phase))
+
+
+def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, guard):
+    gates = numpy.atleast_2d(gates)
+    if slots < 3:
+        raise ValueError("steering needs at least three slots")
+    quiet = gates_quiet(gates, rail)
+    span = cycles / frequency
+    end = time[-1]
+
+    amplitude = numpy.zeros(slots)
+    phase = numpy.zeros(slots)
+    window_start = numpy.zeros(slots)
+    settle_times = []
+    margins = []
+
+    # WINDOW PER SLOT
+    for index in range(slots):
+        begin = index * slot
+        inside = numpy.flatnonzero((time >= begin) & (time < begin + slot))
+        if inside.size == 0:
+            raise ValueError(f"slot {index}: no samples (record ends at {end * 1e9:.3f} ns)")
+
+        opening = numpy.searchsorted(time, begin + guard)
+        if opening == len(time):
+            raise ValueError(f"slot {index}: record ends before the guard time")
+        moving = inside[~quiet[inside]]
+        if moving.size:
+            # Settled means quiet from here through the guard time, so a bounce
+            # before the window opens still counts towards the settling time.
+            first = moving[0]
+            reference = max(first, opening)
+            last = first + numpy.flatnonzero(~quiet[first : reference + 1])[-1]
+            after = numpy.flatnonzero(quiet[last:])
+            if after.size == 0:
+                raise ValueError(f"slot {index}: gates never settle")
+            settled = time[last + after[0]]
+            if settled >= begin + slot:
+                raise ValueError(f"slot {index}: gates settle at {settled * 1e9:.3f} ns, after the slot ends")
+            settle_times.append(settled - time[first])
+        else:
+            settled = begin
+
+        start = max(settled, begin + guard)
+        stop = start + span
+        later = numpy.flatnonzero((time > start) & ~quiet)
+        next_edge = time[later[0]] if later.size else end
+        if stop > next_edge:
+            raise ValueError(
+                f"slot {index}: window {start * 1e9:.3f} to {stop * 1e9:.3f} ns does not close "
+                f"before the next gate edge or the record's end at {next_edge * 1e9:.3f} ns"
+            )
+
+        amplitude[index], phase[index] = correlate(time, output, frequency, start, stop)
+        if not amplitude[index] > 0:
+            raise ValueError(f"slot {index}: no output signal in the window")
+        window_start[index] = start
+        margins.append(next_edge - stop)
+
+    # STEPS IN ORDER
+    # The last slot only pads the record, and the one before it returns to code 0.
+    lag = numpy.mod(-(phase - phase[0]), 360)
+    level = 20 * numpy.log10(amplitude)
+    mean_level = level[: slots - 1].mean()
+    count = 0
+    for index in range(slots - 2):
+        advance = wrap_deg(lag[index + 1] - lag[index])
+        levels_ok = abs(level[index] - mean_level) <= LEVEL_DB and abs(level[index + 1] - mean_level) <= LEVEL_DB
+        if 0 < advance < STEP_MAX_DEG and levels_ok:
+            count += 1
+
+    starts = window_start[1:] - slot * numpy.arange(1, slots)
+    return Steering(
+        lag_deg=lag,
+        amplitude_db=level,
+        window_start=window_start,
+        states_in_order=count,
+        settle_latest=max(settle_times, default=0.0),
+        window_start_earliest=float(starts.min()),
+        window_margin=float(min(margins)),
+    )

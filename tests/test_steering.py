@@ -1,0 +1,173 @@
+import numpy
+import pytest
+
+from dahlia import figures, steering
+from dahlia.errors import wrap_deg
+
+FREQUENCY = 60e9
+SLOT = 0.5e-9
+SLOTS = 34
+CYCLES = 10
+RAIL = 1.2
+GUARD = 0.1e-9
+STEP = 1 / (FREQUENCY * 24)
+DELAY = 50e-12  # gate edge after the slot starts
+TAU = 20e-12  # gate RC
+CODES = list(range(32)) + [0, 0]
+
+
+def record(lags=None, levels_db=None, taus=None):
+    """Time, RF output and five gates for codes 0..31, 0, 0, one slot each."""
+    lags = 11.25 * numpy.array(CODES) if lags is None else numpy.asarray(lags)
+    levels_db = numpy.full(SLOTS, -6.0) if levels_db is None else numpy.asarray(levels_db)
+    taus = numpy.full(SLOTS, TAU) if taus is None else numpy.asarray(taus)
+    time = numpy.arange(0, SLOTS * SLOT, STEP)
+
+    bits = numpy.array([[(code >> bit) & 1 for bit in range(5)] for code in CODES]) * RAIL
+    gates = numpy.tile(bits[0][:, None], (1, len(time)))
+    for index in range(1, SLOTS):
+        edge = index * SLOT + DELAY
+        after = time >= edge
+        start = gates[:, numpy.searchsorted(time, edge) - 1]
+        decay = numpy.exp(-(time[after] - edge) / taus[index])
+        gates[:, after] = bits[index][:, None] + (start - bits[index])[:, None] * decay
+
+    # the output follows each gate edge by 30 ps
+    slot_of = numpy.clip(numpy.floor((time - DELAY - 30e-12) / SLOT).astype(int), 0, SLOTS - 1)
+    amplitude = 10 ** (levels_db[slot_of] / 20)
+    phase = -numpy.radians(25.0 + lags[slot_of])
+    output = amplitude * numpy.cos(2 * numpy.pi * FREQUENCY * time + phase)
+    return time, output, gates
+
+
+def measure(time, output, gates):
+    return steering.measure_steering(time, output, gates, FREQUENCY, SLOT, SLOTS, CYCLES, RAIL, GUARD)
+
+
+# CORRELATION
+
+
+def test_correlation_on_uneven_points_within_a_tenth_of_a_degree():
+    generator = numpy.random.default_rng(7)
+    period = 1 / FREQUENCY
+    steps = period / 66 * generator.uniform(0.5, 1.5, 66 * 40)
+    time = numpy.concatenate(([0], numpy.cumsum(steps)))
+    for phase in numpy.arange(-170, 181, 35.0):
+        output = 0.3 * numpy.cos(2 * numpy.pi * FREQUENCY * time + numpy.radians(phase))
+        amplitude, measured = steering.correlate(time, output, FREQUENCY, 3.3 * period, 23.3 * period)
+        assert abs((measured - phase + 180) % 360 - 180) < 0.1
+        assert amplitude == pytest.approx(0.3, rel=2e-3)
+
+
+def test_gates_quiet_band():
+    gates = numpy.array([[0.0, 0.011, 0.013, 1.19, 1.187, 1.2]])
+    assert list(steering.gates_quiet(gates, 1.2)) == [True, True, False, True, False, True]
+
+
+# STEERING RECORD
+
+
+def test_all_states_in_order():
+    result = measure(*record())
+    assert result.states_in_order == 32
+    difference = wrap_deg(result.lag_deg - 11.25 * numpy.array(CODES))
+    assert numpy.all(numpy.abs(difference) < 0.05)
+    assert numpy.allclose(result.amplitude_db, -6.0, atol=0.01)
+
+    # first sample out of band to first sample back in band
+    settle = TAU * (numpy.log(100) - numpy.log(1 / 0.99))
+    assert abs(result.settle_latest - settle) < 2 * STEP
+    assert abs(result.window_start[5] - (5 * SLOT + DELAY + settle)) < 2 * STEP
+    assert result.window_start[33] == pytest.approx(33 * SLOT + GUARD)
+    assert result.window_start_earliest == pytest.approx(GUARD)
+    last_close = 33 * SLOT + GUARD + CYCLES / FREQUENCY
+    assert result.window_margin == pytest.approx(SLOTS * SLOT - STEP - last_close, abs=2 * STEP)
+
+
+def test_one_step_back_counts_31():
+    advances = numpy.full(32, 371.25 / 31)
+    advances[20] = -11.25
+    lags = numpy.concatenate(([0], numpy.cumsum(advances), [360]))
+    result = measure(*record(lags=lags))
+    assert result.states_in_order == 31
+
+
+def test_weak_state_fails_two_steps():
+    levels = numpy.full(SLOTS, -6.0)
+    levels[9] = -10.0
+    assert measure(*record(levels_db=levels)).states_in_order == 30
+    levels[9] = -8.5
+    assert measure(*record(levels_db=levels)).states_in_order == 32
+
+
+def test_slow_gates_fail_the_window():
+    taus = numpy.full(SLOTS, TAU)
+    taus[12] = 80e-12
+    with pytest.raises(ValueError, match="slot 12: window"):
+        measure(*record(taus=taus))
+    taus[12] = 200e-12
+    with pytest.raises(ValueError, match="slot 12: gates settle"):
+        measure(*record(taus=taus))
+
+
+def test_short_record_fails():
+    time, output, gates = record()
+    keep = time < 33 * SLOT + 0.2e-9
+    with pytest.raises(ValueError, match="slot 33"):
+        measure(time[keep], output[keep], gates[:, keep])
+
+
+# COMMAND LINE
+
+
+def write_record(path, time, output, gates):
+    columns = numpy.vstack([time, output, gates]).T
+    names = ["time", "v(rf_out)"] + [f"v(xdut.gate{bit})" for bit in range(len(gates))]
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines += [" " + " ".join(f"{value:.8e}" for value in row) + " " for row in columns]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def steer_arguments(path):
+    return ["steer", str(path), "--frequency", "60e9", "--slot", "0.5e-9", "--slots", "34",
+            "--cycles", "10", "--rail", "1.2", "--guard", "0.1e-9"]
+
+
+def figure_lines(text):
+    pairs = [line.split(" = ") for line in text.splitlines() if " = " in line]
+    return {name: float(value) for name, value in pairs}
+
+
+def test_steer_command(tmp_path, capsys):
+    path = tmp_path / "steer.txt"
+    write_record(path, *record())
+    assert figures.main(steer_arguments(path)) == 0
+    printed = figure_lines(capsys.readouterr().out)
+    assert set(printed) == {"states_in_order", "settle_latest_ns", "window_start_earliest_ns", "window_margin_ns"}
+    assert printed["states_in_order"] == 32
+    assert printed["settle_latest_ns"] == pytest.approx(0.0919, abs=0.002)
+    assert printed["window_start_earliest_ns"] == pytest.approx(0.1)
+
+
+def test_steer_command_late_slot_fails(tmp_path, capsys):
+    taus = numpy.full(SLOTS, TAU)
+    taus[12] = 80e-12
+    path = tmp_path / "steer.txt"
+    write_record(path, *record(taus=taus))
+    assert figures.main(steer_arguments(path)) == 1
+    captured = capsys.readouterr()
+    assert "slot 12" in captured.err
+    assert " = " not in captured.out
+
+
+def test_steer_command_needs_a_gate_column(tmp_path, capsys):
+    time, output, gates = record()
+    path = tmp_path / "steer.txt"
+    write_record(path, time, output, gates[:0])
+    assert figures.main(steer_arguments(path)) == 1
+    assert "columns" in capsys.readouterr().err
+
+
+def test_steer_command_missing_file(tmp_path, capsys):
+    assert figures.main(steer_arguments(tmp_path / "absent.txt")) == 1
+    assert "absent.txt" in capsys.readouterr().err
