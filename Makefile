@@ -1,4 +1,4 @@
-.PHONY: test unit signoff
+.PHONY: test unit signoff steer r1
 
 test: unit signoff
 
@@ -7,3 +7,11 @@ unit:
 
 signoff:
 	signoff run signoff/rx_chain.toml
+
+# 32-code steering transient at tt, printing each code's phase and gain
+steer:
+	signoff sim signoff/rx_chain.toml steer --corner tt
+
+# Lg, Cx and tuning span sweep at tt, ss_hot and ff_cold, written to doc/r1_sweep.rst
+r1:
+	python3 bench/vga_r1.py

@@ -59,22 +59,14 @@ def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, 
         if inside.size == 0:
             raise ValueError(f"slot {index}: no samples (record ends at {end * 1e9:.3f} ns)")
 
-        opening = numpy.searchsorted(time, begin + guard)
-        if opening == len(time):
-            raise ValueError(f"slot {index}: record ends before the guard time")
         moving = inside[~quiet[inside]]
         if moving.size:
-            # Settled means quiet from here through the guard time, so a bounce
-            # before the window opens still counts towards the settling time.
-            first = moving[0]
-            reference = max(first, opening)
-            last = first + numpy.flatnonzero(~quiet[first : reference + 1])[-1]
-            after = numpy.flatnonzero(quiet[last:])
-            if after.size == 0:
-                raise ValueError(f"slot {index}: gates never settle")
-            settled = time[last + after[0]]
-            if settled >= begin + slot:
-                raise ValueError(f"slot {index}: gates settle at {settled * 1e9:.3f} ns, after the slot ends")
+            # Settled means quiet from here to the end of the slot, so a gate that
+            # wanders back across the band edge still counts as settling.
+            first, last = moving[0], moving[-1]
+            if last == inside[-1]:
+                raise ValueError(f"slot {index}: gates settle after the slot ends at {(begin + slot) * 1e9:.3f} ns")
+            settled = time[last + 1]
             settle_times.append(settled - time[first])
         else:
             settled = begin

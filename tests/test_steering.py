@@ -110,6 +110,22 @@ def test_slow_gates_fail_the_window():
         measure(*record(taus=taus))
 
 
+def test_gate_wandering_across_the_band_edge_settles_at_its_last_crossing():
+    time, output, gates = record()
+    begin = 7 * SLOT
+    wander = (time > begin + 0.15e-9) & (time < begin + 0.25e-9)
+    level = gates[0, numpy.searchsorted(time, begin + 0.3e-9)]
+    rail = RAIL if level > RAIL / 2 else 0.0
+    sign = -1 if rail else 1
+    ripple = 0.012 + 0.002 * numpy.sin(2 * numpy.pi * FREQUENCY * time[wander])
+    gates[0, wander] = rail + sign * ripple
+    result = measure(time, output, gates)
+    last = time[wander][numpy.flatnonzero(ripple > 0.012)[-1]]
+    assert result.window_start[7] > last
+    assert result.window_start[7] - last < 2 * STEP
+    assert result.states_in_order == 32
+
+
 def test_short_record_fails():
     time, output, gates = record()
     keep = time < 33 * SLOT + 0.2e-9

@@ -1,0 +1,21 @@
+stability: S-parameters from 1 to 100 GHz, 32 codes, vctrl 0, 0.6 and 1.2 V
+.include $ROOT/bench/chain_fixture.sp
+
+* PORTS
+Vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+.csparam Rbase=50
+
+.control
+foreach v 0 600 1200
+  alterparam vctrl_mv = $v
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    alterparam code = $k
+    reset
+    sp dec 200 1g 100g
+    wrs2p stab_{$v}_{$k}.s2p
+    destroy all
+  end
+end
+.endc
+.end
