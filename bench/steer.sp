@@ -10,13 +10,19 @@ Vlogic vdd_logic 0 {vdd_logic}
 Iref 0 iref 100u
 
 * CODE PINS
-* Bit j of a counter stepped every 2 ns is a square wave of period 2^(j+1) slots. The pulse count
-* stops each one after slot 31, so slots 32 and 33 carry code 0.
-Vcode0 drive0 0 pulse(0 {vdd_logic} 2n 50p 50p {2n-50p} 4n 16)
-Vcode1 drive1 0 pulse(0 {vdd_logic} 4n 50p 50p {4n-50p} 8n 8)
-Vcode2 drive2 0 pulse(0 {vdd_logic} 8n 50p 50p {8n-50p} 16n 4)
-Vcode3 drive3 0 pulse(0 {vdd_logic} 16n 50p 50p {16n-50p} 32n 2)
-Vcode4 drive4 0 pulse(0 {vdd_logic} 32n 50p 50p {32n-50p} 64n 1)
+* Bit j of a counter stepped every 2 ns is a square wave of period 2^(j+1) slots, so bits 1 to 4
+* are plain pulses, low again in slots 32 and 33. Bit 0 is a PWL because a pulse train cut off
+* by its count stopped the transient with a timestep too small at its last edge.
+Vcode0 drive0 0 pwl(0 0
++ 2n 0 2.05n {vdd_logic} 4n {vdd_logic} 4.05n 0 6n 0 6.05n {vdd_logic} 8n {vdd_logic} 8.05n 0 10n 0 10.05n {vdd_logic} 12n {vdd_logic} 12.05n 0 14n 0 14.05n {vdd_logic} 16n {vdd_logic} 16.05n 0
++ 18n 0 18.05n {vdd_logic} 20n {vdd_logic} 20.05n 0 22n 0 22.05n {vdd_logic} 24n {vdd_logic} 24.05n 0 26n 0 26.05n {vdd_logic} 28n {vdd_logic} 28.05n 0 30n 0 30.05n {vdd_logic} 32n {vdd_logic} 32.05n 0
++ 34n 0 34.05n {vdd_logic} 36n {vdd_logic} 36.05n 0 38n 0 38.05n {vdd_logic} 40n {vdd_logic} 40.05n 0 42n 0 42.05n {vdd_logic} 44n {vdd_logic} 44.05n 0 46n 0 46.05n {vdd_logic} 48n {vdd_logic} 48.05n 0
++ 50n 0 50.05n {vdd_logic} 52n {vdd_logic} 52.05n 0 54n 0 54.05n {vdd_logic} 56n {vdd_logic} 56.05n 0 58n 0 58.05n {vdd_logic} 60n {vdd_logic} 60.05n 0 62n 0 62.05n {vdd_logic} 64n {vdd_logic} 64.05n 0)
+Vcode1 drive1 0 pulse(0 {vdd_logic} 4n 50p 50p {4n-50p} 8n)
+Vcode2 drive2 0 pulse(0 {vdd_logic} 8n 50p 50p {8n-50p} 16n)
+Vcode3 drive3 0 pulse(0 {vdd_logic} 16n 50p 50p {16n-50p} 32n)
+Vcode4 drive4 0 pulse(0 {vdd_logic} 32n 50p 50p {32n-50p} 64n)
+
 Rcode4 drive4 code4 500
 Rcode3 drive3 code3 500
 Rcode2 drive2 code2 500

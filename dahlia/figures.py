@@ -106,8 +106,10 @@ def steer(arguments):
         rail=arguments.rail,
         guard=arguments.guard,
     )
-    for index, (lag, level, start) in enumerate(zip(result.lag_deg, result.amplitude_db, result.window_start)):
-        print(f"slot {index}: lag {round(lag, 2) % 360:.2f} deg, amplitude {level:.2f} dB, window from {start * 1e9:.3f} ns")
+    # A source of amplitude V behind 50 ohm puts V/2 on a matched port, so S21 is the output over V/2.
+    gains = result.amplitude_db - 20 * numpy.log10(arguments.source / 2)
+    for index, (lag, gain, start) in enumerate(zip(result.lag_deg, gains, result.window_start)):
+        print(f"slot {index}: lag {round(lag, 2) % 360:.2f} deg, gain {gain:.2f} dB, window from {start * 1e9:.3f} ns")
     figure("states_in_order", result.states_in_order)
     figure("settle_latest_ns", result.settle_latest * 1e9)
     figure("window_start_earliest_ns", result.window_start_earliest * 1e9)
@@ -158,6 +160,7 @@ def parser():
     command.add_argument("--cycles", type=int, required=True)
     command.add_argument("--rail", type=float, required=True)
     command.add_argument("--guard", type=float, required=True)
+    command.add_argument("--source", type=float, required=True, help="RF source amplitude in V, behind 50 ohm")
     command.set_defaults(run=steer)
 
     command = commands.add_parser("noise")

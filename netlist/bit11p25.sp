@@ -25,5 +25,7 @@ Xshunt_rg ctl gate_shunt gnd rhigh w=0.5u l=1.17u b=0
 * DC RETURNS
 * about 16 kohm, far above the 50 ohm ports
 Xreturn_mid mid gnd gnd rhigh w=0.5u l=5u b=0
-Xreturn_shunt shunt gnd gnd rhigh w=0.5u l=5u b=0
+* About 1.9 kohm. The shunt switch's gate edge kicks this node by 40 mV, and a
+* 16 kohm return left it drifting through the next slot's window.
+Xreturn_shunt shunt gnd gnd rhigh w=0.5u l=0.55u b=0
 .ends bit11p25

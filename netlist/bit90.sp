@@ -31,8 +31,9 @@ Xhp_in_rg ctl_n gate_hp_in gnd rhigh w=1.5u l=0.82u b=0
 Xhp_out_rg ctl_n gate_hp_out gnd rhigh w=1.5u l=0.82u b=0
 
 * DC RETURNS
-* about 16 kohm, far above the 50 ohm ports
-Xreturn_lp lp_mid gnd gnd rhigh w=0.5u l=5u b=0
-Xreturn_hp_in hp_in gnd gnd rhigh w=0.5u l=5u b=0
-Xreturn_hp_out hp_out gnd gnd rhigh w=0.5u l=5u b=0
+* About 1.9 kohm. The switches' gate edges kick these nodes by up to 80 mV, and
+* a 16 kohm return left them drifting through the next slot's window.
+Xreturn_lp lp_mid gnd gnd rhigh w=0.5u l=0.55u b=0
+Xreturn_hp_in hp_in gnd gnd rhigh w=0.5u l=0.55u b=0
+Xreturn_hp_out hp_out gnd gnd rhigh w=0.5u l=0.55u b=0
 .ends bit90

@@ -146,7 +146,7 @@ def write_record(path, time, output, gates):
 
 def steer_arguments(path):
     return ["steer", str(path), "--frequency", "60e9", "--slot", "0.5e-9", "--slots", "34",
-            "--cycles", "10", "--rail", "1.2", "--guard", "0.1e-9"]
+            "--cycles", "10", "--rail", "1.2", "--guard", "0.1e-9", "--source", "1.0"]
 
 
 def figure_lines(text):
@@ -163,6 +163,17 @@ def test_steer_command(tmp_path, capsys):
     assert printed["states_in_order"] == 32
     assert printed["settle_latest_ns"] == pytest.approx(0.0919, abs=0.002)
     assert printed["window_start_earliest_ns"] == pytest.approx(0.1)
+
+
+def test_steer_command_gain_against_the_source(tmp_path, capsys):
+    # -6 dB of 1 V is 0.5 V, the matched port voltage of a 1 V source, so S21 is 0 dB
+    path = tmp_path / "steer.txt"
+    write_record(path, *record())
+    assert figures.main(steer_arguments(path)) == 0
+    slots = [line for line in capsys.readouterr().out.splitlines() if line.startswith("slot ")]
+    assert len(slots) == SLOTS
+    gains = [float(line.split("gain ")[1].split(" dB")[0]) for line in slots]
+    assert numpy.allclose(gains, 0.0, atol=0.02)
 
 
 def test_steer_command_late_slot_fails(tmp_path, capsys):

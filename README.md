@@ -3,28 +3,65 @@
 dahlia-steer is the 60 GHz receive-path phase and gain control of one phased-array element on IHP SG13G2. A passive 5-bit switch-type phase shifter (T-type bits in the order 180, 22.5, 45, 11.25 and 90 deg, sg13_lv NMOS switches) is followed by a three-stage npn13G2 variable gain amplifier whose tuning stage is a phase-compensated cascode (Cx at the common-base device's base, degeneration coil Lg).
 
 ```
+              code[4:0] (0/1.2 V)
+                      |
+                switch_driver x5 (ctl, ctl_n)
+                      |
  rf_in --> bit180 --> bit22p5 --> bit45 --> bit11p25 --> bit90 --> vga_input --> vga_tune --> vga_output --> rf_out
  50 ohm                                                               |  (Cx, Lg)  |                  50 ohm
                                                        iref --> vga_bias <-- vctrl
 ```
 
-## Status
-
-Only the lumped coil model (`netlist/coil.sp`) and the sign-off configuration exist so far. The bits, the amplifier, the top level and every bench are still to be built, so no figure of the specification has been simulated yet. Each open row and part is listed in `signoff/pending`, which CI prints.
+Code k asks for a phase lag of k x 11.25 deg (code[0] is the 11.25 deg bit, code[4] the 180 deg bit). vctrl sets the gain from 0 to 1.2 V, highest at 1.2 V. The state latch is not built yet, so the code pins drive the switch drivers directly.
 
 ## Results
 
-No results yet. No bench of the chain has been run.
+All figures come from the schematic (first-cut transistors, no layout yet) with the kit's models, at 60 GHz unless the row says otherwise. Each was made by `signoff sim signoff/rx_chain.toml BENCH --corner CORNER` for the bench named in the row, run once at each of the five corners. Rows in **bold** miss the specification at some corner and are listed in `signoff/pending`.
+
+| figure | bench | specification | tt | worst corner |
+|---|---|---|---|---|
+| steering, steps in order of 32 | steer | 32 | 32 | **30 at ss_hot** (31 at ss_cold) |
+| rms phase error, 32 codes, vctrl 0.6 V | chain | at most 8 deg | 3.78 deg | **12.15 deg at ss_hot** |
+| rms phase error, 10 mismatch samples at tt | chain | at most 8 deg | 4.94 deg (worst sample) | |
+| rms gain error, 32 codes, vctrl 0.6 V | chain | at most 2 dB | 0.43 dB | 0.59 dB at ss_hot |
+| gain at vctrl 1.2 V, worst code | chain | at least -8 dB | 2.15 dB | -5.79 dB at ss_hot |
+| input return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -12.70 dB | -11.15 dB at ss_hot |
+| output return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -10.09 dB | **-5.83 dB at ff_cold** |
+| VGA tuning range, code 0, vctrl 0 to 1.2 V | vga_sweep | at least 6 dB | 13.17 dB | 11.11 dB at ss_cold |
+| chain phase variation over that span | vga_sweep | at most 5 deg | 0.77 deg | 3.16 deg at ff_hot |
+| supply power at vctrl 1.2 V | power | at most 26 mW | 22.49 mW | (tt only) |
+| Rollett K, 1 to 100 GHz, all codes, vctrl 0, 0.6, 1.2 V | stability | at least 1 | 362 | 128 at ff_cold |
+| Rollett delta, same sweep | stability | at most 1 | 0.973 | 0.973 |
+| noise figure at vctrl 1.2 V, worst code (estimated from `.noise`, stretch) | noise | at most 28 dB | 18.64 dB | (tt only) |
+| model agreement, model rms phase across the band | model | at most 1 deg, 10 deg | not built | |
+| state latch testbench, reset, flow | logic, flow | 0 failures, no negative slack | not built | |
+
+The steering transient agrees with the AC phases within 0.37 deg at tt (`doc/steering.rst`). The tuning stage's Lg, Cx and current span come from the sweep in `doc/r1_sweep.rst`. Each design failure met so far is in `doc/failures.rst`, and `doc/design_review.rst` tracks the review findings.
 
 ## Tools
 
 The project needs the sign-off command `signoff`, installed on this machine. It runs the benches at every corner and holds each figure to the specification's limits in `signoff/rx_chain.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-ngspice 45 with the kit's OSDI models, Python 3 with numpy and pytest are also needed.
+ngspice 45 with the kit's OSDI models, and Python 3 with numpy, scipy, scikit-rf and pytest are also needed. `.ci/run` installs the Python packages.
 
 ## Commands
 
 ```
+make steer      # the 32-code steering transient at tt, printing each code's lag and gain
 make test       # pytest, then signoff run signoff/rx_chain.toml
 bash .ci/run    # what CI runs, installing the Python packages first
+make r1         # the Lg, Cx and tuning span sweep, rewriting doc/r1_sweep.rst (outside CI)
 ```
+
+`make steer` prints each slot's lag and gain in `build/signoff/rx_chain.sim.steer/spec/steer/tt/post.log` and the figures on the terminal.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `netlist/` | one block a file, hand-written SPICE |
+| `bench/` | ngspice decks, one a bench |
+| `dahlia/` | measurement code that turns the benches' Touchstone and waveform files into figures |
+| `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes |
