@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The bits' phase errors add up past the step from code 31 to 0.
      - serious
      - Per-bit budgets of 0.5 and 1 deg, the sum within 6 deg. The transient's maximum step is set by its agreement with AC.
-     - ``bits`` bench at tt: 180 / 22.5 / 45 / 11.25 / 90 bits give 179.4 / 21.7 / 44.9 / 10.3 / 88.6 deg alone. The step from 31 to 0 is 15.6 deg at tt in ``chain``, but 23.8 deg at ss_cold, where the small bits lose phase, so ``steer`` scores 31 there and 30 at ss_hot (pending). Step choice in ``doc/steering.rst``. The model's print of each bit's error comes with the model.
+     - ``bits`` bench at tt: 180 / 22.5 / 45 / 11.25 / 90 bits give 179.8 / 21.9 / 45.2 / 10.5 / 89.5 deg alone. The step from 31 to 0 is 15.6 deg at tt in ``chain``, but 23.8 deg at ss_cold, where the small bits lose phase, so ``steer`` scores 31 there and 30 at ss_hot (pending). Step choice in ``doc/steering.rst``. The model's print of each bit's error comes with the model.
    * - R6
      - Interface mismatch between shifter and VGA moves the phase by up to 4.5 deg.
      - serious
