@@ -16,7 +16,7 @@ Code k asks for a phase lag of k x 11.25 deg (code[0] is the 11.25 deg bit, code
 
 ## Results
 
-All figures come from the schematic (first-cut transistors, no layout yet) with the kit's models, at 60 GHz unless the row says otherwise. Each was made by `signoff sim signoff/rx_chain.toml BENCH --corner CORNER` for the bench named in the row, run once at each of the five corners. Rows in **bold** miss the specification at some corner and are listed in `signoff/pending`.
+All figures come from the schematic (first-cut transistors, no layout yet) with the kit's models, at 60 GHz unless the row says otherwise. Each was made by `signoff sim signoff/rx_chain.toml BENCH --corner CORNER` for the bench named in the row, run once at each of the five corners. The worst-corner figures were made again by `signoff run signoff/rx_chain.toml` in `.ci/run` on a clean clone, which gave the same values and ended SIGNOFF OPEN. Rows in **bold** miss the specification at some corner and are listed in `signoff/pending`.
 
 | figure | bench | specification | tt | worst corner |
 |---|---|---|---|---|
@@ -47,13 +47,14 @@ ngspice 45 with the kit's OSDI models, and Python 3 with numpy, scipy, scikit-rf
 ## Commands
 
 ```
+python3 -m pip install numpy scipy scikit-rf pytest   # set up
 make steer      # the 32-code steering transient at tt, printing each code's lag and gain
 make test       # pytest, then signoff run signoff/rx_chain.toml
 bash .ci/run    # what CI runs, installing the Python packages first
 make r1         # the Lg, Cx and tuning span sweep, rewriting doc/r1_sweep.rst (outside CI)
 ```
 
-`make steer` prints each slot's lag and gain in `build/signoff/rx_chain.sim.steer/spec/steer/tt/post.log` and the figures on the terminal.
+`make steer` prints the figures on the terminal and each slot's lag and gain in `build/signoff/rx_chain.sim.steer/spec/steer/tt/post.log`. The `bits` and `vga` benches characterise the bits and the VGA alone. No locked row reads them, so `signoff run` leaves them out, and they are run with `signoff sim signoff/rx_chain.toml bits --corner tt` (or `vga`).
 
 ## Layout of the repository
 
