@@ -31,10 +31,6 @@ def read_set(directory, pattern, grid):
     )
 
 
-def decibels(value):
-    return 20 * numpy.log10(numpy.abs(value))
-
-
 # SUBCOMMANDS
 
 
@@ -59,7 +55,7 @@ def chain(arguments):
     print(f"lowest gain at code {lowest_code}, vctrl 1200 mV")
 
     for name, row, column in (("s11", 0, 0), ("s22", 1, 1)):
-        match = decibels(s[..., row, column])
+        match = errors.gain_db(s[..., row, column])
         v, k, f = numpy.unravel_index(numpy.argmax(match), match.shape)
         figure(f"{name}_worst_db", match[v, k, f])
         print(f"{name} worst at {BAND[f] / 1e9:.0f} GHz, code {k}, vctrl {VCTRL_MV[v]} mV")
@@ -70,7 +66,7 @@ def vga_sweep(arguments):
     steps = range(0, 1201, 100)
     centre = band_index(CENTRE)
     s21 = numpy.array([touchstone.read_two_port(directory / f"vga_{mv}.s2p", BAND)[centre, 1, 0] for mv in steps])
-    gain = decibels(s21)
+    gain = errors.gain_db(s21)
     phase = numpy.degrees(numpy.unwrap(numpy.angle(s21)))
     for mv, level, angle in zip(steps, gain, phase):
         print(f"vctrl {mv} mV: gain {level:.2f} dB, phase {angle:.2f} deg")
