@@ -1,7 +1,10 @@
+import io
 import pathlib
 
 import numpy
 from scipy.constants import Boltzmann, zero_Celsius
+
+from dahlia.files import complete_text
 
 SOURCE_OHM = 50.0
 
@@ -22,10 +25,9 @@ def noise_figure_db(input_noise, temperature_c, source_ohm=SOURCE_OHM):
 def read_table(path, codes):
     """Rows of code and input noise density, one for every code from 0."""
     path = pathlib.Path(path)
-    if not path.read_text().endswith("\n"):
-        raise ValueError(f"{path}: file does not end with a complete line")
+    text = complete_text(path)
     try:
-        rows = numpy.loadtxt(path, ndmin=2)
+        rows = numpy.loadtxt(io.StringIO(text), ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from error
     if rows.shape != (codes, 2):

@@ -4,6 +4,8 @@ import warnings
 import numpy
 import skrf
 
+from dahlia.files import complete_text
+
 
 def linear_grid(start, stop, points):
     return numpy.linspace(start, stop, points)
@@ -20,11 +22,7 @@ def read_two_port(path, frequencies, rtol=1e-6):
     path = pathlib.Path(path)
     if path.suffix.lower() != ".s2p":
         raise ValueError(f"{path}: a two-port file must end in .s2p")
-    text = path.read_text()
-
-    # A file cut inside its last row can still parse, so a complete file must end a line.
-    if not text.endswith("\n"):
-        raise ValueError(f"{path}: file does not end with a complete line")
+    complete_text(path)
 
     try:
         with warnings.catch_warnings():

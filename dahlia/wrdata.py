@@ -2,13 +2,13 @@ import pathlib
 
 import numpy
 
+from dahlia.files import complete_text
+
 
 def read_columns(path, columns=None, min_columns=2):
     """Rows of a wrdata file written with wr_singlescale and wr_vecnames, as (names, rows)."""
     path = pathlib.Path(path)
-    text = path.read_text()
-    if not text.endswith("\n"):
-        raise ValueError(f"{path}: file does not end with a complete line")
+    text = complete_text(path)
     lines = [line for line in text.splitlines() if line.strip()]
     if len(lines) < 3:
         raise ValueError(f"{path}: expected a header line and at least two rows")
