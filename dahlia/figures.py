@@ -104,8 +104,11 @@ def steer(arguments):
     )
     # A source of amplitude V behind 50 ohm puts V/2 on a matched port, so S21 is the output over V/2.
     gains = result.amplitude_db - 20 * numpy.log10(arguments.source / 2)
-    for index, (lag, gain, start) in enumerate(zip(result.lag_deg, gains, result.window_start)):
-        print(f"slot {index}: lag {round(lag, 2) % 360:.2f} deg, gain {gain:.2f} dB, window from {start * 1e9:.3f} ns")
+    for index, (lag, gain, settled, start) in enumerate(zip(result.lag_deg, gains, result.settled, result.window_start)):
+        print(
+            f"slot {index}: lag {round(lag, 2) % 360:.2f} deg, gain {gain:.2f} dB, "
+            f"gates settled at {settled * 1e9:.3f} ns, window from {start * 1e9:.3f} ns"
+        )
     figure("states_in_order", result.states_in_order)
     figure("settle_latest_ns", result.settle_latest * 1e9)
     figure("window_start_earliest_ns", result.window_start_earliest * 1e9)

@@ -14,6 +14,7 @@ class Steering:
     lag_deg: numpy.ndarray
     amplitude_db: numpy.ndarray
     window_start: numpy.ndarray
+    settled: numpy.ndarray
     states_in_order: int
     settle_latest: float
     window_start_earliest: float
@@ -49,6 +50,7 @@ def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, 
     amplitude = numpy.zeros(slots)
     phase = numpy.zeros(slots)
     window_start = numpy.zeros(slots)
+    settled_at = numpy.zeros(slots)
     settle_times = []
     margins = []
 
@@ -85,6 +87,7 @@ def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, 
         if not amplitude[index] > 0:
             raise ValueError(f"slot {index}: no output signal in the window")
         window_start[index] = start
+        settled_at[index] = settled
         margins.append(next_edge - stop)
 
     # STEPS IN ORDER
@@ -104,6 +107,7 @@ def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, 
         lag_deg=lag,
         amplitude_db=level,
         window_start=window_start,
+        settled=settled_at,
         states_in_order=count,
         settle_latest=max(settle_times, default=0.0),
         window_start_earliest=float(starts.min()),

@@ -78,6 +78,8 @@ def test_all_states_in_order():
     settle = TAU * (numpy.log(100) - numpy.log(1 / 0.99))
     assert abs(result.settle_latest - settle) < 2 * STEP
     assert abs(result.window_start[5] - (5 * SLOT + DELAY + settle)) < 2 * STEP
+    assert abs(result.settled[5] - (5 * SLOT + DELAY + settle)) < 2 * STEP
+    assert result.settled[0] == 0.0
     assert result.window_start[33] == pytest.approx(33 * SLOT + GUARD)
     assert result.window_start_earliest == pytest.approx(GUARD)
     last_close = 33 * SLOT + GUARD + CYCLES / FREQUENCY
