@@ -12,7 +12,7 @@ Xbias iref vctrl bias_in bias_tune bias_out vcas vdd gnd vga_bias rvl={rvl} noff
 
 * INPUT MATCH
 Xcbin in in_pad cap_cmim w=11.5u l=11.5u $ 200 fF block, 13 ohm at 60 GHz
-Xlb in_pad in_base coil l=145p q=15 cp=2f $ Q 15, resonates the input capacitance
+Xlb in_pad in_base coil l=160p q=15 cp=2f $ Q 15, resonates the input capacitance
 Xle in_emit gnd coil l=32p q=15 cp=1f $ Q 15, sets the 50 ohm real part
 
 * FIRST INTERSTAGE
@@ -23,13 +23,13 @@ Xcb1 in_coll tune_base cap_cmim w=11.5u l=11.5u $ 200 fF
 Xlg tune_emit gnd coil l={lg} q=15 cp=1f $ Q 15, emitter lead included
 
 * SECOND INTERSTAGE
-Xl2 tune_coll tune_feed coil l=40p q=15 cp=2f $ Q 15
+Xl2 tune_coll tune_feed coil l=46p q=15 cp=2f $ Q 15, gain at ss_hot traded against phase spread at ff_hot
 Xcb2 tune_coll out_base cap_cmim w=11.5u l=11.5u $ 200 fF
 
 * OUTPUT MATCH
-Xl3 out_coll out_feed coil l=181p q=15 cp=2f $ Q 15, shunt arm of the L-match
+Xl3 out_coll out_feed coil l=150p q=15 cp=2f $ Q 15, shunt arm of the L-match
 Xle2 out_emit gnd coil l=12p q=15 cp=1f $ Q 15, steadies the output stage
-Xcs out_coll out cap_cmim w=4.1u l=4.1u $ 26 fF, series arm of the L-match
+Xcs out_coll out cap_cmim w=5.3u l=5.3u $ 43 fF, series arm of the L-match
 
 * WIRE LOADS
 Xwin in gnd cparasitic c=5f $ 50 um from the pad

@@ -15,8 +15,8 @@ Xqin bias_in bin gnd gnd npn13G2 Nx=1
 Xrbin bias_in bin gnd rppd w=0.5u l=11.3u b=0 $ 6 kohm, as each stage unit
 Xcin bias_in gnd cap_cmim w=20u l=20u $ 600 fF
 
-* OUTPUT STAGE REFERENCE, 0.8 mA for five units at 4 mA
-Xpout bias_out pgate vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ 16 fingers, 0.8 mA
+* OUTPUT STAGE REFERENCE, 1 mA for five units at 5 mA
+Xpout bias_out pgate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20 $ 20 fingers, 1 mA
 Xqout bias_out bout gnd gnd npn13G2 Nx=1
 Xrbout bias_out bout gnd rppd w=0.5u l=11.3u b=0
 Xcout bias_out gnd cap_cmim w=20u l=20u $ 600 fF
