@@ -5,6 +5,9 @@ bits: each wrapped bit alone between 50 ohm terminations, in both states
 .param forward = 1
 
 * SUPPLY AND CODE
+* The bits draw nothing from vdd. The source is kept so that the corner's supply is
+* defined and the bench runs at every corner.
+Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd_logic}
 Vcode drive 0 {state*vdd_logic}
 
@@ -65,6 +68,9 @@ foreach s 0 1
 end
 
 * 60 GHz is the fourth point
+compose nominal values 180 22.5 45 11.25 90
+let index = 0
+let error_sum = 0
 foreach b b180 b22p5 b45 b11p25 b90
   let through_ref = 2*ac1.v({$b}_out)
   let through_set = 2*ac3.v({$b}_out)
@@ -72,6 +78,16 @@ foreach b b180 b22p5 b45 b11p25 b90
   if lag < -90
     let lag = lag + 360
   end
+
+  * error wrapped into -180 to 180 deg, at 60 GHz and over the band
+  let error = lag - nominal[index]
+  let band_lag = 180/pi*ph(through_ref/through_set)
+  let band_error = band_lag - nominal[index]
+  let band_error = band_error - 360*floor((band_error + 180)/360)
+  let band_error = vecmax(abs(band_error))
+  let error_sum = error_sum + error
+  let index = index + 1
+
   let loss_ref = -db(through_ref[3])
   let loss_set = -db(through_set[3])
   let match = vecmax(db(2*ac1.v({$b}_in) - 1))
@@ -79,9 +95,12 @@ foreach b b180 b22p5 b45 b11p25 b90
   let match = max(match, vecmax(db(2*ac3.v({$b}_in) - 1)))
   let match = max(match, vecmax(db(2*ac4.v({$b}_out) - 1)))
   echo "{$b}_phase_deg = $&lag"
+  echo "{$b}_error_deg = $&error"
+  echo "{$b}_band_error_deg = $&band_error"
   echo "{$b}_loss_ref_db = $&loss_ref"
   echo "{$b}_loss_set_db = $&loss_set"
   echo "{$b}_match_db = $&match"
 end
+echo "error_sum_deg = $&error_sum"
 .endc
 .end

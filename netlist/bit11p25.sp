@@ -1,26 +1,27 @@
-* Switched low-pass T, 11.25 deg: the arms are bypassed in the reference state
-* and the shunt capacitor is switched to ground in the shifted state
+* Switched low-pass T, 11.25 deg: a coil and switch in series bridge the arms in
+* the reference state, and the shunt capacitor is switched to ground in the shifted state
 .subckt bit11p25 in out ctl ctl_n gnd
 * ARMS
-* 32 pH each, the switch parasitics absorbed
-Xarm_in in mid coil l=32p q=15 cp=1f
-Xarm_out mid out coil l=32p q=15 cp=1f
+* 48 pH each, the switch parasitics absorbed
+Xarm_in in mid coil l=48p q=15 cp=1f
+Xarm_out mid out coil l=48p q=15 cp=1f
 
 * BYPASS
-* 13 pH series coil tunes out the port capacitance of the bypass in the reference state
-Xbypass_coil in bypass coil l=13p q=15 cp=0.5f
-* Ron 50 ohm, Coff 2.7 fF, resonates with the arms above the band
-Xbypass bypass gate_bypass out gnd sg13_lv_nmos w=14u l=0.13u ng=14
-* 4.1 kohm, gate time constant about 150 ps
-Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=1.17u b=0
+* The 210 pH coil keeps the bypass branch mostly reactive, so the reference
+* state's phase hardly follows the switch's Ron over the corners.
+Xbypass_coil in bypass coil l=210p q=15 cp=0.5f
+* Ron 47 ohm, Coff 7 fF
+Xbypass bypass gate_bypass out gnd sg13_lv_nmos w=15u l=0.13u ng=15
+* 3.8 kohm, gate time constant about 150 ps
+Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=1.09u b=0
 
 * SHUNT
-* 25 fF
-Xshunt_cap mid shunt cap_cmim w=4.02u l=4.02u
-* Ron 50 ohm, small against the capacitor's 107 ohm
-Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=14u l=0.13u ng=14
-* 4.1 kohm, gate time constant about 150 ps
-Xshunt_rg ctl gate_shunt gnd rhigh w=0.5u l=1.17u b=0
+* 17 fF
+Xshunt_cap mid shunt cap_cmim w=3.33u l=3.33u
+* Ron 16 ohm, so the hot corners' rise in Ron moves the shunt branch little
+Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=44u l=0.13u ng=44
+* 1.3 kohm, gate time constant about 150 ps
+Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=0.78u b=0
 
 * DC RETURNS
 * about 16 kohm, far above the 50 ohm ports

@@ -1,26 +1,27 @@
-* Switched low-pass T, 22.5 deg: the arms are bypassed in the reference state
-* and the shunt capacitor is switched to ground in the shifted state
+* Switched low-pass T, 22.5 deg: a coil and switch in series bridge the arms in
+* the reference state, and the shunt capacitor is switched to ground in the shifted state
 .subckt bit22p5 in out ctl ctl_n gnd
 * ARMS
-* 53 pH each, the switch parasitics absorbed
-Xarm_in in mid coil l=53p q=15 cp=1f
-Xarm_out mid out coil l=53p q=15 cp=1f
+* 64 pH each, the switch parasitics absorbed
+Xarm_in in mid coil l=64p q=15 cp=1f
+Xarm_out mid out coil l=64p q=15 cp=1f
 
 * BYPASS
-* 44 pH series coil tunes out the port capacitance of the bypass in the reference state
-Xbypass_coil in bypass coil l=44p q=15 cp=0.5f
-* Ron 33 ohm, Coff 4.0 fF, resonates with the arms above the band
-Xbypass bypass gate_bypass out gnd sg13_lv_nmos w=21u l=0.13u ng=21
-* 2.7 kohm, gate time constant about 150 ps
-Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=0.75u b=0
+* The 231 pH coil keeps the bypass branch mostly reactive, so the reference
+* state's phase hardly follows the switch's Ron over the corners.
+Xbypass_coil in bypass coil l=231p q=15 cp=0.5f
+* Ron 44 ohm, Coff 7.5 fF
+Xbypass bypass gate_bypass out gnd sg13_lv_nmos w=16u l=0.13u ng=16
+* 3.6 kohm, gate time constant about 150 ps
+Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=1.0u b=0
 
 * SHUNT
-* 25 fF
-Xshunt_cap mid shunt cap_cmim w=4.00u l=4.00u
-* Ron 50 ohm, small against the capacitor's 107 ohm
-Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=14u l=0.13u ng=14
-* 4.1 kohm, gate time constant about 150 ps
-Xshunt_rg ctl gate_shunt gnd rhigh w=0.5u l=1.17u b=0
+* 33 fF
+Xshunt_cap mid shunt cap_cmim w=4.70u l=4.70u
+* Ron 20 ohm, so the hot corners' rise in Ron moves the shunt branch little
+Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=35u l=0.13u ng=35
+* 1.6 kohm, gate time constant about 150 ps
+Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=1.0u b=0
 
 * DC RETURNS
 * about 16 kohm, far above the 50 ohm ports

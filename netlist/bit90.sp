@@ -10,10 +10,10 @@ Xport_out out gnd coil l=98p q=15 cp=2f
 * Ron 10.4 ohm, Coff 13 fF
 Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=67u l=0.13u ng=67
 Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=67u l=0.13u ng=67
-* 53 pH and 51 fF give about 45 deg of lag with the switch capacitance
+* 53 pH and 53 fF give about 45 deg of lag with the switch capacitance
 Xlp_arm_in lp_in lp_mid coil l=53p q=15 cp=2f
 Xlp_arm_out lp_mid lp_out coil l=53p q=15 cp=2f
-Xlp_cap lp_mid gnd cap_cmim w=5.80u l=5.80u
+Xlp_cap lp_mid gnd cap_cmim w=5.92u l=5.92u
 
 * HIGH-PASS PATH
 Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=67u l=0.13u ng=67
