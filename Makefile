@@ -1,4 +1,4 @@
-.PHONY: test unit signoff steer r1
+.PHONY: test unit signoff steer r1 crossings
 
 test: unit signoff
 
@@ -15,3 +15,7 @@ steer:
 # Lg, Cx and tuning span sweep at tt, ss_hot and ff_cold, written to doc/r1_sweep.rst
 r1:
 	python3 bench/vga_r1.py
+
+# Shortest bench of each block at the supply, temperature and passive crossings, written to doc/crossings.rst
+crossings:
+	python3 bench/crossings.py

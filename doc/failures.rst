@@ -27,3 +27,26 @@ Switched nodes drifting through the window
 ------------------------------------------
 
 At a 0.5 ps step the transient's relative phases differed from the AC phases by up to 1.6 deg, and a 0.25 ps step did not move the difference. The difference grew in steps of 0.25 and 0.5 deg wherever the 45 and 90 deg bits changed state. The gate edges kick the floating nodes of the off path by 40 to 80 mV (the small bits' shunt nodes and the 90 and 180 deg bits' high-pass and low-pass inner nodes), and 16 kohm DC returns left them decaying with a time constant near 2.7 ns, so the off switches' junction capacitance was still moving during the window. Those returns are now 1.9 kohm. The transient then agrees with AC within 0.09 deg at tt, and the rms phase error at tt fell from 5.6 to 3.8 deg.
+
+Small bits that shrank at the slow corners
+------------------------------------------
+
+At ss_hot the 22.5, 45 and 11.25 deg bits gave 18.3, 39.6 and 7.7 deg, so the step from code 31 to code 0 fell out of order (steer 30 of 32) and the rms phase error reached 12.15 deg. The bits were run with one corner setting changed at a time. cap_cmim at wcs added 0.35 to 0.7 deg, while the gate drive of 1.08 V took 1.4 to 2.6 deg and 85 C another 0.9 to 1.7 deg. The cause is the bypass switch. Its Ron of 25 to 50 ohm sat across arms of about 60 ohm reactance, so the reference state's phase followed Ron, which rises about 40% at ss_hot. These attempts fell short:
+
+- A wider bypass switch alone (45 deg bit, 28 to 36 um) cut the bit's spread over the corners from 7.9 to 6.75 deg only, with its match at -11.0 dB. A wider shunt switch alone (18 to 24 um) gave 6.8 deg.
+- A capacitor across the whole 45 deg bit (cap_cmim 3 um) cut the spread to 1.6 deg, but the shifted state lost 3.0 to 3.6 dB and the match fell to -7 to -9 dB. Once the rest was retuned, the phase error across the band reached 7 deg. A capacitor across the bypass switch alone gave the same losses.
+- Values fitted at tt, ss_hot and ff_cold alone left a thermal drift that made ff_hot the worst corner (45 deg bit, -2.49 deg).
+
+The fix is a large series coil in the bypass branch (186, 231 and 210 pH), which keeps the branch mostly reactive so that the reference phase hardly follows Ron, with smaller bypass switches and shunt switches of 69, 35 and 44 um. The values were fitted at all five corners. The bits now stay within 1.55 deg of their values at every corner, and their errors sum to no more than 3.54 deg. The rms phase error is 2.62 deg at ss_hot, and steer reads 32 at ss_hot and ss_cold.
+
+Output match at the fast corners
+--------------------------------
+
+The output L-match was tuned at tt, and S22 reached -5.83 dB at ff_cold and -6.04 dB at ff_hot, against -7 dB. The output stage had no damping across its load coil, so its collector impedance moved with the stage's gain. These attempts fell short:
+
+- A damping resistor alone (270 ohm to 1.7 kohm) with the L-match re-centred brought S22 to -12.3 dB at 270 ohm and -9.9 dB at 460 ohm. The VGA's gain at ss_hot fell from 9.0 to 5.6 and 6.6 dB, which puts the chain's worst gain near -8.2 dB against -8 dB.
+- Larger load resistors in the input and tuning stages, to win that gain back, gave only 0.4 dB at ss_hot and worsened the VGA's input match to -11.2 dB.
+- Output units at 1 mA with 650 ohm of damping met every row, but the chain's worst gain at ss_hot was -7.21 dB, too thin a margin before extraction.
+- A 48 pH second interstage coil gave 15.2 dB of VGA gain at tt, but the phase variation at ff_hot rose to 4.23 deg against 5 deg.
+
+The fix is a 460 ohm rppd across the output load coil, output units at 1 mA (a 20-finger reference), the L-match at 150 pH and 43 fF, and the second interstage coil at 46 pH. S22 is now -9.40 dB at ff_cold, the worst corner. The chain's worst gain is unchanged at ss_hot, and the supply power rose from 22.49 to 24.37 mW at tt.

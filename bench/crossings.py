@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/rx_chain.toml"
+OUT = ROOT / "build" / "crossings"
+DOCUMENT = ROOT / "doc" / "crossings.rst"
+
+# Shortest bench of each block: the bits alone, the VGA alone, its operating
+# points, and the chain for the rows that only the whole path prints. The VGA's
+# benches have no logic supply, and signoff refuses a setting that a deck never uses.
+BENCHES = ["bits", "vga", "dc", "chain"]
+LOGIC_SUPPLY = {"bits": True, "vga": False, "dc": False, "chain": True}
+
+SUPPLY_CASES = [
+    ("slow_cold", "ss_cold", {"vdd": "1.75", "vdd_logic": "1.32"},
+     "slow transistors and wcs passives at -40 C on the high supplies"),
+    ("fast_hot", "ff_hot", {"vdd": "1.55", "vdd_logic": "1.08"},
+     "fast transistors and bcs passives at 85 C on the low supplies"),
+]
+
+# Each takes the named corner's deck and swaps its resistor and capacitor libraries.
+PASSIVE_CASES = [
+    ("slow_passives_fast", "ss_hot", {"res_wcs": "res_bcs", "cap_wcs": "cap_bcs"},
+     "ss_hot transistors and HBTs with bcs resistors and capacitors"),
+    ("fast_passives_slow", "ff_cold", {"res_bcs": "res_wcs", "cap_bcs": "cap_wcs"},
+     "ff_cold transistors and HBTs with wcs resistors and capacitors"),
+]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_toml(path):
+    with open(ROOT / path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def configuration():
+    """Benches and rows of the chain's configuration, the locked file included."""
+    own = read_toml(CONFIG)
+    locked = read_toml(own["include"])
+    benches = {bench["name"]: bench for bench in own.get("bench", [])}
+    rows = locked.get("spec", []) + own.get("spec", [])
+    corners = {corner["name"]: corner for corner in locked["corner"]}
+    return benches, rows, corners
+
+
+def figures_in(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run(command, cwd, log, environment=None):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT,
+                                env=environment, shell=isinstance(command, str))
+    return result.returncode
+
+
+# SUPPLY AND TEMPERATURE CROSSINGS
+
+
+def supply_case(name, corner, settings, bench):
+    out = OUT / name / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "2", "--out", str(out.relative_to(ROOT))]
+    for key, value in settings.items():
+        if key != "vdd_logic" or LOGIC_SUPPLY[bench]:
+            command += ["--at", f"{key}={value}"]
+    status = run(command, ROOT, OUT / name / f"{bench}.log")
+    folders = sorted((out / "spec" / bench).glob(f"{corner}_*"))
+    if status != 0 or len(folders) != 1:
+        return " ".join(command), None
+    text = "".join((folders[0] / log).read_text() for log in ("run.log", "post.log")
+                   if (folders[0] / log).exists())
+    return " ".join(command), figures_in(text)
+
+
+# PASSIVES AGAINST TRANSISTORS
+
+
+def passive_case(name, corner, swaps, bench, benches, corners):
+    source = OUT / name / "source" / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "2", "--out", str(source.relative_to(ROOT))]
+    if run(command, ROOT, OUT / name / f"{bench}.source.log") != 0:
+        return " ".join(command), None
+    folder = OUT / name / bench
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(source / "spec" / bench / corner, folder)
+
+    deck = (folder / "run.sp").read_text()
+    for old, new in swaps.items():
+        line = re.compile(rf"^(\.lib \S+corner(?:RES|CAP)\.lib) {old}$", re.MULTILINE)
+        deck, count = line.subn(rf"\1 {new}", deck)
+        if count != 1:
+            raise SystemExit(f"{bench} at {corner}: no single '{old}' library line to swap")
+    (folder / "run.sp").write_text(deck)
+    for stale in list(folder.glob("*.s2p")) + list(folder.glob("*.txt")):
+        stale.unlink()
+
+    # signoff's start-up file loads the kit's compiled models and sets one thread a run
+    startup = dict(os.environ, SPICE_USERINIT_DIR=str(source / "spice"))
+    if not (source / "spice" / ".spiceinit").exists():
+        raise SystemExit(f"{bench} at {corner}: no start-up file in {source / 'spice'}")
+    status = run(["ngspice", "-b", "run.sp"], folder, folder / "run.log", startup)
+    text = (folder / "run.log").read_text()
+    post = benches[bench].get("post")
+    if status == 0 and post:
+        values = corners[corner]
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=name,
+                           SIGNOFF_VDD=str(values["vdd"]), SIGNOFF_TEMP=str(values["temp"]),
+                           SIGNOFF_VDD_LOGIC=str(values["params"]["vdd_logic"]))
+        status = run(post, ROOT, folder / "post.log", environment)
+        text += (folder / "post.log").read_text()
+    described = f"{' '.join(command)}, then ngspice -b run.sp with " + ", ".join(
+        f"{old} as {new}" for old, new in swaps.items())
+    return described, figures_in(text) if status == 0 else None
+
+
+# JUDGEMENT AGAINST THE ROWS
+
+
+def rows_reading(bench, name, rows):
+    return [row for row in rows if row["figure"] == f"{bench}.{name}"]
+
+
+def status(value, row):
+    met = not ("min" in row and value < row["min"]) and not ("max" in row and value > row["max"])
+    verdict = "met" if met else "missed"
+    return f"stretch, {verdict}" if row.get("stretch") else verdict
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts)
+
+
+def table(lines, header, body):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
+    rule = " ".join("=" * width for width in widths)
+    lines.append(rule)
+    lines.append(" ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip())
+    lines.append(rule)
+    for cells in body:
+        lines.append(" ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip())
+    lines.append(rule)
+    lines.append("")
+
+
+def main():
+    benches, rows, corners = configuration()
+    missing = [bench for bench in BENCHES if bench not in benches]
+    if missing:
+        raise SystemExit(f"benches not in {CONFIG}: {', '.join(missing)}")
+    shutil.rmtree(OUT, ignore_errors=True)
+
+    results = []
+    for name, corner, settings, about in SUPPLY_CASES:
+        (OUT / name).mkdir(parents=True)
+        for bench in BENCHES:
+            print(f"{name}: {bench}", flush=True)
+            results.append((name, about, bench) + supply_case(name, corner, settings, bench))
+    for name, corner, swaps, about in PASSIVE_CASES:
+        (OUT / name).mkdir(parents=True)
+        for bench in BENCHES:
+            print(f"{name}: {bench}", flush=True)
+            results.append((name, about, bench) + passive_case(name, corner, swaps, bench, benches, corners))
+
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "This file is generated by ``bench/crossings.py`` (``make crossings``). Do not edit it by hand.",
+        "",
+        "Each block's shortest bench was run once, outside CI, at the crossings that the specification's "
+        "supply and temperature ranges allow beyond the five corners, and with the passives at the corner "
+        "opposite to the transistors. Every figure is from the schematic. A figure that a row of "
+        "``signoff/rx_chain.toml`` reads is judged against that row's limit; rows judged at tt alone "
+        "are marked so.",
+        "",
+    ]
+    failed = []
+    for name, about, bench, command, figures in results:
+        title = f"{name}: {bench}"
+        lines += [title, "-" * len(title), "", f"{about[0].upper()}{about[1:]}.", "", f"``{command}``", ""]
+        if figures is None or not figures:
+            failed.append(title)
+            lines += ["The run failed or printed no figure, so this case is open.", ""]
+            continue
+        body = []
+        for figure, value in figures.items():
+            reading = rows_reading(bench, figure, rows)
+            if not reading:
+                body.append((figure, f"{value:.4g}", "", "", ""))
+            for row in reading:
+                verdict = status(value, row)
+                if "corners" in row:
+                    verdict += ", row at " + " ".join(row["corners"]) + " only"
+                elif verdict == "missed":
+                    failed.append(f"{title} {row['name']}")
+                body.append((figure, f"{value:.4g}", row["name"], limit_text(row), verdict))
+        table(lines, ("figure", "value", "row", "limit", "status"), body)
+
+    lines += ["Summary", "-------", ""]
+    if failed:
+        lines += ["These cases missed a row or did not run:", ""] + [f"- {item}" for item in failed] + [""]
+    else:
+        lines += ["Every case ran, and every figure that a row reads met its limit.", ""]
+    DOCUMENT.write_text("\n".join(lines))
+    print(f"wrote {DOCUMENT.relative_to(ROOT)}; {len(failed)} open")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
