@@ -136,6 +136,7 @@ def main():
     args = parser.parse_args()
     build = ROOT / args.build
     build.mkdir(parents=True, exist_ok=True)
+    subprocess.run([sys.executable, str(ROOT / "bench" / "vga_swept.py")], check=True)
     (build / "vga_r1.toml").write_text(CONFIG)
 
     # two simulations at a time

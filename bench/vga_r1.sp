@@ -1,5 +1,5 @@
 vga_r1: Lg, Cx and tuning span swept together over vctrl 0 to 1.2 V
-.include $ROOT/netlist/vga.sp
+.include $ROOT/build/swept/vga_swept.sp
 
 .param vctrl_v = 1.2
 .param lg_pick = 19p
@@ -16,7 +16,7 @@ Vctrl ctrl_src 0 {vctrl_v}
 Rctrl ctrl_src vctrl 1k
 Iref vdd iref 100u
 
-Xvga in_port out_port vctrl iref vdd 0 vga lg={lg_pick} cxw={cx_side} noff={off_fingers} rvl={rv_length}
+Xvga in_port out_port vctrl iref vdd 0 vga_swept lg={lg_pick} cxw={cx_side} noff={off_fingers} rvl={rv_length}
 
 .options method=gear reltol=1e-4
 

@@ -1,14 +1,14 @@
 * Three-stage VGA: common-emitter input stage, phase-compensated cascode
 * tuning stage, common-emitter output stage with an L-match to 50 ohm.
-* lg, cxw (side of the square Cx) and the span settings rvl and noff are
-* parameters so that bench/vga_r1.sp can sweep them together.
-.subckt vga in out vctrl iref vdd gnd lg=50p cxw=2.2u rvl=5.6u noff=1
+* lg is a parameter so that the Lg sweep can reach it. The cores take none,
+* because their extracted netlists have none.
+.subckt vga in out vctrl iref vdd gnd lg=50p
 
 * CORES
 Xin bias_in in_base in_emit in_coll in_feed vdd gnd vga_input
-Xtune bias_tune vcas tune_base tune_emit tune_coll tune_feed vdd gnd vga_tune cxw={cxw}
+Xtune bias_tune vcas tune_base tune_emit tune_coll tune_feed vdd gnd vga_tune
 Xout bias_out out_base out_emit out_coll out_feed vdd gnd vga_output
-Xbias iref vctrl bias_in bias_tune bias_out vcas vdd gnd vga_bias rvl={rvl} noff={noff}
+Xbias iref vctrl bias_in bias_tune bias_out vcas vdd gnd vga_bias
 
 * INPUT MATCH
 Xcbin in in_pad cap_cmim w=11.5u l=11.5u $ 200 fF block, 13 ohm at 60 GHz
