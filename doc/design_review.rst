@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The tuning current cannot hold 10% over the corners.
      - moderate
      - The 10% bound holds only the fixed stages and the bias. The tuning current is bounded by what the R1 sweep tolerates.
-     - ``dc`` rows on the tuning current: 0.38 to 0.42 mA at vctrl 0 against 0.2 to 0.6 mA, and 2.70 (ss_cold) to 6.06 mA (ff_hot) at vctrl 1.2 V against 2 to 8 mA. The band comes from ``signoff sim signoff/rx_chain.toml vga_band --corner tt,ss_hot,ff_cold``, which sweeps the low end from 0.2 to 0.8 mA and the high end from 1.5 to 8.7 mA with the VGA alone. It keeps at least 6.7 dB of range with the low end at or under 0.62 mA and the high end at or over 1.86 mA, and the phase spread at most 3.94 deg over the whole sweep.
+     - ``dc`` rows on the tuning current: 0.38 to 0.42 mA at vctrl 0 against 0.2 to 0.6 mA, and 2.70 (ss_cold) to 6.06 mA (ff_hot) at vctrl 1.2 V against 2 to 8 mA. The band comes from ``make band`` (the ``vga_band`` bench on the schematic cores at tt, ss_hot and ff_cold), which sweeps the low end from 0.2 to 0.8 mA and the high end from 1.5 to 8.7 mA with the VGA alone. It keeps at least 6.7 dB of range with the low end at or under 0.62 mA and the high end at or over 1.86 mA, and the phase spread at most 3.94 deg over the whole sweep.
    * - R16
      - Showing that a fault moves the model needed a judge of our own.
      - moderate

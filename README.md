@@ -68,6 +68,7 @@ make steer      # the 32-code steering transient at tt, printing each code's lag
 make test       # pytest, then signoff run signoff/rx_chain.toml
 bash .ci/run    # what CI runs, installing the Python packages first
 make r1         # the Lg, Cx and tuning span sweep, rewriting doc/r1_sweep.rst (outside CI)
+make band       # the tuning current span sweep behind the dc rows' tuning bounds (outside CI)
 make crossings  # each block's shortest bench at the crossings, rewriting doc/crossings.rst (outside CI)
 ```
 
