@@ -1,11 +1,22 @@
-.PHONY: test unit signoff steer r1 band crossings
+.PHONY: test unit layout signoff steer r1 band crossings picture
 
-test: unit signoff
+CORES = vga_input vga_tune vga_output vga_bias
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+test: unit layout signoff
 
 unit:
 	python3 -m pytest -q tests
 
+# Magic draws the cores into build/layout, then the resistors get the layers it leaves off
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/vga_cores.tcl </dev/null > magic.log 2>&1
+	for cell in $(CORES); do python3 layout/resistor_blocks.py build/layout/$$cell.gds; done
+
 signoff:
+	signoff run signoff/vga.toml
 	signoff run signoff/rx_chain.toml
 
 # 32-code steering transient at tt, printing each code's phase and gain
@@ -24,3 +35,7 @@ band:
 # Shortest bench of each block at the supply, temperature and passive crossings, written to doc/crossings.rst
 crossings:
 	python3 bench/crossings.py
+
+# Picture of the drawn cores for the datasheet
+picture: layout
+	python3 layout/picture.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png $(CORES:%=build/layout/%.gds)

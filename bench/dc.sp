@@ -43,32 +43,28 @@ foreach v 0 1.2
   let const.vce_high = max(const.vce_high, vecmax(vce))
   let const.vce_ce_low = min(const.vce_ce_low, vce[1])
 
-  * BASE AND COLLECTOR CURRENT OF EVERY UNIT
-  let input = 0
-  foreach k 1 2 3 4
-    let input = input + @q.xvga.xin.xq{$k}.qnpn13g2[ic]
-    let const.ib_low = min(const.ib_low, @q.xvga.xin.xq{$k}.qnpn13g2[ib])
-  end
-  let tune = 0
-  foreach k 1 2 3 4 5 6 7 8
-    let tune = tune + @q.xvga.xtune.xcb{$k}.qnpn13g2[ic]
-    let const.ib_low = min(const.ib_low, @q.xvga.xtune.xce{$k}.qnpn13g2[ib])
-    let const.ib_low = min(const.ib_low, @q.xvga.xtune.xcb{$k}.qnpn13g2[ib])
-  end
-  let output = 0
-  foreach k 1 2 3 4 5
-    let output = output + @q.xvga.xout.xq{$k}.qnpn13g2[ic]
-    let const.ib_low = min(const.ib_low, @q.xvga.xout.xq{$k}.qnpn13g2[ib])
-  end
-  foreach q q0 q1 qin qout qtune qcas
-    let const.ib_low = min(const.ib_low, @q.xvga.xbias.x{$q}.qnpn13g2[ib])
-  end
+  * BASE CURRENTS
+  * The extracted cores renumber their devices, so each base current is read as the
+  * drop over its base resistor (6 kohm a unit, 1 kohm for the common-base bases)
+  * at the nominal value. Its sign is exact, its size within the rppd corner.
+  * The mirror's own bases (Xq0, Xq1, Xqcas) sit on iref with no resistor.
+  let ib = vector(7)
+  let ib[0] = (v(xvga.bias_in) - v(xvga.in_base))/6k
+  let ib[1] = (v(xvga.bias_tune) - v(xvga.tune_base))/6k
+  let ib[2] = (v(xvga.vcas) - v(xvga.xtune.cbase))/1k/8
+  let ib[3] = (v(xvga.bias_out) - v(xvga.out_base))/6k
+  let ib[4] = (v(xvga.bias_in) - v(xvga.xbias.bin))/6k
+  let ib[5] = (v(xvga.bias_out) - v(xvga.xbias.bout))/6k
+  let ib[6] = (v(xvga.bias_tune) - v(xvga.xbias.btune))/6k
+  let const.ib_low = min(const.ib_low, vecmin(ib))
 
   * STAGE AND BIAS CURRENTS
-  * The bias current is what vdd supplies beyond the three stage collectors.
-  let input_ma = 1000*input
-  let tune_ma = 1000*tune
-  let output_ma = 1000*output
+  * Each stage's current reaches its collectors through its load coil, which the
+  * cores leave outside, and the coil's resistor counts it from the collector end.
+  * The bias current is what vdd supplies beyond the three.
+  let input_ma = -1000*@r.xvga.xl1.rdc[i]
+  let tune_ma = -1000*@r.xvga.xl2.rdc[i]
+  let output_ma = -1000*@r.xvga.xl3.rdc[i]
   let bias_ma = -1000*vdd#branch - input_ma - tune_ma - output_ma
   echo "input_ma = $&input_ma"
   echo "output_ma = $&output_ma"

@@ -79,8 +79,8 @@ end
 echo "k_min = $&const.k_low"
 echo "delta_max = $&const.delta_high"
 
-* OPERATING POINTS, VCE AND BASE CURRENT OF EVERY HBT
-* Units in parallel share all three nodes, so one unit stands for its group.
+* OPERATING POINTS, VCE AND BASE CURRENT OF EVERY HBT GROUP
+* Units in parallel share all three nodes, so one VCE stands for its group.
 let vce_high = 0
 let ib_low = 1
 foreach v 0 1.2
@@ -98,23 +98,23 @@ foreach v 0 1.2
   let vce[7] = v(xvga.bias_out)
   let vce[8] = v(xvga.bias_tune)
   let vce[9] = v(xvga.xbias.sink)
-  let ib = vector(10)
-  let ib[0] = @q.xvga.xin.xq1.qnpn13g2[ib]
-  let ib[1] = @q.xvga.xtune.xce1.qnpn13g2[ib]
-  let ib[2] = @q.xvga.xtune.xcb1.qnpn13g2[ib]
-  let ib[3] = @q.xvga.xout.xq1.qnpn13g2[ib]
-  let ib[4] = @q.xvga.xbias.xq0.qnpn13g2[ib]
-  let ib[5] = @q.xvga.xbias.xq1.qnpn13g2[ib]
-  let ib[6] = @q.xvga.xbias.xqin.qnpn13g2[ib]
-  let ib[7] = @q.xvga.xbias.xqout.qnpn13g2[ib]
-  let ib[8] = @q.xvga.xbias.xqtune.qnpn13g2[ib]
-  let ib[9] = @q.xvga.xbias.xqcas.qnpn13g2[ib]
+  * Devices are renumbered in the extracted cores, so base currents are read as
+  * the drop over each base resistor at its nominal value, and stage currents
+  * through the load coils (as in the dc bench).
+  let ib = vector(7)
+  let ib[0] = (v(xvga.bias_in) - v(xvga.in_base))/6k
+  let ib[1] = (v(xvga.bias_tune) - v(xvga.tune_base))/6k
+  let ib[2] = (v(xvga.vcas) - v(xvga.xtune.cbase))/1k/8
+  let ib[3] = (v(xvga.bias_out) - v(xvga.out_base))/6k
+  let ib[4] = (v(xvga.bias_in) - v(xvga.xbias.bin))/6k
+  let ib[5] = (v(xvga.bias_out) - v(xvga.xbias.bout))/6k
+  let ib[6] = (v(xvga.bias_tune) - v(xvga.xbias.btune))/6k
   print vce ib
   let const.vce_high = max(const.vce_high, vecmax(vce))
   let const.ib_low = min(const.ib_low, vecmin(ib))
-  let input_ma = 4000*@q.xvga.xin.xq1.qnpn13g2[ic]
-  let tune_ma = 8000*@q.xvga.xtune.xcb1.qnpn13g2[ic]
-  let output_ma = 5000*@q.xvga.xout.xq1.qnpn13g2[ic]
+  let input_ma = -1000*@r.xvga.xl1.rdc[i]
+  let tune_ma = -1000*@r.xvga.xl2.rdc[i]
+  let output_ma = -1000*@r.xvga.xl3.rdc[i]
   let bias_ma = -1000*vdd#branch - input_ma - tune_ma - output_ma
   echo "vctrl $v V: stages $&input_ma, $&tune_ma, $&output_ma mA, bias $&bias_ma mA"
   if $v = 1.2

@@ -50,3 +50,13 @@ The output L-match was tuned at tt, and S22 reached -5.83 dB at ff_cold and -6.0
 - A 48 pH second interstage coil gave 15.2 dB of VGA gain at tt, but the phase variation at ff_hot rose to 4.23 deg against 5 deg.
 
 The fix is a 460 ohm rppd across the output load coil, output units at 1 mA (a 20-finger reference), the L-match at 150 pH and 43 fF, and the second interstage coil at 46 pH. S22 is now -9.40 dB at ff_cold, the worst corner. The chain's worst gain is unchanged at ss_hot, and the supply power rose from 22.49 to 24.37 mW at tt.
+
+Device probes lost in the extracted cores
+-----------------------------------------
+
+The first run of ``signoff run signoff/vga.toml`` on the drawn cores stopped at every corner with ``no such device or model name q.xvga.xin.xq1.qnpn13g2``. The ``vga`` and ``dc`` benches read each stage's current and each base current from the HBTs' own ``[ic]`` and ``[ib]``, but the extracted netlists number their devices afresh. Both benches now read the node voltages, which keep their names, take each stage's current from the resistor of its load coil (which stays outside the cores), and take each base current from the drop over its base resistor at the resistor's nominal value. The sign of a base current is exact, and its size is within the rppd corner.
+
+Output match detuned by the drawn output core
+---------------------------------------------
+
+With the cores extracted, the chain's output return loss fell from -9.40 to -6.19 dB at ss_cold and -6.55 dB at ss_hot, and from -12.49 to -7.77 dB at tt. The drawn output core adds about 9 fF of wiring on its collector and 9 fF on its feed node, which pulled the L-match's resonance down. The L-match was swept on the extracted cores with the ``vga`` bench (the shunt coil from 115 to 145 pH, the series capacitor from 5.0 to 7.2 um a side) at tt, ss_cold, ss_hot and ff_cold, and 128 pH with a 5.4 um (45 fF) capacitor was kept. The chain's output return loss is now -9.38 dB at ff_cold, its worst corner.

@@ -27,9 +27,9 @@ Xl2 tune_coll tune_feed coil l=46p q=15 cp=2f $ Q 15, gain at ss_hot traded agai
 Xcb2 tune_coll out_base cap_cmim w=11.5u l=11.5u $ 200 fF
 
 * OUTPUT MATCH
-Xl3 out_coll out_feed coil l=150p q=15 cp=2f $ Q 15, shunt arm of the L-match
+Xl3 out_coll out_feed coil l=128p q=15 cp=2f $ Q 15, shunt arm of the L-match, with the extracted output core's 9 fF on coll
 Xle2 out_emit gnd coil l=12p q=15 cp=1f $ Q 15, steadies the output stage
-Xcs out_coll out cap_cmim w=5.3u l=5.3u $ 43 fF, series arm of the L-match
+Xcs out_coll out cap_cmim w=5.4u l=5.4u $ 45 fF, series arm of the L-match
 
 * WIRE LOADS
 Xwin in gnd cparasitic c=5f $ 50 um from the pad
