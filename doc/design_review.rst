@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. The results are from the schematic, made by ``signoff run signoff/rx_chain.toml`` at the five corners, unless a row says otherwise. A later step is named where the covering run does not exist yet.
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. The results were made by ``signoff run signoff/rx_chain.toml`` at the five corners on the schematic cores, before the cores were drawn, unless a row says otherwise. The README's results table gives the rows again with the cores extracted. A later step is named where the covering run does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A Cx fault in a drawn core cannot move the extracted chain.
      - moderate
      - The circuit fault leaves Lg out of ``vga.sp``, which stays schematic.
-     - Comes with the faults and the drawn cores.
+     - The cores are drawn (``layout/vga_cores.tcl``) and ``signoff/rx_chain.toml`` runs every chain row on their extracted netlists, while ``vga.sp`` with its coils stays schematic. ``[[fault]]`` lg_left_out still fails ``spec:vga_phase`` there, in ``signoff run signoff/rx_chain.toml``.
    * - R12
      - With the latch, the last steering window does not fit.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Moving Lg to another emitter leaves the tuning stage without a DC path.
      - serious
      - The slip is Lg left out with the emitter tied to its return.
-     - ``[[fault]]`` lg_left_out (``tests/faults/lg_left_out.patch``) fails ``spec:vga_phase``. Run once at tt, ss_hot and ff_cold: ``vga_sweep`` completed at each, with a phase variation of 4.89, 5.34 and 7.67 deg, so the row fails at ss_hot and ff_cold and Lg off by a decade was not needed. The same fault with the cores extracted comes with the drawn cores.
+     - ``[[fault]]`` lg_left_out (``tests/faults/lg_left_out.patch``) fails ``spec:vga_phase``. Run once at tt, ss_hot and ff_cold: ``vga_sweep`` completed at each, with a phase variation of 4.89, 5.34 and 7.67 deg, so the row fails at ss_hot and ff_cold and Lg off by a decade was not needed. With the cores extracted, the same entry is caught in every ``signoff run signoff/rx_chain.toml``.
    * - R15
      - The tuning current cannot hold 10% over the corners.
      - moderate
