@@ -13,10 +13,11 @@ OUT = ROOT / "build" / "crossings"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
 
 # Shortest bench of each block: the bits alone, the VGA alone, its operating
-# points, and the chain for the rows that only the whole path prints. The VGA's
-# benches have no logic supply, and signoff refuses a setting that a deck never uses.
-BENCHES = ["bits", "vga", "dc", "chain"]
-LOGIC_SUPPLY = {"bits": True, "vga": False, "dc": False, "chain": True}
+# points, and the chain and its gain sweep for the rows that only the whole path
+# prints. The VGA's benches have no logic supply, and signoff refuses a setting
+# that a deck never uses.
+BENCHES = ["bits", "vga", "dc", "chain", "vga_sweep"]
+LOGIC_SUPPLY = {"bits": True, "vga": False, "dc": False, "chain": True, "vga_sweep": True}
 
 SUPPLY_CASES = [
     ("slow_cold", "ss_cold", {"vdd": "1.75", "vdd_logic": "1.32"},

@@ -54,7 +54,7 @@ The project's own rows hold the VGA's operating point and its cascode (design re
 | tuning current at vctrl 1.2 V | dc | 2 to 8 mA | 3.99 mA | 2.70 to 6.06 mA |
 | decay of a kick on the cascode base, vctrl 1.2 V | kick | at most 0.01 | | 3.4e-4 at ff_cold (ff_cold only) |
 
-Three planted faults are caught by the same runs: Lg left out of `vga.sp` fails the phase variation with the cores extracted, a unit slip in the 45 deg bit's shunt capacitor fails the rms phase error, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`. The crossings beyond the corners (slow and cold on the high supply, fast and hot on the low supply, passives against transistors) are in `doc/crossings.rst`. They ran on the schematic cores before the cores were drawn, and every row held.
+Three planted faults are caught by the same runs: Lg left out of `vga.sp` fails the phase variation with the cores extracted, a unit slip in the 45 deg bit's shunt capacitor fails the rms phase error, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`. The crossings beyond the corners (slow and cold on the high supply, fast and hot on the low supply, passives against transistors) are in `doc/crossings.rst`, made by `make crossings` with the cores extracted. Every row held there but one: with ss_hot transistors and bcs passives the chain's phase variation is 6.22 deg against 5 deg, a case listed in `signoff/pending` and not mended yet.
 
 The steering transient agrees with the AC phases within 0.37 deg at tt (`doc/steering.rst`). The tuning stage's Lg, Cx and current span come from the sweep in `doc/r1_sweep.rst`. Each design failure met so far is in `doc/failures.rst`, and `doc/design_review.rst` tracks the review findings.
 
