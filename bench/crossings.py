@@ -43,13 +43,14 @@ def read_toml(path):
 
 
 def configuration():
-    """Benches and rows of the chain's configuration, the locked file included."""
+    """Benches, rows, corners and drawn cells of the chain's configuration, the locked file included."""
     own = read_toml(CONFIG)
     locked = read_toml(own["include"])
     benches = {bench["name"]: bench for bench in own.get("bench", [])}
     rows = locked.get("spec", []) + own.get("spec", [])
     corners = {corner["name"]: corner for corner in locked["corner"]}
-    return benches, rows, corners
+    drawn = [cell["name"] for cell in own.get("cell", []) if cell.get("layout")]
+    return benches, rows, corners, drawn
 
 
 def figures_in(text):
@@ -59,6 +60,11 @@ def figures_in(text):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def simulation(bench, corner, out):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "2",
+            "--out", str(out.relative_to(ROOT))]
 
 
 def run(command, cwd, log, environment=None):
@@ -73,7 +79,7 @@ def run(command, cwd, log, environment=None):
 
 def supply_case(name, corner, settings, bench):
     out = OUT / name / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "2", "--out", str(out.relative_to(ROOT))]
+    command = simulation(bench, corner, out)
     for key, value in settings.items():
         if key != "vdd_logic" or LOGIC_SUPPLY[bench]:
             command += ["--at", f"{key}={value}"]
@@ -91,7 +97,7 @@ def supply_case(name, corner, settings, bench):
 
 def passive_case(name, corner, swaps, bench, benches, corners):
     source = OUT / name / "source" / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "2", "--out", str(source.relative_to(ROOT))]
+    command = simulation(bench, corner, source)
     if run(command, ROOT, OUT / name / f"{bench}.source.log") != 0:
         return " ".join(command), None
     folder = OUT / name / bench
@@ -162,7 +168,7 @@ def table(lines, header, body):
 
 
 def main():
-    benches, rows, corners = configuration()
+    benches, rows, corners, drawn = configuration()
     missing = [bench for bench in BENCHES if bench not in benches]
     if missing:
         raise SystemExit(f"benches not in {CONFIG}: {', '.join(missing)}")
@@ -188,7 +194,10 @@ def main():
         "",
         "Each block's shortest bench was run once, outside CI, at the crossings that the specification's "
         "supply and temperature ranges allow beyond the five corners, and with the passives at the corner "
-        "opposite to the transistors. Every figure is from the schematic. A figure that a row of "
+        "opposite to the transistors. "
+        + (f"The drawn cells ({', '.join(drawn)}) are simulated from their extracted netlists, and every "
+           "other block from its schematic. " if drawn else "Every block is simulated from its schematic. ")
+        + "A figure that a row of "
         "``signoff/rx_chain.toml`` reads is judged against that row's limit; rows judged at tt alone "
         "are marked so.",
         "",
