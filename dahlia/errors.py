@@ -52,3 +52,20 @@ def lowest_gain(s21):
     gain = gain_db(s21)
     code = int(numpy.argmin(gain))
     return float(gain[code]), code
+
+
+# BIT STEPS AND BAND
+
+
+def step_error(reference, shifted, nominal_deg):
+    """Lag of a bit's shifted state against its reference state, less its nominal step."""
+    lag = -numpy.degrees(numpy.angle(numpy.asarray(shifted) / numpy.asarray(reference)))
+    return wrap_deg(lag - nominal_deg)
+
+
+def worst_band_rms_phase_error(s21):
+    """Worst rms phase error of s21 shaped (code, frequency), each frequency referenced to its own code 0."""
+    s21 = numpy.asarray(s21)
+    values = [rms_phase_error(s21[:, index]) for index in range(s21.shape[1])]
+    index = int(numpy.argmax(values))
+    return float(values[index]), index

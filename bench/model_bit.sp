@@ -1,0 +1,33 @@
+model_bit: one bit through its switch driver, between 50 ohm ports, in both states
+.include $ROOT/netlist/bit_wires.sp
+
+.param state = 0
+
+* SUPPLY AND CODE
+* The bit draws nothing from vdd. The source is kept so that every corner runs the same deck.
+Vdd vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd_logic}
+Vcode drive 0 {state*vdd_logic}
+Rcode drive code 500
+Xdriver code ctl ctl_n vdd_logic 0 switch_driver
+
+* BIT
+* bit_under_test is defined by the command around this deck, as one wrapped or bare bit.
+Xbit in out ctl ctl_n 0 bit_under_test
+
+* PORTS
+Vport1 in 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 out 0 dc 0 ac 0 portnum 2 z0 50
+.csparam Rbase=50
+
+.control
+set num_threads=1
+foreach s 0 1
+  alterparam state = $s
+  reset
+  sp lin 8 57g 64g
+  wrs2p bit_{$s}.s2p
+  destroy all
+end
+.endc
+.end
