@@ -60,3 +60,20 @@ Output match detuned by the drawn output core
 ---------------------------------------------
 
 With the cores extracted, the chain's output return loss fell from -9.40 to -6.19 dB at ss_cold and -6.55 dB at ss_hot, and from -12.49 to -7.77 dB at tt. The drawn output core adds about 9 fF of wiring on its collector and 9 fF on its feed node, which pulled the L-match's resonance down. The L-match was swept on the extracted cores with the ``vga`` bench (the shunt coil from 115 to 145 pH, the series capacitor from 5.0 to 7.2 um a side) at tt, ss_cold, ss_hot and ff_cold, and 128 pH with a 5.4 um (45 fF) capacitor was kept. The chain's output return loss is now -9.38 dB at ff_cold, its worst corner.
+
+Phase variation against the cap corner
+--------------------------------------
+
+With the cores extracted, ``make crossings`` gave a chain phase variation over the control span of 6.22 deg for ss_hot transistors and HBTs with bcs resistors and capacitors, against 5 deg, while the five corners stayed at or under 4.25 deg (ff_hot). Lg had been chosen at 50 pH from the sweep of the VGA alone between 50 ohm ports, and in the chain, where the VGA sees the phase shifter's output instead, the same Lg over-compensated at the hot corners. The smaller Cx of the bcs corner pushed the hot case further. Lg was swept in the chain with the cores extracted, with ``signoff sim signoff/rx_chain.toml vga_sweep`` at the five corners and the supply crossings, and the passive crossings run from its decks as ``bench/crossings.py`` does. The table gives the phase variation in deg. 45 pH was not run at the other crossings.
+
+============ ===================== ==================================== ===============================
+Lg (pH)      worst of the corners  ss_hot with bcs passives             worst other crossing
+============ ===================== ==================================== ===============================
+30           3.32 (ss_cold)        2.08                                 3.70 (ss_cold at 1.75 V)
+35           2.69 (ff_hot)         3.25                                 3.04 (ff_hot at 1.55 V)
+40           3.32 (ff_hot)         4.33                                 3.76 (ff_hot at 1.55 V)
+45           3.84 (ff_hot)         5.31
+50           4.25 (ff_hot)         6.21                                 4.86 (ff_hot at 1.55 V)
+============ ===================== ==================================== ===============================
+
+Lg is now 35 pH, which keeps every corner and crossing at or under 3.25 deg. Cx in the drawn core was kept. The smaller Lg also raises the VGA's gain at tt from 14.20 to 14.89 dB and its range, and the chain rows, Rollett K and the kick decay were run again at tt, ss_hot and ff_cold with no row near its limit. With Lg left out the variation is 7.9 to 10.8 deg at the five corners, so the planted fault still fails.

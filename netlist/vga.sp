@@ -2,7 +2,7 @@
 * tuning stage, common-emitter output stage with an L-match to 50 ohm.
 * lg is a parameter so that the Lg sweep can reach it. The cores take none,
 * because their extracted netlists have none.
-.subckt vga in out vctrl iref vdd gnd lg=50p
+.subckt vga in out vctrl iref vdd gnd lg=35p
 
 * CORES
 Xin bias_in in_base in_emit in_coll in_feed vdd gnd vga_input
@@ -20,7 +20,7 @@ Xl1 in_coll in_feed coil l=143p q=15 cp=2f $ Q 15
 Xcb1 in_coll tune_base cap_cmim w=11.5u l=11.5u $ 200 fF
 
 * TUNING STAGE DEGENERATION
-Xlg tune_emit gnd coil l={lg} q=15 cp=1f $ Q 15, emitter lead included
+Xlg tune_emit gnd coil l={lg} q=15 cp=1f $ Q 15, emitter lead included; 35 pH centres the chain's phase spread between ff_hot and ss_hot against bcs passives
 
 * SECOND INTERSTAGE
 Xl2 tune_coll tune_feed coil l=46p q=15 cp=2f $ Q 15, gain at ss_hot traded against phase spread at ff_hot
