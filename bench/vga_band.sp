@@ -2,7 +2,7 @@ vga_band: tuning current span swept at the chosen Lg and Cx, the low end by the 
 .include $ROOT/build/swept/vga_swept.sp
 
 .param vctrl_v = 1.2
-.param lg_pick = 50p
+.param lg_pick = 35p
 .param cx_side = 2.2u
 .param off_fingers = 1
 .param rv_length = 4.3u
