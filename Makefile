@@ -1,9 +1,9 @@
-.PHONY: test unit layout signoff steer r1 band crossings picture
+.PHONY: test unit layout latch signoff steer r1 band crossings picture
 
 CORES = vga_input vga_tune vga_output vga_bias
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-test: unit layout signoff
+test: unit layout latch signoff
 
 unit:
 	python3 -m pytest -q tests
@@ -15,12 +15,22 @@ layout:
 	cd build/layout && $(MAGIC) ../../layout/vga_cores.tcl </dev/null > magic.log 2>&1
 	for cell in $(CORES); do python3 layout/resistor_blocks.py build/layout/$$cell.gds; done
 
+# Yosys maps the state latch onto the kit's cells, and the converter writes it as a subcircuit
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+latch: build/logic/state_latch.sp
+
+build/logic/state_latch.sp: rtl/state_latch.sv synth/state_latch.tcl synth/json_to_spice.py
+	mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -c synth/state_latch.tcl
+	python3 synth/json_to_spice.py --top state_latch build/logic/state_latch.json $(STDCELL) $@
+
 signoff:
 	signoff run signoff/vga.toml
 	signoff run signoff/rx_chain.toml
 
-# 32-code steering transient at tt, printing each code's phase and gain
-steer:
+# 32-code steering transient at tt through the state latch, printing each code's phase and gain
+steer: latch
 	signoff sim signoff/rx_chain.toml steer --corner tt
 
 # Lg, Cx and tuning span sweep at tt, ss_hot and ff_cold, written to doc/r1_sweep.rst

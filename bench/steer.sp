@@ -1,8 +1,9 @@
-steer: codes 0 to 31, back to 0 and one more slot of 0, 2 ns a slot, vctrl 0.6 V
+steer: codes 0 to 31 loaded through the state latch, back to 0 and one more slot of 0, 2 ns a slot, vctrl 0.6 V
 .include $ROOT/netlist/bit_wires.sp
 .include $ROOT/netlist/phase_shifter.sp
 .include $ROOT/netlist/vga.sp
 .include $ROOT/netlist/rx_chain.sp
+.include $ROOT/netlist/dahlia_steer.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -29,6 +30,15 @@ Rcode2 drive2 code2 500
 Rcode1 drive1 code1 500
 Rcode0 drive0 code0 500
 
+* LATCH CONTROL
+* Reset holds the flip-flops at code 0 for the first ns, so the run never starts from whatever
+* state the operating point leaves. Load rises 0.5 ns after each code change, which keeps the
+* slow corner's setup of about 0.19 ns clear.
+Vreset drive_reset 0 pwl(0 0 1n 0 1.05n {vdd_logic})
+Vload drive_load 0 pulse(0 {vdd_logic} 0.5n 50p 50p {1n-50p} 2n)
+Rreset drive_reset rst_n 500
+Rlatch_load drive_load load 500
+
 * GAIN CONTROL
 Vctrl drive_ctrl 0 0.6
 Rctrl drive_ctrl vctrl 1k
@@ -38,21 +48,21 @@ Vrf source 0 dc 0 sin(0 20m 60g 0 0 0)
 Rsource source rf_in 50
 Rload rf_out 0 50
 
-Xchain rf_in rf_out code4 code3 code2 code1 code0 vctrl iref vdd vdd_logic 0 rx_chain
+Xtop rf_in rf_out code4 code3 code2 code1 code0 load rst_n vctrl iref vdd vdd_logic 0 dahlia_steer
 
 .control
 save v(rf_out)
-+ v(xchain.xshifter.xb180.xbit.gate_lp_in) v(xchain.xshifter.xb180.xbit.gate_lp_out) v(xchain.xshifter.xb180.xbit.gate_hp_in) v(xchain.xshifter.xb180.xbit.gate_hp_out)
-+ v(xchain.xshifter.xb22p5.xbit.gate_bypass) v(xchain.xshifter.xb22p5.xbit.gate_shunt) v(xchain.xshifter.xb45.xbit.gate_bypass) v(xchain.xshifter.xb45.xbit.gate_shunt)
-+ v(xchain.xshifter.xb11p25.xbit.gate_bypass) v(xchain.xshifter.xb11p25.xbit.gate_shunt) v(xchain.xshifter.xb90.xbit.gate_lp_in) v(xchain.xshifter.xb90.xbit.gate_lp_out)
-+ v(xchain.xshifter.xb90.xbit.gate_hp_in) v(xchain.xshifter.xb90.xbit.gate_hp_out)
++ v(xtop.xchain.xshifter.xb180.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_lp_out) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_out)
++ v(xtop.xchain.xshifter.xb22p5.xbit.gate_bypass) v(xtop.xchain.xshifter.xb22p5.xbit.gate_shunt) v(xtop.xchain.xshifter.xb45.xbit.gate_bypass) v(xtop.xchain.xshifter.xb45.xbit.gate_shunt)
++ v(xtop.xchain.xshifter.xb11p25.xbit.gate_bypass) v(xtop.xchain.xshifter.xb11p25.xbit.gate_shunt) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_out)
++ v(xtop.xchain.xshifter.xb90.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_hp_out)
 tran 0.5p 68n 0 0.5p
 set wr_singlescale
 set wr_vecnames
 wrdata steer.txt v(rf_out)
-+ v(xchain.xshifter.xb180.xbit.gate_lp_in) v(xchain.xshifter.xb180.xbit.gate_lp_out) v(xchain.xshifter.xb180.xbit.gate_hp_in) v(xchain.xshifter.xb180.xbit.gate_hp_out)
-+ v(xchain.xshifter.xb22p5.xbit.gate_bypass) v(xchain.xshifter.xb22p5.xbit.gate_shunt) v(xchain.xshifter.xb45.xbit.gate_bypass) v(xchain.xshifter.xb45.xbit.gate_shunt)
-+ v(xchain.xshifter.xb11p25.xbit.gate_bypass) v(xchain.xshifter.xb11p25.xbit.gate_shunt) v(xchain.xshifter.xb90.xbit.gate_lp_in) v(xchain.xshifter.xb90.xbit.gate_lp_out)
-+ v(xchain.xshifter.xb90.xbit.gate_hp_in) v(xchain.xshifter.xb90.xbit.gate_hp_out)
++ v(xtop.xchain.xshifter.xb180.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_lp_out) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_out)
++ v(xtop.xchain.xshifter.xb22p5.xbit.gate_bypass) v(xtop.xchain.xshifter.xb22p5.xbit.gate_shunt) v(xtop.xchain.xshifter.xb45.xbit.gate_bypass) v(xtop.xchain.xshifter.xb45.xbit.gate_shunt)
++ v(xtop.xchain.xshifter.xb11p25.xbit.gate_bypass) v(xtop.xchain.xshifter.xb11p25.xbit.gate_shunt) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_out)
++ v(xtop.xchain.xshifter.xb90.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_hp_out)
 .endc
 .end

@@ -101,6 +101,7 @@ def steer(arguments):
         cycles=arguments.cycles,
         rail=arguments.rail,
         guard=arguments.guard,
+        load_delay=arguments.load_delay,
     )
     # A source of amplitude V behind 50 ohm puts V/2 on a matched port, so S21 is the output over V/2.
     gains = result.amplitude_db - 20 * numpy.log10(arguments.source / 2)
@@ -109,6 +110,16 @@ def steer(arguments):
             f"slot {index}: lag {round(lag, 2) % 360:.2f} deg, gain {gain:.2f} dB, "
             f"gates settled at {settled * 1e9:.3f} ns, window from {start * 1e9:.3f} ns"
         )
+
+    # LATEST SETTLING AGAINST THE WINDOWS
+    offsets = result.settled - arguments.slot * numpy.arange(arguments.slots)
+    latest = int(numpy.argmax(offsets))
+    opens = result.window_start[latest] - arguments.slot * latest
+    print(
+        f"latest settling in slot {latest}, {offsets[latest] * 1e9:.3f} ns into the slot, "
+        f"with its window opening {opens * 1e9:.3f} ns into the slot"
+    )
+
     figure("states_in_order", result.states_in_order)
     figure("settle_latest_ns", result.settle_latest * 1e9)
     figure("window_start_earliest_ns", result.window_start_earliest * 1e9)
@@ -159,6 +170,7 @@ def parser():
     command.add_argument("--cycles", type=int, required=True)
     command.add_argument("--rail", type=float, required=True)
     command.add_argument("--guard", type=float, required=True)
+    command.add_argument("--load-delay", type=float, default=0.0, help="load edge after each code change, in s")
     command.add_argument("--source", type=float, required=True, help="RF source amplitude in V, behind 50 ohm")
     command.set_defaults(run=steer)
 

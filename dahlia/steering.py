@@ -6,6 +6,9 @@ from dahlia.errors import wrap_deg
 
 BAND = 0.01  # of the logic rail, either rail
 STEP_MAX_DEG = 22.5
+# An advance under 1 deg is taken as none. With the latch never loading, the lag still
+# moves by up to 0.02 deg between windows, and that noise would count as steps.
+STEP_MIN_DEG = 1.0
 LEVEL_DB = 3.0
 
 
@@ -39,7 +42,7 @@ def correlate(time, value, frequency, start, stop):
     return numpy.hypot(in_phase, quadrature), numpy.degrees(numpy.arctan2(-quadrature, in_phase))
 
 
-def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, guard):
+def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, guard, load_delay=0.0):
     gates = numpy.atleast_2d(gates)
     if slots < 3:
         raise ValueError("steering needs at least three slots")
@@ -55,9 +58,12 @@ def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, 
     margins = []
 
     # WINDOW PER SLOT
+    # The gates move only on a load edge, so each slot's edges are sought from its own load
+    # edge to the next. Slow gates may then settle past the slot's end and still be timed.
     for index in range(slots):
         begin = index * slot
-        inside = numpy.flatnonzero((time >= begin) & (time < begin + slot))
+        search = begin + load_delay
+        inside = numpy.flatnonzero((time >= search) & (time < search + slot))
         if inside.size == 0:
             raise ValueError(f"slot {index}: no samples (record ends at {end * 1e9:.3f} ns)")
 
@@ -67,7 +73,7 @@ def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, 
             # wanders back across the band edge still counts as settling.
             first, last = moving[0], moving[-1]
             if last == inside[-1]:
-                raise ValueError(f"slot {index}: gates settle after the slot ends at {(begin + slot) * 1e9:.3f} ns")
+                raise ValueError(f"slot {index}: gates settle after the next load edge at {(search + slot) * 1e9:.3f} ns")
             settled = time[last + 1]
             settle_times.append(settled - time[first])
         else:
@@ -99,7 +105,7 @@ def measure_steering(time, output, gates, frequency, slot, slots, cycles, rail, 
     for index in range(slots - 2):
         advance = wrap_deg(lag[index + 1] - lag[index])
         levels_ok = abs(level[index] - mean_level) <= LEVEL_DB and abs(level[index + 1] - mean_level) <= LEVEL_DB
-        if 0 < advance < STEP_MAX_DEG and levels_ok:
+        if STEP_MIN_DEG < advance < STEP_MAX_DEG and levels_ok:
             count += 1
 
     starts = window_start[1:] - slot * numpy.arange(1, slots)

@@ -16,32 +16,32 @@ TAU = 20e-12  # gate RC
 CODES = list(range(32)) + [0, 0]
 
 
-def record(lags=None, levels_db=None, taus=None):
+def record(lags=None, levels_db=None, taus=None, delay=DELAY, codes=CODES):
     """Time, RF output and five gates for codes 0..31, 0, 0, one slot each."""
-    lags = 11.25 * numpy.array(CODES) if lags is None else numpy.asarray(lags)
+    lags = 11.25 * numpy.array(codes) if lags is None else numpy.asarray(lags)
     levels_db = numpy.full(SLOTS, -6.0) if levels_db is None else numpy.asarray(levels_db)
     taus = numpy.full(SLOTS, TAU) if taus is None else numpy.asarray(taus)
     time = numpy.arange(0, SLOTS * SLOT, STEP)
 
-    bits = numpy.array([[(code >> bit) & 1 for bit in range(5)] for code in CODES]) * RAIL
+    bits = numpy.array([[(code >> bit) & 1 for bit in range(5)] for code in codes]) * RAIL
     gates = numpy.tile(bits[0][:, None], (1, len(time)))
     for index in range(1, SLOTS):
-        edge = index * SLOT + DELAY
+        edge = index * SLOT + delay
         after = time >= edge
         start = gates[:, numpy.searchsorted(time, edge) - 1]
         decay = numpy.exp(-(time[after] - edge) / taus[index])
         gates[:, after] = bits[index][:, None] + (start - bits[index])[:, None] * decay
 
     # the output follows each gate edge by 30 ps
-    slot_of = numpy.clip(numpy.floor((time - DELAY - 30e-12) / SLOT).astype(int), 0, SLOTS - 1)
+    slot_of = numpy.clip(numpy.floor((time - delay - 30e-12) / SLOT).astype(int), 0, SLOTS - 1)
     amplitude = 10 ** (levels_db[slot_of] / 20)
     phase = -numpy.radians(25.0 + lags[slot_of])
     output = amplitude * numpy.cos(2 * numpy.pi * FREQUENCY * time + phase)
     return time, output, gates
 
 
-def measure(time, output, gates):
-    return steering.measure_steering(time, output, gates, FREQUENCY, SLOT, SLOTS, CYCLES, RAIL, GUARD)
+def measure(time, output, gates, load_delay=0.0):
+    return steering.measure_steering(time, output, gates, FREQUENCY, SLOT, SLOTS, CYCLES, RAIL, GUARD, load_delay)
 
 
 # CORRELATION
@@ -128,6 +128,40 @@ def test_gate_wandering_across_the_band_edge_settles_at_its_last_crossing():
     assert result.states_in_order == 32
 
 
+def test_late_gate_edges_open_each_window_after_its_own_edges():
+    # The latch moves the gates a load delay after the code changes, here half the slot.
+    delay = 0.25e-9
+    result = measure(*record(delay=delay), load_delay=0.2e-9)
+    assert result.states_in_order == 32
+    settle = TAU * (numpy.log(100) - numpy.log(1 / 0.99))
+    starts = result.window_start[1:33] - SLOT * numpy.arange(1, 33)
+    assert numpy.allclose(starts, delay + settle, atol=2 * STEP)
+
+
+def test_gates_settling_past_the_slot_end_are_sought_up_to_the_next_load_edge():
+    delay = 0.3e-9
+    taus = numpy.full(SLOTS, TAU)
+    taus[12] = 60e-12
+    time, output, gates = record(taus=taus, delay=delay)
+    with pytest.raises(ValueError, match="slot 12: gates settle after the next load edge at 6.500 ns"):
+        measure(time, output, gates)
+    result = measure(time, output, gates, load_delay=0.25e-9)
+    assert result.states_in_order == 32
+    settle = 60e-12 * (numpy.log(100) - numpy.log(1 / 0.99))
+    assert abs(result.settled[12] - (12 * SLOT + delay + settle)) < 2 * STEP
+    assert result.settled[12] > 13 * SLOT
+
+
+def test_gates_that_never_move_score_zero():
+    # A latch that never loads holds code 0 through every slot, and the lag jitters by hundredths of a degree.
+    codes = [0] * SLOTS
+    jitter = numpy.random.default_rng(3).uniform(-0.02, 0.02, SLOTS)
+    result = measure(*record(lags=jitter, codes=codes))
+    assert result.states_in_order == 0
+    assert numpy.array_equal(result.settled, SLOT * numpy.arange(SLOTS))
+    assert result.settle_latest == 0.0
+
+
 def test_short_record_fails():
     time, output, gates = record()
     keep = time < 33 * SLOT + 0.2e-9
@@ -165,6 +199,21 @@ def test_steer_command(tmp_path, capsys):
     assert printed["states_in_order"] == 32
     assert printed["settle_latest_ns"] == pytest.approx(0.0919, abs=0.002)
     assert printed["window_start_earliest_ns"] == pytest.approx(0.1)
+
+
+def test_steer_command_prints_the_latest_settling(tmp_path, capsys):
+    taus = numpy.full(SLOTS, TAU)
+    taus[9] = 40e-12
+    path = tmp_path / "steer.txt"
+    write_record(path, *record(taus=taus))
+    assert figures.main(steer_arguments(path)) == 0
+    line = [line for line in capsys.readouterr().out.splitlines() if line.startswith("latest settling")]
+    assert len(line) == 1
+    assert line[0].startswith("latest settling in slot 9,")
+    settled = float(line[0].split(", ")[1].split(" ns")[0])
+    opens = float(line[0].split("opening ")[1].split(" ns")[0])
+    assert settled == pytest.approx((DELAY + 40e-12 * numpy.log(99)) * 1e9, abs=0.002)
+    assert opens == pytest.approx(settled, abs=0.002)
 
 
 def test_steer_command_gain_against_the_source(tmp_path, capsys):
