@@ -1,4 +1,4 @@
-.PHONY: test unit layout latch signoff steer r1 band crossings picture
+.PHONY: test unit layout latch signoff steer r1 band crossings picture datasheet model-cases
 
 CORES = vga_input vga_tune vga_output vga_bias
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -49,3 +49,13 @@ crossings:
 # Picture of the drawn cores for the datasheet
 picture: layout
 	python3 layout/picture.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png $(CORES:%=build/layout/%.gds)
+
+# Results table and curves of doc/datasheet.rst, from the last signoff runs of both configurations
+RUN ?= build/signoff
+RUN_NAME ?= signoff run on signoff/rx_chain.toml and signoff/vga.toml
+datasheet:
+	python3 -m dahlia.datasheet $(RUN)/rx_chain --also signoff/vga.toml $(RUN)/vga --table doc/datasheet_results.rst --plots doc/datasheet --title "$(RUN_NAME)"
+
+# Touchstone cases of tests/test_model.py, from the model bench at tt
+model-cases:
+	python3 bench/model_cases.py

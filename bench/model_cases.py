@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write tests/cases/model/ from the model bench at tt, with the bare bits as well:
-python3 bench/model_cases.py"""
 import pathlib
 import shutil
 import subprocess

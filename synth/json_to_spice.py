@@ -1,5 +1,3 @@
-"""Write a mapped Yosys JSON netlist as a SPICE subcircuit of the kit's standard cells."""
-
 import argparse
 import json
 import re

@@ -1,0 +1,222 @@
+import argparse
+import csv
+import pathlib
+import sys
+import tomllib
+
+import numpy
+
+from dahlia import errors, stability, touchstone
+from dahlia.figures import BAND, CODES, VCTRL_MV, WIDE, read_set
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SWEEP_MV = range(0, 1201, 100)
+
+
+# RESULTS TABLE
+
+
+def limits(configuration):
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    rows = {}
+    path = pathlib.Path(configuration)
+    text = tomllib.loads(path.read_text())
+    if "include" in text:
+        rows.update(limits(text["include"]))
+    for row in text.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def read_values(path):
+    """Figures of a signoff run by row and place."""
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["value"] == "":
+                continue
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return values
+
+
+def bound(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def netlist_mark(run, row, where):
+    """E where a run simulated any drawn cell from its extraction, else S, read from the run's cells.spice."""
+    bench = row["figure"].split(".")[0]
+    folder = where.replace("tt sample ", "tt_sample_")
+    cells = run / "spec" / bench / folder / "cells.spice"
+    if not cells.is_file():
+        raise ValueError(f"row {row['name']} at {where}: {cells} missing")
+    headings = [line for line in cells.read_text().splitlines() if line.startswith("* ")]
+    return "E" if any("extracted by Magic" in line for line in headings) else "S"
+
+
+def results_table(configuration, run, model_rows, logic_rows, prefix=""):
+    rows = limits(configuration)
+    values = read_values(run / "spec" / "values.csv")
+    lines = []
+    for name, row in rows.items():
+        cells = {corner: "" for corner in CORNERS}
+        samples = []
+        for where, value in values.get(name, []):
+            if name in logic_rows:
+                text = f"{value:.4g}"
+            elif name in model_rows:
+                text = f"{value:.4g} M"
+            else:
+                text = f"{value:.4g} {netlist_mark(run, row, where)}"
+            if where.startswith("tt sample"):
+                samples.append((value, text))
+            elif where in cells:
+                cells[where] = text
+            else:
+                raise ValueError(f"row {name}: unknown place {where!r}")
+        if samples:
+            pick = max if "max" in row else min
+            sample_text = f"{pick(samples)[1]} (worst of {len(samples)})"
+        else:
+            sample_text = ""
+        if not any(cells.values()) and not samples:
+            cells["tt"] = "not measured"
+        name_text = f"{prefix}{name} (stretch)" if row.get("stretch") else f"{prefix}{name}"
+        lines.append([name_text, bound(row), *cells.values(), sample_text])
+    return lines
+
+
+def rst_table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    body = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
+    body += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)) for line in lines]
+    body.append(rule)
+    return "\n".join(body)
+
+
+# PLOTS
+
+
+def chain_plots(directory, pyplot):
+    s = read_set(directory, "chain_{v}_{k}.s2p", BAND)
+    mid = s[VCTRL_MV.index(600)]
+    ghz = BAND / 1e9
+
+    figure, (phase_axes, gain_axes) = pyplot.subplots(1, 2, figsize=(9, 3.6))
+    for code in CODES:
+        lag = numpy.mod(-numpy.degrees(numpy.angle(mid[code, :, 1, 0]) - numpy.angle(mid[0, :, 1, 0])), 360)
+        if code == 0:
+            lag[:] = 0
+        phase_axes.plot(ghz, lag, color="tab:blue", linewidth=0.8)
+        gain_axes.plot(ghz, errors.gain_db(mid[code, :, 1, 0]), color="tab:red", linewidth=0.8)
+    phase_axes.set(xlabel="frequency (GHz)", ylabel="phase lag against code 0 (deg)", yticks=range(0, 361, 45))
+    gain_axes.set(xlabel="frequency (GHz)", ylabel="gain (dB)")
+    for axes in (phase_axes, gain_axes):
+        axes.grid(alpha=0.3)
+    figure.suptitle("32 codes, vctrl 0.6 V, tt")
+    figure.tight_layout()
+
+    match, match_axes = pyplot.subplots(figsize=(5, 3.6))
+    for code in CODES:
+        for row, color in ((0, "tab:blue"), (1, "tab:green")):
+            match_axes.plot(ghz, errors.gain_db(mid[code, :, row, row]), color=color, linewidth=0.8)
+    match_axes.plot([], [], color="tab:blue", label="S11")
+    match_axes.plot([], [], color="tab:green", label="S22")
+    match_axes.axhline(-7, color="black", linestyle="--", linewidth=0.8)
+    match_axes.set(xlabel="frequency (GHz)", ylabel="return (dB)", title="32 codes, vctrl 0.6 V, tt")
+    match_axes.grid(alpha=0.3)
+    match_axes.legend()
+    match.tight_layout()
+    return figure, match
+
+
+def sweep_plot(run, pyplot):
+    figure, (gain_axes, phase_axes) = pyplot.subplots(1, 2, figsize=(9, 3.6))
+    centre = int(numpy.argmin(numpy.abs(BAND - 60e9)))
+    volts = numpy.array(SWEEP_MV) / 1e3
+    for corner in CORNERS:
+        directory = run / "spec" / "vga_sweep" / corner
+        s21 = numpy.array(
+            [touchstone.read_two_port(directory / f"vga_{mv}.s2p", BAND)[centre, 1, 0] for mv in SWEEP_MV]
+        )
+        phase = numpy.degrees(numpy.unwrap(numpy.angle(s21)))
+        gain_axes.plot(volts, errors.gain_db(s21), marker=".", label=corner)
+        phase_axes.plot(volts, phase - phase[0], marker=".", label=corner)
+    gain_axes.set(xlabel="vctrl (V)", ylabel="gain (dB)")
+    phase_axes.set(xlabel="vctrl (V)", ylabel="phase against vctrl 0 (deg)")
+    for axes in (gain_axes, phase_axes):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle("Chain at code 0, 60 GHz")
+    figure.tight_layout()
+    return figure
+
+
+def stability_plot(run, pyplot):
+    figure, axes = pyplot.subplots(figsize=(5, 3.6))
+    for corner in CORNERS:
+        s = read_set(run / "spec" / "stability" / corner, "stab_{v}_{k}.s2p", WIDE)
+        k, _ = stability.rollett(s)
+        axes.loglog(WIDE / 1e9, k.min(axis=(0, 1)), label=corner)
+    axes.axhline(1, color="black", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="frequency (GHz)", ylabel="Rollett K, least of all codes and vctrl")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    return figure
+
+
+# COMMAND LINE
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dahlia.datasheet")
+    parser.add_argument("run", type=pathlib.Path, help="output folder of signoff run signoff/rx_chain.toml")
+    parser.add_argument("--configuration", default="signoff/rx_chain.toml")
+    parser.add_argument("--table", type=pathlib.Path, required=True, help="reST results table to write")
+    parser.add_argument("--plots", type=pathlib.Path, required=True, help="folder for the PNG plots")
+    parser.add_argument("--title", required=True, help="the run named in the table's caption")
+    parser.add_argument("--also", nargs=2, action="append", default=[], metavar=("CONFIGURATION", "RUN"),
+                        help="another configuration's rows, from its own run, prefixed by its name")
+    arguments = parser.parse_args(argv)
+
+    model_rows = {"model_agreement", "rms_phase_band", "model_rms_phase"}
+    logic_rows = {"logic_bench", "logic_reset", "flow_violations", "slack_slow", "slack_fast"}
+    header = ["row", "limit", *CORNERS, "samples at tt"]
+    lines = results_table(arguments.configuration, arguments.run, model_rows, logic_rows)
+    for configuration, run in arguments.also:
+        prefix = pathlib.Path(configuration).stem + "."
+        lines += results_table(configuration, pathlib.Path(run), model_rows, logic_rows, prefix)
+    arguments.table.write_text(
+        f".. Generated by python3 -m dahlia.datasheet from {arguments.title}. Do not edit.\n\n"
+        + rst_table(header, lines)
+        + "\n"
+    )
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    arguments.plots.mkdir(parents=True, exist_ok=True)
+    states, match = chain_plots(arguments.run / "spec" / "chain" / "tt", pyplot)
+    plots = {
+        "states.png": states,
+        "match.png": match,
+        "vga_sweep.png": sweep_plot(arguments.run, pyplot),
+        "stability.png": stability_plot(arguments.run, pyplot),
+    }
+    for name, figure in plots.items():
+        figure.savefig(arguments.plots / name, dpi=90)
+        pyplot.close(figure)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
