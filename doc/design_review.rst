@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. The results were made by ``signoff run signoff/rx_chain.toml`` at the five corners on the schematic cores, before the cores were drawn, unless a row says otherwise. The README's results table gives the rows again with the cores extracted. A later step is named where the covering run does not exist yet.
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Unless a row says otherwise, the results come from ``signoff run signoff/rx_chain.toml`` at the five corners with the amplifier cores extracted, Lg at 35 pH and the state latch in place (the run named in ``doc/datasheet_results.rst``). Rows marked as schematic-core runs were made before the cores were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - A 70 pH Lg pins the tuning stage's transconductance at HBT currents, leaving about 3 dB of range.
      - serious
-     - Lg, Cx and the current span chosen together from one sweep at tt, ss_hot and ff_cold (``make r1``, table in ``doc/r1_sweep.rst``). Chosen: Lg 50 pH, Cx 7.6 fF, span 0.40 to 3.99 mA at tt.
-     - Sweep run once: range 13.2 / 13.7 / 11.7 dB and phase spread 1.5 / 1.4 / 2.1 deg at tt / ss_hot / ff_cold (VGA alone). In the chain, ``vga_sweep`` gives at least 11.14 dB of range (ss_cold) and at most 3.63 deg of phase variation (ff_hot) over the five corners, against 6 dB and 5 deg.
+     - Lg, Cx and the current span chosen together from one sweep at tt, ss_hot and ff_cold (``make r1``, table in ``doc/r1_sweep.rst``): Lg 50 pH, Cx 7.6 fF, span 0.40 to 3.99 mA at tt. Lg was later re-centred to 35 pH in the chain against the cap corner (``doc/failures.rst``).
+     - The sweep of the VGA alone, run once on the schematic cores, gave range 13.2 / 13.7 / 11.7 dB and phase spread 1.5 / 1.4 / 2.1 deg at tt / ss_hot / ff_cold with 50 pH. In the chain with 35 pH, ``vga_sweep`` gives at least 12.84 dB of range (ss_cold) and at most 2.69 deg of phase variation (ff_hot) over the five corners, against 6 dB and 5 deg, and ``make crossings`` gives at most 3.25 deg at the supply and passive crossings (ss_hot transistors with bcs passives, ``doc/crossings.rst``).
    * - R2
      - With only coils in the DC path, VCE reaches 1.73 V and the base current reverses at ff_hot.
      - serious
@@ -26,32 +26,32 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Slots shorter than the switches' settling, so windows open on the gates' tail at ss_cold.
      - serious
      - 2 ns slots, each window timed from its own slot's gate edges, and the steering measurement fails when a window cannot close before the next gate edge. Drivers upsized to p 16 um / n 8 um.
-     - ``steer`` prints each slot's gate settling time beside its window's start. At ss_cold the latest settling is 1.11 ns after a gate edge (within the 1.2 ns budget, after the bits' gate resistors were resized), every window opens after its gates settle, and every window closes before the next gate edge with 0.57 ns to spare.
+     - ``steer`` prints each slot's gate settling beside its window's start, and through the latch the slowest slot is timed from its own load edge. At ss_cold each gate settles within 1.10 ns of its own edge (within the 1.2 ns budget), a slot's gates span 1.39 ns from the first leaving its rail to the last settling (listed in ``signoff/pending``), every window opens after its gates settle, and the tightest window closes 0.33 ns before the next gate edge.
    * - R4
      - A steering bench that never loads or resets the latch scores 0.
      - serious
      - rst_n low for the first ns, load rising 0.5 ns after each code change.
-     - Comes with the state latch. Until then the code pins drive the switch drivers directly through 500 ohm.
+     - ``steer`` runs through the synthesised latch on the kit's transistor-level cells and reads 32 at every corner. The load-grounded copy is the ``[[fault]]`` load_ground, which reads 0 and fails ``spec:steer_typical``.
    * - R5
      - The bits' phase errors add up past the step from code 31 to 0.
      - serious
      - Per-bit budgets of 0.5 and 1 deg, the sum within 6 deg. The transient's maximum step is set by its agreement with AC.
-     - The small bits first lost up to 5.4 deg at ss_hot through their bypass switches' Ron, and ``steer`` scored 30 there (``doc/failures.rst``). After the re-centring, the ``bits`` bench gives each bit within 1.55 deg of its value at every corner, and the five errors sum to 3.54 deg at most (ss_hot), against 6 deg. ``steer`` scores 32 at every corner. The 180 deg bit misses its 1 deg budget at ss_hot (1.38 deg, listed in ``signoff/pending``). Step choice in ``doc/steering.rst``. The model's print of each bit's error comes with the model.
+     - The bits were re-centred after the small bits lost up to 5.4 deg at ss_hot through their bypass switches' Ron (``doc/failures.rst``). The ``model`` bench prints each bit's phase error and their sum at every corner: the sum is at most 3.54 deg (ss_hot), against 6 deg, and ``steer`` scores 32 at every corner. The 180 deg bit misses its 1 deg budget at ss_hot (1.38 deg) and the 45 deg bit its 0.5 deg budget at ff_hot (1.55 deg), both listed in ``signoff/pending``. Step choice in ``doc/steering.rst``.
    * - R6
      - Interface mismatch between shifter and VGA moves the phase by up to 4.5 deg.
      - serious
      - Each bit matched to 20 dB in both states, the VGA input to 15 dB.
-     - ``rms_phase`` is at most 2.62 deg (ss_hot) over the five corners, and at most 1.25 deg over ten mismatch seeds at tt, against 8 deg. The VGA input is matched to 16.0 dB at tt. Bit matches remain short of 20 dB (worst -12.9 dB, the 90 deg bit at ss_hot, listed in ``signoff/pending``). The cascade against the sum of bit phases comes with the model.
+     - ``rms_phase`` is at most 2.10 deg (ss_hot) over the five corners, and at most 1.41 deg over ten mismatch seeds at tt, against 8 deg. The ``model`` bench prints the full cascade against the plain sum of the 50 ohm bit phases: at most 1.92 deg apart (ss_cold) over the 32 codes and five corners. Bit matches remain short of 20 dB (listed in ``signoff/pending``).
    * - R7
      - The model left out the wire loads between bits.
      - serious
      - Each bit sits in a wrapper (``netlist/bit_wires.sp``) with its port wire loads, used by the chain.
-     - The model and its test with and without the loads come with the model.
+     - ``model_agreement`` at tt: the model lies 4e-6 deg from the chain. ``tests/test_model.py`` cascades the bits with and without their wire loads. Without them the cascade lands 0.72 deg from the chain, inside the 1 deg that the test asks it to miss, because the loads shift every code's phase nearly alike. The test fails and stays in as an expected failure, listed in ``signoff/pending``.
    * - R8
      - The power figure as first defined is negative.
      - moderate
      - P = -vdd I(vdd) - vdd_logic I(vdd_logic) + vdd iref, each term checked positive.
-     - ``tests/test_figures.py`` checks a known resistor and a reversed sign, which fails. ``power`` at tt: 22.49 mW.
+     - ``tests/test_figures.py`` checks a known resistor and a reversed sign, which fails. ``power`` at tt: 24.43 mW against 26 mW.
    * - R9
      - Mirroring 3 to 4 mA from 100 uA runs the RF units at 0.1 mA.
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - 20 points a decade can miss a resonance, and K at the ports cannot see a loop inside the cascode.
      - moderate
      - 200 points a decade, a coil model with a skin-effect branch, a kicked transient of the cascode base.
-     - ``stability``: K at least 163 and delta at most 0.973 (ff_cold) over the five corners. ``tests/test_coil.py`` checks Q against frequency. ``kick`` at ff_cold with vctrl 1.2 V: the cascode base returns without ringing, with a decay ratio of 2.7e-4 against the project's row of 0.01.
+     - ``stability``: K at least 223 and delta at most 0.973 (ff_cold) over the five corners. ``tests/test_coil.py`` checks Q against frequency. ``kick`` at ff_cold with vctrl 1.2 V: the cascode base returns without ringing, with a decay ratio of 3.5e-4 against the project's row of 0.01.
    * - R11
      - A Cx fault in a drawn core cannot move the extracted chain.
      - moderate
@@ -71,24 +71,24 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With the latch, the last steering window does not fit.
      - serious
      - 34 slots of 2 ns, code changing 0.5 ns before load.
-     - ``steer`` runs 34 slots with code 0 in the last two. The latch timing comes with the latch.
+     - ``steer`` runs 34 slots with code 0 in the last two, through the latch, with load rising 0.5 ns after each code change. At ss_cold the latest gates settle 2.21 ns after their code changed (slot 16), past the slot's end, and are still timed from their own load edge; the tightest window closes 0.33 ns before the next gate edge, and ``steer`` reads 32. The flow times the same constraint (``flow/constraint.sdc``) with a 5% derate: slack 0.23 ns at the slow corner and 0.39 ns at the fast corner.
    * - R13
      - Some first-round tests were asked for by no work order.
      - serious
-     - The model bench's prints, the R7 test and the load fault are planned with the model and the latch.
-     - Comes with the model and the latch.
+     - The model bench prints each bit's error, their sum and the cascade against the sum of bit phases, ``tests/test_model.py`` holds the R7 test, and load tied to ground at the top level is a fault that fails steer_typical.
+     - All three run: the prints at every corner in the ``model`` bench (R5, R6 above), the R7 test (a listed miss, R7 above), and the ``[[fault]]`` load_ground, caught in ``signoff run signoff/rx_chain.toml``.
    * - R14
      - Moving Lg to another emitter leaves the tuning stage without a DC path.
      - serious
      - The slip is Lg left out with the emitter tied to its return.
-     - ``[[fault]]`` lg_left_out (``tests/faults/lg_left_out.patch``) fails ``spec:vga_phase``. Run once at tt, ss_hot and ff_cold: ``vga_sweep`` completed at each, with a phase variation of 4.89, 5.34 and 7.67 deg, so the row fails at ss_hot and ff_cold and Lg off by a decade was not needed. With the cores extracted, the same entry is caught in every ``signoff run signoff/rx_chain.toml``.
+     - ``[[fault]]`` lg_left_out (``tests/faults/lg_left_out.patch``) fails ``spec:vga_phase``. Run once at tt, ss_hot and ff_cold: ``vga_sweep`` completed at each, with a phase variation of 4.89, 5.34 and 7.67 deg, so the row fails at ss_hot and ff_cold and Lg off by a decade was not needed (schematic cores, Lg 50 pH). With the cores extracted and Lg at 35 pH, leaving Lg out gives 7.9 to 10.8 deg at the five corners, and the entry is caught in every ``signoff run signoff/rx_chain.toml``.
    * - R15
      - The tuning current cannot hold 10% over the corners.
      - moderate
      - The 10% bound holds only the fixed stages and the bias. The tuning current is bounded by what the R1 sweep tolerates.
-     - ``dc`` rows on the tuning current: 0.38 to 0.42 mA at vctrl 0 against 0.2 to 0.6 mA, and 2.70 (ss_cold) to 6.06 mA (ff_hot) at vctrl 1.2 V against 2 to 8 mA. The band comes from ``make band`` (the ``vga_band`` bench on the schematic cores at tt, ss_hot and ff_cold), which sweeps the low end from 0.2 to 0.8 mA and the high end from 1.5 to 8.7 mA with the VGA alone. It keeps at least 6.7 dB of range with the low end at or under 0.62 mA and the high end at or over 1.86 mA, and the phase spread at most 3.94 deg over the whole sweep.
+     - ``dc`` rows on the tuning current: 0.38 to 0.42 mA at vctrl 0 against 0.2 to 0.6 mA, and 2.71 (ss_cold) to 6.12 mA (ff_hot) at vctrl 1.2 V against 2 to 8 mA. The band comes from ``make band`` (the ``vga_band`` bench on the schematic cores at tt, ss_hot and ff_cold, Lg 35 pH), which sweeps the low end from 0.2 to 0.8 mA and the high end from 1.5 to 8.8 mA with the VGA alone. It keeps at least 7.4 dB of range with the low end at or under 0.62 mA and the high end at or over 1.86 mA. The VGA alone spreads its phase by at most 3.8 deg at tt and ss_hot over the sweep, and by up to 6.2 deg at ff_cold with the high end at 8.8 mA, where the chain's own phase row judges.
    * - R16
      - Showing that a fault moves the model needed a judge of our own.
      - moderate
      - A project row on ``model.rms_phase_deg`` at tt, and a second entry of the bit fault.
-     - Comes with the model.
+     - The ``[[fault]]`` entries bit_cap_unit (``spec:rms_phase``) and bit_cap_unit_model (``spec:model_rms_phase``, a project row at 9 deg) share one patch, and both are caught in ``signoff run signoff/rx_chain.toml``. Under the slip the model's rms phase error was 16.2 deg at tt (one ``signoff sim`` of the model bench on a patched copy, with Lg at 50 pH).

@@ -1,0 +1,87 @@
+dahlia-steer datasheet
+======================
+
+dahlia-steer sets the phase and gain of one receive element of a 60 GHz phased array on IHP SG13G2. The RF path is a passive 5-bit switch-type phase shifter followed by a three-stage npn13G2 variable gain amplifier. The shifter's T-type bits sit in the order 180, 22.5, 45, 11.25 and 90 deg, switched by sg13_lv NMOS devices whose gates swing between 0 and 1.2 V. The amplifier is a common-emitter input stage, a gain-tuning cascode and a common-emitter output stage with an L-match to 50 ohm.
+
+The tuning stage is a phase-compensated cascode. Its gain follows its emitter current, which vctrl sets, and a cap_cmim Cx at the common-base device's base together with the degeneration coil Lg cancels the phase shift that the bias-dependent base-emitter capacitance would cause. The insertion phase therefore stays flat over the gain range without a lookup table.
+
+A state latch of five flip-flops holds the phase code. The code is taken on the rising edge of load and cleared to 00000 while rst_n is low. Code k gives a phase lag of k x 11.25 deg against code 0.
+
+Pins
+----
+
+=========== ========= ===================== ==========================================================
+pin         direction level                 notes
+=========== ========= ===================== ==========================================================
+rf_in       input     50 ohm, DC at 0 V     the switch channels sit at ground through the bits' DC returns
+rf_out      output    50 ohm, AC coupled
+code[4:0]   input     0 / vdd_logic         code[4] is the 180 deg bit, code[0] the 11.25 deg bit
+load        input     0 / vdd_logic         code is taken on the rising edge
+rst_n       input     0 / vdd_logic         asynchronous, low clears the state to 00000
+vctrl       input     0 to 1.2 V            gain control, highest gain at 1.2 V, draws under 50 uA
+iref        input     100 uA into the pin   reference current for the amplifier's bias
+vdd         supply    1.55 to 1.75 V        amplifier
+vdd_logic   supply    1.08 to 1.32 V        latch and switch drivers
+gnd         ground
+=========== ========= ===================== ==========================================================
+
+Operating conditions
+--------------------
+
+===================================== ===================================================
+condition                             range
+===================================== ===================================================
+frequency                             57 to 64 GHz
+vdd                                   1.55 to 1.75 V (1.65 V typical)
+vdd_logic                             1.08 to 1.32 V (1.2 V typical)
+junction temperature                  -40 to 85 C
+iref                                  100 uA
+source and load                       50 ohm
+code setup to the rising edge of load 0.5 ns, as simulated in the steering transient
+===================================== ===================================================
+
+The corners are tt (1.65 V, 1.2 V, 27 C), ss_cold and ss_hot (1.55 V, 1.08 V, -40 and 85 C, wcs resistors, capacitors and HBTs) and ff_cold and ff_hot (1.75 V, 1.32 V, -40 and 85 C, bcs).
+
+Results
+-------
+
+The table holds every row of ``signoff/rx_chain.toml`` and of ``signoff/vga.toml`` at each corner where the row is judged, from the run named in its first line. The samples column is the worst of ten fixed-seed mismatch samples at tt. Every locked row is met at every corner, and so is every row of the project's own.
+
+Each figure is marked by the netlist that made it: S where every block was simulated from its schematic, E where the amplifier cores were simulated from their extracted layout (the phase shifter, the coils and the levels above them stay schematic), and M for the behavioural model, a scikit-rf cascade of the blocks' Touchstone files written at the same corner. The logic rows come from the RTL in Icarus and from the latch's routed layout in the kit's OpenROAD flow, and are run once, so they sit in the tt column.
+
+.. include:: datasheet_results.rst
+
+Behavioural model
+-----------------
+
+The model cascades the two-ports of the five wrapped bits (each bit with its 5 fF port wire loads) in both states and of the VGA at vctrl 0.6 V, in the order of the chain. The ``model`` bench writes their Touchstone files at each corner (``bits/NAME/bit_0.s2p`` and ``bit_1.s2p``, ``vga/vga.s2p``, 57 to 64 GHz in 1 GHz steps), and ``dahlia.model.cascade`` reads them. At tt the model's rms phase error lies within 4e-6 deg of the transistor chain's, because the chain is those same blocks joined port to port. Across 57 to 64 GHz its rms phase error is at most 6.40 deg (ss_cold), against the specification's stretch goal of 10 deg.
+
+State latch
+-----------
+
+The latch is five ``sg13g2_dfrbpq_1`` flip-flops on vdd_logic. Its timing was closed in the kit's OpenROAD flow with load as a 2 ns clock and code arriving 0.5 ns before the rising edge, with a 5% derate. The worst slack is 0.23 ns at the slow corner (1.08 V, 125 C, recovery of rst_n) and 0.39 ns at the fast corner (1.32 V, -40 C). The steering transient loads every code through the latch on transistors at each corner, and the slowest gate settles 2.2 ns after the code changes, at ss_cold.
+
+Curves
+------
+
+The curves below are from the same run, drawn by ``python3 -m dahlia.datasheet``.
+
+.. figure:: datasheet/states.png
+
+   Phase lag and gain of the 32 codes over 57 to 64 GHz at tt, vctrl 0.6 V.
+
+.. figure:: datasheet/vga_sweep.png
+
+   Gain and phase of the chain at code 0 and 60 GHz against vctrl, every corner.
+
+.. figure:: datasheet/match.png
+
+   Input and output return loss of the 32 codes at tt, vctrl 0.6 V.
+
+.. figure:: datasheet/stability.png
+
+   Rollett K from 1 to 100 GHz, the least over the 32 codes and vctrl 0, 0.6 and 1.2 V, every corner.
+
+.. figure:: layout.png
+
+   The drawn amplifier cores: vga_input, vga_tune, vga_output and vga_bias.
