@@ -6,11 +6,10 @@ import tomllib
 
 import numpy
 
-from dahlia import errors, stability, touchstone
-from dahlia.figures import BAND, CODES, VCTRL_MV, WIDE, read_set
+from dahlia import errors, stability
+from dahlia.figures import BAND, CODES, SWEEP_MV, VCTRL_MV, WIDE, read_set, read_sweep
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-SWEEP_MV = range(0, 1201, 100)
 
 
 # RESULTS TABLE
@@ -109,11 +108,9 @@ def chain_plots(directory, pyplot):
     ghz = BAND / 1e9
 
     figure, (phase_axes, gain_axes) = pyplot.subplots(1, 2, figsize=(9, 3.6))
+    lags = errors.phase_lags(mid[:, :, 1, 0])
     for code in CODES:
-        lag = numpy.mod(-numpy.degrees(numpy.angle(mid[code, :, 1, 0]) - numpy.angle(mid[0, :, 1, 0])), 360)
-        if code == 0:
-            lag[:] = 0
-        phase_axes.plot(ghz, lag, color="tab:blue", linewidth=0.8)
+        phase_axes.plot(ghz, lags[code], color="tab:blue", linewidth=0.8)
         gain_axes.plot(ghz, errors.gain_db(mid[code, :, 1, 0]), color="tab:red", linewidth=0.8)
     phase_axes.set(xlabel="frequency (GHz)", ylabel="phase lag against code 0 (deg)", yticks=range(0, 361, 45))
     gain_axes.set(xlabel="frequency (GHz)", ylabel="gain (dB)")
@@ -138,13 +135,9 @@ def chain_plots(directory, pyplot):
 
 def sweep_plot(run, pyplot):
     figure, (gain_axes, phase_axes) = pyplot.subplots(1, 2, figsize=(9, 3.6))
-    centre = int(numpy.argmin(numpy.abs(BAND - 60e9)))
     volts = numpy.array(SWEEP_MV) / 1e3
     for corner in CORNERS:
-        directory = run / "spec" / "vga_sweep" / corner
-        s21 = numpy.array(
-            [touchstone.read_two_port(directory / f"vga_{mv}.s2p", BAND)[centre, 1, 0] for mv in SWEEP_MV]
-        )
+        s21 = read_sweep(run / "spec" / "vga_sweep" / corner)
         phase = numpy.degrees(numpy.unwrap(numpy.angle(s21)))
         gain_axes.plot(volts, errors.gain_db(s21), marker=".", label=corner)
         phase_axes.plot(volts, phase - phase[0], marker=".", label=corner)

@@ -8,6 +8,7 @@ from dahlia import errors, noise, power, stability, steering, touchstone, wrdata
 
 CODES = range(32)
 VCTRL_MV = (0, 600, 1200)
+SWEEP_MV = range(0, 1201, 100)
 BAND = touchstone.linear_grid(57e9, 64e9, 8)
 WIDE = touchstone.decade_grid(1e9, 100e9, 200)
 CENTRE = 60e9
@@ -61,14 +62,18 @@ def chain(arguments):
         print(f"{name} worst at {BAND[f] / 1e9:.0f} GHz, code {k}, vctrl {VCTRL_MV[v]} mV")
 
 
-def vga_sweep(arguments):
-    directory = pathlib.Path(arguments.directory)
-    steps = range(0, 1201, 100)
+def read_sweep(directory):
+    """S21 at 60 GHz of the vga_sweep bench's files, one a vctrl step."""
+    directory = pathlib.Path(directory)
     centre = band_index(CENTRE)
-    s21 = numpy.array([touchstone.read_two_port(directory / f"vga_{mv}.s2p", BAND)[centre, 1, 0] for mv in steps])
+    return numpy.array([touchstone.read_two_port(directory / f"vga_{mv}.s2p", BAND)[centre, 1, 0] for mv in SWEEP_MV])
+
+
+def vga_sweep(arguments):
+    s21 = read_sweep(arguments.directory)
     gain = errors.gain_db(s21)
     phase = numpy.degrees(numpy.unwrap(numpy.angle(s21)))
-    for mv, level, angle in zip(steps, gain, phase):
+    for mv, level, angle in zip(SWEEP_MV, gain, phase):
         print(f"vctrl {mv} mV: gain {level:.2f} dB, phase {angle:.2f} deg")
     figure("range_db", gain.max() - gain.min())
     figure("phase_var_deg", phase.max() - phase.min())
