@@ -42,7 +42,7 @@ The amplifier's three cores and their bias are drawn (`layout/vga_cores.tcl`), a
 | latch routing and DRC violations (OpenROAD flow) | flow | 0 | 0 | (run once) |
 | latch worst slack with a 5% derate, slow and fast Liberty | flow | at least 0 | 0.23 ns slow, 0.39 ns fast | (run once) |
 
-`signoff run signoff/vga.toml` checks the drawn cores alone and ends SIGNOFF PASS: zero DRC errors and an LVS match for all four, and a tuning range of the VGA alone between 50 ohm ports of 12.93 dB at ss_cold, its worst corner, against 6 dB (15.38 dB at tt). The cores take 1149 (vga_input), 2363 (vga_tune), 1357 (vga_output) and 4988 um2 (vga_bias).
+`signoff run signoff/vga.toml` checks the drawn cores alone and ends SIGNOFF PASS: zero DRC errors and an LVS match for all four, and, with the cores extracted, a tuning range of the VGA alone between 50 ohm ports of 12.93 dB at ss_cold, its worst corner, against 6 dB (15.38 dB at tt). The cores take 1149 (vga_input), 2363 (vga_tune), 1357 (vga_output) and 4988 um2 (vga_bias).
 
 ![The drawn cores: vga_input, vga_tune, vga_output and vga_bias](doc/layout.png)
 
@@ -60,11 +60,11 @@ The project's own rows hold the VGA's operating point and its cascode (design re
 | tuning current at vctrl 1.2 V | dc | 2 to 8 mA | 4.02 mA | 2.71 to 6.12 mA |
 | decay of a kick on the cascode base, vctrl 1.2 V | kick | at most 0.01 | | 3.5e-4 at ff_cold (ff_cold only) |
 
-Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, a unit slip in the 45 deg bit's shunt capacitor fails both the chain's rms phase error and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the steering transient at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`. The crossings beyond the corners (slow and cold on the high supply, fast and hot on the low supply, passives against transistors) are in `doc/crossings.rst`, made by `make crossings` with the cores extracted. Every row held there. The chain's phase variation reaches 3.25 deg at its worst crossing (ss_hot transistors with bcs passives), which missed at 6.22 deg before Lg was re-centred.
+Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, a unit slip in the 45 deg bit's shunt capacitor fails both the chain's rms phase error and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the steering transient at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`. The crossings beyond the corners (slow and cold on the high supply, fast and hot on the low supply, passives against transistors) are in `doc/crossings.rst`, made by `make crossings` with the cores extracted. Every row held there. The chain's phase variation reaches 3.25 deg at its worst crossing (ss_hot transistors with bcs passives), which missed at 6.22 deg in the previous `make crossings`, before Lg was re-centred.
 
-One test is a listed miss: the bits cascaded without their wire loads should miss the chain's rms phase error by more than 1 deg (design review R7), but land 0.72 deg from it at tt, because the loads shift every code's phase nearly alike. It stays in `tests/test_model.py` as an expected failure and in `signoff/pending`.
+One test is a listed miss: the bits cascaded without their wire loads should miss the chain's rms phase error by more than 1 deg (design review R7), but land 0.72 deg from it at tt (model against the chain with the cores extracted, from `make model-cases`), because the loads shift every code's phase nearly alike. It stays in `tests/test_model.py` as an expected failure and in `signoff/pending`.
 
-The steering transient agrees with the AC phases within 0.37 deg at tt (`doc/steering.rst`). Lg was re-centred from 50 to 35 pH in the chain against the cap corner (`doc/failures.rst`), after Cx and the tuning current span had been chosen in the sweep of the VGA alone (`doc/r1_sweep.rst`, which still records the 50 pH choice of that sweep). Each design failure met so far is in `doc/failures.rst`, and `doc/design_review.rst` tracks the review findings.
+The steering transient agreed with the AC phases within 0.37 deg at tt in the run that chose its time step, on the schematic before the cores were drawn and the latch was placed (`doc/steering.rst`). Lg was re-centred from 50 to 35 pH in the chain against the cap corner (`doc/failures.rst`), after Cx and the tuning current span had been chosen in the sweep of the VGA alone (`doc/r1_sweep.rst`, which still records the 50 pH choice of that sweep). Each design failure met so far is in `doc/failures.rst`, and `doc/design_review.rst` tracks the review findings.
 
 ## Tools
 
