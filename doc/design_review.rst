@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With only coils in the DC path, VCE reaches 1.73 V and the base current reverses at ff_hot.
      - serious
      - rppd collector feeds bypassed by cap_cmim, low-impedance base feeds.
-     - ``dc`` bench with the project's rows, at vctrl 0 and 1.2 V: largest VCE 1.31 V (ff_cold) against 1.5 V, smallest base current 18 nA (ff_cold) against 5 nA, the cascode's common-emitter units at 0.49 V or more (ss_cold). Met at every corner.
+     - ``dc`` bench with the project's rows, at vctrl 0 and 1.2 V: largest VCE 1.31 V (ff_cold) against 1.5 V, smallest base current 16 nA (ff_cold) against 5 nA, the cascode's common-emitter units at 0.49 V or more (ss_cold). Met at every corner.
    * - R3
      - Slots shorter than the switches' settling, so windows open on the gates' tail at ss_cold.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Mirroring 3 to 4 mA from 100 uA runs the RF units at 0.1 mA.
      - moderate
      - iref scaled up in DC-only devices, then one reference unit a stage at the stage's own density, mirrored by unit count.
-     - ``dc`` rows: the input stage stays within 2.92 to 3.25 mA, the output stage within 4.80 to 5.35 mA and the bias within 1.95 to 2.05 mA over the five corners, all within 10% of tt. The bias draws 2.00 mA at tt against the 1.5 mA budget (listed in ``signoff/pending``), and ``power`` at tt is 24.37 mW against 26 mW.
+     - ``dc`` rows: the input stage stays within 2.91 to 3.24 mA, the output stage within 4.79 to 5.34 mA and the bias within 1.97 to 2.07 mA over the five corners, all within 10% of tt. The bias draws 2.02 mA at tt against the 1.5 mA budget (listed in ``signoff/pending``), and ``power`` at tt is 24.43 mW against 26 mW.
    * - R10
      - 20 points a decade can miss a resonance, and K at the ports cannot see a loop inside the cascode.
      - moderate
