@@ -7,19 +7,28 @@ from scipy.constants import Boltzmann, zero_Celsius
 from dahlia.files import complete_text
 
 SOURCE_OHM = 50.0
+STANDARD_KELVIN = 290.0
 
 
 def noise_figure_db(input_noise, temperature_c, source_ohm=SOURCE_OHM):
     """Noise figure from ngspice's input-referred noise density in V/sqrt(Hz).
 
-    The density already holds the source resistor's own noise, so it is
-    divided by that resistor's thermal noise alone.
+    The density holds the source resistor's own noise at the simulation
+    temperature. That share is taken out, and what the circuit adds is
+    referred to the source's noise at the standard 290 K.
     """
     input_noise = numpy.asarray(input_noise, dtype=float)
     if numpy.any(~(input_noise > 0)):
         raise ValueError("input noise density must be positive")
-    source = 4 * Boltzmann * (temperature_c + zero_Celsius) * source_ohm
-    return 10 * numpy.log10(input_noise**2 / source)
+    kelvin = numpy.asarray(temperature_c, dtype=float) + zero_Celsius
+    if numpy.any(~(kelvin > 0)):
+        raise ValueError(f"simulation temperature {temperature_c} C is below absolute zero")
+    source = 4 * Boltzmann * kelvin * source_ohm
+    standard = 4 * Boltzmann * STANDARD_KELVIN * source_ohm
+    added = input_noise**2 - source
+    if numpy.any(added < -1e-6 * source):
+        raise ValueError("input noise density is below the source resistor's own noise")
+    return 10 * numpy.log10(1 + numpy.maximum(added, 0.0) / standard)
 
 
 def read_table(path, codes):

@@ -1,8 +1,12 @@
+import pathlib
+
 import numpy
 import pytest
 from scipy.constants import Boltzmann
 
 from dahlia import errors, noise, power, stability
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 CODES = numpy.arange(32)
 
@@ -100,9 +104,36 @@ def test_unstable_two_port():
 
 
 def test_noise_figure_known_values():
-    source = 4 * Boltzmann * 300.15 * 50
+    source = 4 * Boltzmann * 290.0 * 50
     density = numpy.sqrt(source * numpy.array([1.0, 10.0, 2.0]))
-    assert numpy.allclose(noise.noise_figure_db(density, 27.0), [0.0, 10.0, 10 * numpy.log10(2)])
+    assert numpy.allclose(noise.noise_figure_db(density, 16.85), [0.0, 10.0, 10 * numpy.log10(2)])
+
+
+def test_noise_figure_referred_to_290_kelvin():
+    # At 85 C the source resistor is noisier than the standard source, so its own share is
+    # taken at 358.15 K and the added noise is referred to 290 K.
+    density = numpy.sqrt(4 * Boltzmann * 358.15 * 50 * 10.0)
+    expected = 10 * numpy.log10(1 + 9 * 358.15 / 290)
+    assert noise.noise_figure_db(density, 85.0) == pytest.approx(expected, abs=1e-9)
+    assert noise.noise_figure_db(density, 85.0) > 10.5
+
+
+def test_noise_figure_of_a_matched_attenuator():
+    # 10 dB pi attenuator between 50 ohm ports with a noiseless load, simulated by
+    # ngspice at 16.85 C (290 K) and at 85 C (tests/cases/attenuator.sp)
+    rows = numpy.loadtxt(CASES / "attenuator.txt", ndmin=2)
+    assert rows[:, 0].tolist() == [16.85, 85.0]
+    standard, hot = noise.noise_figure_db(rows[:, 1], rows[:, 0])
+    assert standard == pytest.approx(10.0, abs=0.01)
+    assert hot == pytest.approx(10 * numpy.log10(1 + 9 * 358.15 / 290), abs=0.01)
+
+
+def test_noise_figure_below_source_noise():
+    source = 4 * Boltzmann * 300.15 * 50
+    with pytest.raises(ValueError):
+        noise.noise_figure_db(numpy.sqrt(0.5 * source), 27.0)
+    with pytest.raises(ValueError):
+        noise.noise_figure_db(1e-9, -300.0)
 
 
 def test_noise_figure_needs_positive_density():

@@ -258,7 +258,7 @@ def test_noise_figure_worst_code(tmp_path, capsys):
     write_noise(path, factors)
     status, printed, error = run(["noise", path, "--temperature", "27"], capsys)
     assert status == 0, error
-    assert printed == {"nf_db": pytest.approx(10.0, abs=1e-6)}
+    assert printed == {"nf_db": pytest.approx(10 * numpy.log10(1 + 9 * 300.15 / 290), abs=1e-4)}
     figures.main(["noise", str(path), "--temperature", "27"])
     assert "worst noise figure at code 13" in capsys.readouterr().out
 
@@ -267,9 +267,9 @@ def test_noise_figure_uses_kelvin(tmp_path, capsys):
     path = tmp_path / "noise.txt"
     write_noise(path, numpy.full(32, 10.0), temperature_c=85.0)
     status, printed, error = run(["noise", path, "--temperature", "85"], capsys)
-    assert printed["nf_db"] == pytest.approx(10.0, abs=1e-6)
+    assert printed["nf_db"] == pytest.approx(10 * numpy.log10(1 + 9 * 358.15 / 290), abs=1e-4)
     status, printed, error = run(["noise", path, "--temperature", "-40"], capsys)
-    assert printed["nf_db"] == pytest.approx(10 + 10 * numpy.log10(358.15 / 233.15), abs=1e-4)
+    assert printed["nf_db"] == pytest.approx(10 * numpy.log10(1 + (10 * 358.15 - 233.15) / 290), abs=1e-4)
 
 
 def test_noise_file_faults(tmp_path, capsys):
