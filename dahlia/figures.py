@@ -4,7 +4,7 @@ import sys
 
 import numpy
 
-from dahlia import errors, noise, power, stability, steering, touchstone, wrdata
+from dahlia import errors, noise, power, ratings, stability, steering, touchstone, wrdata
 
 CODES = range(32)
 VCTRL_MV = (0, 600, 1200)
@@ -141,6 +141,22 @@ def noise_figures(arguments):
     print(f"worst noise figure at code {codes[worst]}")
 
 
+def rating_figures(arguments):
+    directory = pathlib.Path(arguments.directory)
+    devices = ratings.read_devices(directory / "listing.txt")
+    files = sorted(directory.glob("op_*.raw"))
+    if len(files) != arguments.points:
+        raise ValueError(f"{directory}: {len(files)} operating points, expected {arguments.points}")
+    points = {path.stem: ratings.read_operating_point(path) for path in files}
+    worst, checked, blocks = ratings.worst_pairs(devices, points)
+    print(f"{checked} MOS devices in the blocks on vdd: {', '.join(blocks)}")
+    for kind in sorted(worst):
+        item = worst[kind]
+        print(f"{kind}: {item.volts:.4f} V across {item.pair} of {item.device} at {item.point}")
+        figure(f"{kind}_worst_v", item.volts)
+    figure("devices_checked", checked)
+
+
 # COMMAND LINE
 
 
@@ -178,6 +194,11 @@ def parser():
     command.add_argument("--load-delay", type=float, default=0.0, help="load edge after each code change, in s")
     command.add_argument("--source", type=float, required=True, help="RF source amplitude in V, behind 50 ohm")
     command.set_defaults(run=steer)
+
+    command = commands.add_parser("ratings")
+    command.add_argument("directory")
+    command.add_argument("--points", type=int, required=True, help="operating points the deck writes")
+    command.set_defaults(run=rating_figures)
 
     command = commands.add_parser("noise")
     command.add_argument("file")
