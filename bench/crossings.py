@@ -1,23 +1,28 @@
 #!/usr/bin/env python3
+import csv
 import os
 import re
 import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/rx_chain.toml"
 OUT = ROOT / "build" / "crossings"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
+RECORD = OUT / "figures.csv"
+WORKERS = 3
 
 # Shortest bench of each block: the bits alone, the VGA alone, its operating
 # points, and the chain and its gain sweep for the rows that only the whole path
 # prints. The VGA's benches have no logic supply, and signoff refuses a setting
 # that a deck never uses.
-BENCHES = ["bits", "vga", "dc", "chain", "vga_sweep"]
-LOGIC_SUPPLY = {"bits": True, "vga": False, "dc": False, "chain": True, "vga_sweep": True}
+BENCHES = ["bits", "vga", "dc", "chain", "vga_sweep", "rail_dc", "rail_loop"]
+LOGIC_SUPPLY = {"bits": True, "vga": False, "dc": False, "chain": True, "vga_sweep": True,
+                "rail_dc": False, "rail_loop": False, "steer": True}
 
 SUPPLY_CASES = [
     ("slow_cold", "ss_cold", {"vdd": "1.75", "vdd_logic": "1.32"},
@@ -25,6 +30,12 @@ SUPPLY_CASES = [
     ("fast_hot", "ff_hot", {"vdd": "1.55", "vdd_logic": "1.08"},
      "fast transistors and bcs passives at 85 C on the low supplies"),
 ]
+
+# The chain at every corner with the logic supply at each end of its range, and the
+# steering transient at the two corners where the logic supply moved the phase most.
+LOGIC_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+LOGIC_ENDS = ["1.08", "1.32"]
+STEERING_CORNERS = ["ss_cold", "ff_hot"]
 
 # Each takes the named corner's deck and swaps its resistor and capacitor libraries.
 PASSIVE_CASES = [
@@ -174,17 +185,42 @@ def main():
         raise SystemExit(f"benches not in {CONFIG}: {', '.join(missing)}")
     shutil.rmtree(OUT, ignore_errors=True)
 
-    results = []
+    cases = []
     for name, corner, settings, about in SUPPLY_CASES:
-        (OUT / name).mkdir(parents=True)
         for bench in BENCHES:
-            print(f"{name}: {bench}", flush=True)
-            results.append((name, about, bench) + supply_case(name, corner, settings, bench))
+            cases.append((name, about, bench, lambda n=name, c=corner, s=settings, b=bench: supply_case(n, c, s, b)))
+    for corner in LOGIC_CORNERS:
+        for end in LOGIC_ENDS:
+            name = f"logic_{corner}_{end.replace('.', 'v')}"
+            about = f"{corner} with the logic supply at {end} V"
+            cases.append((name, about, "chain",
+                          lambda n=name, c=corner, e=end: supply_case(n, c, {"vdd_logic": e}, "chain")))
+    for corner in STEERING_CORNERS:
+        for end in LOGIC_ENDS:
+            name = f"steer_{corner}_{end.replace('.', 'v')}"
+            about = f"steering through the latch at {corner} with the logic supply at {end} V"
+            cases.append((name, about, "steer",
+                          lambda n=name, c=corner, e=end: supply_case(n, c, {"vdd_logic": e}, "steer")))
     for name, corner, swaps, about in PASSIVE_CASES:
-        (OUT / name).mkdir(parents=True)
         for bench in BENCHES:
+            cases.append((name, about, bench,
+                          lambda n=name, c=corner, w=swaps, b=bench: passive_case(n, c, w, b, benches, corners)))
+
+    for name, *_ in cases:
+        (OUT / name).mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [(name, about, bench, pool.submit(job)) for name, about, bench, job in cases]
+        results = []
+        for name, about, bench, future in futures:
+            results.append((name, about, bench) + future.result())
             print(f"{name}: {bench}", flush=True)
-            results.append((name, about, bench) + passive_case(name, corner, swaps, bench, benches, corners))
+
+    with open(RECORD, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["case", "bench", "figure", "value"])
+        for name, about, bench, command, figures in results:
+            for figure, value in (figures or {}).items():
+                writer.writerow([name, bench, figure, repr(value)])
 
     lines = [
         "Crossings",

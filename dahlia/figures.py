@@ -95,25 +95,39 @@ def power_figures(arguments):
 
 
 def steer(arguments):
-    _, rows = wrdata.read_columns(arguments.file, min_columns=3)
+    # With --rail-column the column after the output is the gate rail itself, and every
+    # gate is judged against that rail sample by sample.
+    _, rows = wrdata.read_columns(arguments.file, min_columns=4 if arguments.rail_column else 3)
+    time = rows[:, 0]
+    if arguments.rail_column:
+        rail, gates = rows[:, 2], rows[:, 3:].T
+        if not numpy.all(rail > 0):
+            raise ValueError(f"{arguments.file}: the rail column is not positive throughout")
+    else:
+        rail, gates = arguments.rail, rows[:, 2:].T
     result = steering.measure_steering(
-        rows[:, 0],
+        time,
         rows[:, 1],
-        rows[:, 2:].T,
+        gates,
         frequency=arguments.frequency,
         slot=arguments.slot,
         slots=arguments.slots,
         cycles=arguments.cycles,
-        rail=arguments.rail,
+        rail=rail,
         guard=arguments.guard,
         load_delay=arguments.load_delay,
     )
     # A source of amplitude V behind 50 ohm puts V/2 on a matched port, so S21 is the output over V/2.
     gains = result.amplitude_db - 20 * numpy.log10(arguments.source / 2)
+    # gate levels at the close of each window, once their edges have died away
+    closes = result.window_start + arguments.cycles / arguments.frequency
+    gaps = steering.gate_gaps(time, gates, rail, closes)
+    tops = numpy.interp(closes, time, numpy.broadcast_to(rail, time.shape))
     for index, (lag, gain, settled, start) in enumerate(zip(result.lag_deg, gains, result.settled, result.window_start)):
         print(
             f"slot {index}: lag {round(lag, 2) % 360:.2f} deg, gain {gain:.2f} dB, "
-            f"gates settled at {settled * 1e9:.3f} ns, window from {start * 1e9:.3f} ns"
+            f"gates settled at {settled * 1e9:.3f} ns, window from {start * 1e9:.3f} ns, "
+            f"rail {tops[index]:.4f} V, gates within {gaps[index] * 1e3:.1f} mV of their rails"
         )
 
     # LATEST SETTLING AGAINST THE WINDOWS
@@ -129,6 +143,9 @@ def steer(arguments):
     figure("settle_latest_ns", result.settle_latest * 1e9)
     figure("window_start_earliest_ns", result.window_start_earliest * 1e9)
     figure("window_margin_ns", result.window_margin * 1e9)
+    if arguments.rail_column:
+        figure("rail_min_v", float(numpy.min(rail)))
+        figure("gate_gap_mv", float(gaps.max()) * 1e3)
 
 
 def noise_figures(arguments):
@@ -189,7 +206,9 @@ def parser():
     command.add_argument("--slot", type=float, required=True)
     command.add_argument("--slots", type=int, required=True)
     command.add_argument("--cycles", type=int, required=True)
-    command.add_argument("--rail", type=float, required=True)
+    rails = command.add_mutually_exclusive_group(required=True)
+    rails.add_argument("--rail", type=float, help="gate rail in V")
+    rails.add_argument("--rail-column", action="store_true", help="the column after the output is the gate rail")
     command.add_argument("--guard", type=float, required=True)
     command.add_argument("--load-delay", type=float, default=0.0, help="load edge after each code change, in s")
     command.add_argument("--source", type=float, required=True, help="RF source amplitude in V, behind 50 ohm")

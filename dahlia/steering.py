@@ -25,10 +25,30 @@ class Steering:
 
 
 def gates_quiet(gates, rail):
-    """True at every sample where all gates sit within the band of a rail."""
+    """True at every sample where all gates sit within the band of a rail.
+
+    The rail is one level, or one level a sample where the gates run from a regulated rail.
+    """
     tolerance = BAND * rail
     near = (numpy.abs(gates) <= tolerance) | (numpy.abs(gates - rail) <= tolerance)
     return near.all(axis=0)
+
+
+def gate_gaps(time, gates, rail, instants):
+    """Largest distance of any gate from the rail it sits nearest, at each instant.
+
+    A gate above half the rail is taken as high and measured against the rail at that
+    instant, and any other gate against ground.
+    """
+    gates = numpy.atleast_2d(gates)
+    rail = numpy.broadcast_to(rail, time.shape)
+    gaps = []
+    for instant in instants:
+        level = numpy.array([numpy.interp(instant, time, gate) for gate in gates])
+        top = numpy.interp(instant, time, rail)
+        high = level > top / 2
+        gaps.append(numpy.where(high, numpy.abs(top - level), numpy.abs(level)).max())
+    return numpy.array(gaps)
 
 
 def correlate(time, value, frequency, start, stop):

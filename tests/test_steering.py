@@ -249,3 +249,45 @@ def test_steer_command_needs_a_gate_column(tmp_path, capsys):
 def test_steer_command_missing_file(tmp_path, capsys):
     assert figures.main(steer_arguments(tmp_path / "absent.txt")) == 1
     assert "absent.txt" in capsys.readouterr().err
+
+
+# REGULATED GATE RAIL
+
+
+def rail_arguments(path):
+    arguments = steer_arguments(path)
+    at = arguments.index("--rail")
+    return arguments[:at] + ["--rail-column"] + arguments[at + 2:]
+
+
+def test_steer_command_against_the_rail_column(tmp_path, capsys):
+    # The rail sags by 9 mV after the code-31 edge and recovers; the gates follow it, and
+    # one gate of slot 20 is left 5 mV short of the rail through that slot's window.
+    time, output, gates = record()
+    rail = numpy.full(time.shape, RAIL)
+    sag = (time > 31 * SLOT) & (time < 31 * SLOT + 0.2e-9)
+    rail[sag] -= 9e-3
+    gates = numpy.where(gates > RAIL / 2, rail, gates)
+    short = (time > 20 * SLOT) & (time < 21 * SLOT) & (gates[2] > RAIL / 2)
+    gates[2, short] -= 5e-3
+    path = tmp_path / "steer.txt"
+    write_record_with_rail(path, time, output, rail, gates)
+    assert figures.main(rail_arguments(path)) == 0
+    printed = figure_lines(capsys.readouterr().out)
+    assert printed["states_in_order"] == 32
+    assert printed["rail_min_v"] == pytest.approx(RAIL - 9e-3)
+    assert printed["gate_gap_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_steer_command_rail_column_must_be_positive(tmp_path, capsys):
+    time, output, gates = record()
+    rail = numpy.full(time.shape, RAIL)
+    rail[100] = 0.0
+    path = tmp_path / "steer.txt"
+    write_record_with_rail(path, time, output, rail, gates)
+    assert figures.main(rail_arguments(path)) == 1
+    assert "rail" in capsys.readouterr().err
+
+
+def write_record_with_rail(path, time, output, rail, gates):
+    write_record(path, time, output, numpy.vstack([rail, gates]))
