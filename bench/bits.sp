@@ -5,15 +5,16 @@ bits: each wrapped bit alone between 50 ohm terminations, in both states
 .param forward = 1
 
 * SUPPLY AND CODE
-* The bits draw nothing from vdd. The source is kept so that the corner's supply is
-* defined and the bench runs at every corner.
+* The drivers sit on the gate rail, as in the phase shifter.
 Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd_logic}
+Xreference vref vdd 0 bandgap
+Xrail vref rail sense sense vdd 0 gate_rail
 Vcode drive 0 {state*vdd_logic}
 
 * BIT180
 Rcode_b180 drive code_b180 500
-Xdriver_b180 code_b180 ctl_b180 ctl_n_b180 vdd_logic 0 switch_driver
+Xdriver_b180 code_b180 ctl_b180 ctl_n_b180 rail 0 switch_driver
 Xb180 b180_in b180_out ctl_b180 ctl_n_b180 0 bit180_wired
 Vin_b180 source_in_b180 0 dc 0 ac {forward}
 Rin_b180 source_in_b180 b180_in 50
@@ -22,7 +23,7 @@ Rout_b180 source_out_b180 b180_out 50
 
 * BIT22P5
 Rcode_b22p5 drive code_b22p5 500
-Xdriver_b22p5 code_b22p5 ctl_b22p5 ctl_n_b22p5 vdd_logic 0 switch_driver
+Xdriver_b22p5 code_b22p5 ctl_b22p5 ctl_n_b22p5 rail 0 switch_driver
 Xb22p5 b22p5_in b22p5_out ctl_b22p5 ctl_n_b22p5 0 bit22p5_wired
 Vin_b22p5 source_in_b22p5 0 dc 0 ac {forward}
 Rin_b22p5 source_in_b22p5 b22p5_in 50
@@ -31,7 +32,7 @@ Rout_b22p5 source_out_b22p5 b22p5_out 50
 
 * BIT45
 Rcode_b45 drive code_b45 500
-Xdriver_b45 code_b45 ctl_b45 ctl_n_b45 vdd_logic 0 switch_driver
+Xdriver_b45 code_b45 ctl_b45 ctl_n_b45 rail 0 switch_driver
 Xb45 b45_in b45_out ctl_b45 ctl_n_b45 0 bit45_wired
 Vin_b45 source_in_b45 0 dc 0 ac {forward}
 Rin_b45 source_in_b45 b45_in 50
@@ -40,7 +41,7 @@ Rout_b45 source_out_b45 b45_out 50
 
 * BIT11P25
 Rcode_b11p25 drive code_b11p25 500
-Xdriver_b11p25 code_b11p25 ctl_b11p25 ctl_n_b11p25 vdd_logic 0 switch_driver
+Xdriver_b11p25 code_b11p25 ctl_b11p25 ctl_n_b11p25 rail 0 switch_driver
 Xb11p25 b11p25_in b11p25_out ctl_b11p25 ctl_n_b11p25 0 bit11p25_wired
 Vin_b11p25 source_in_b11p25 0 dc 0 ac {forward}
 Rin_b11p25 source_in_b11p25 b11p25_in 50
@@ -49,7 +50,7 @@ Rout_b11p25 source_out_b11p25 b11p25_out 50
 
 * BIT90
 Rcode_b90 drive code_b90 500
-Xdriver_b90 code_b90 ctl_b90 ctl_n_b90 vdd_logic 0 switch_driver
+Xdriver_b90 code_b90 ctl_b90 ctl_n_b90 rail 0 switch_driver
 Xb90 b90_in b90_out ctl_b90 ctl_n_b90 0 bit90_wired
 Vin_b90 source_in_b90 0 dc 0 ac {forward}
 Rin_b90 source_in_b90 b90_in 50

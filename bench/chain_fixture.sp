@@ -28,4 +28,4 @@ Rcode0 drive0 code0 500
 Vctrl drive_ctrl 0 {vctrl_mv/1000}
 Rctrl drive_ctrl vctrl 1k
 
-Xchain rf_in rf_out code4 code3 code2 code1 code0 vctrl iref vdd vdd_logic 0 rx_chain
+Xchain rf_in rf_out code4 code3 code2 code1 code0 vctrl iref vdd 0 rx_chain

@@ -4,12 +4,14 @@ model_bit: one bit through its switch driver, between 50 ohm ports, in both stat
 .param state = 0
 
 * SUPPLY AND CODE
-* The bit draws nothing from vdd. The source is kept so that every corner runs the same deck.
+* The driver sits on the gate rail, as in the phase shifter.
 Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd_logic}
+Xreference vref vdd 0 bandgap
+Xrail vref rail sense sense vdd 0 gate_rail
 Vcode drive 0 {state*vdd_logic}
 Rcode drive code 500
-Xdriver code ctl ctl_n vdd_logic 0 switch_driver
+Xdriver code ctl ctl_n rail 0 switch_driver
 
 * BIT
 * bit_under_test is defined by the command around this deck, as one wrapped or bare bit.

@@ -51,7 +51,7 @@ Rload rf_out 0 50
 Xtop rf_in rf_out code4 code3 code2 code1 code0 load rst_n vctrl iref vdd vdd_logic 0 dahlia_steer
 
 .control
-save v(rf_out)
+save v(rf_out) v(xtop.xchain.xshifter.rail)
 + v(xtop.xchain.xshifter.xb180.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_lp_out) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_out)
 + v(xtop.xchain.xshifter.xb22p5.xbit.gate_bypass) v(xtop.xchain.xshifter.xb22p5.xbit.gate_shunt) v(xtop.xchain.xshifter.xb45.xbit.gate_bypass) v(xtop.xchain.xshifter.xb45.xbit.gate_shunt)
 + v(xtop.xchain.xshifter.xb11p25.xbit.gate_bypass) v(xtop.xchain.xshifter.xb11p25.xbit.gate_shunt) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_out)
@@ -59,7 +59,7 @@ save v(rf_out)
 tran 0.5p 68n 0 0.5p
 set wr_singlescale
 set wr_vecnames
-wrdata steer.txt v(rf_out)
+wrdata steer.txt v(rf_out) v(xtop.xchain.xshifter.rail)
 + v(xtop.xchain.xshifter.xb180.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_lp_out) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_out)
 + v(xtop.xchain.xshifter.xb22p5.xbit.gate_bypass) v(xtop.xchain.xshifter.xb22p5.xbit.gate_shunt) v(xtop.xchain.xshifter.xb45.xbit.gate_bypass) v(xtop.xchain.xshifter.xb45.xbit.gate_shunt)
 + v(xtop.xchain.xshifter.xb11p25.xbit.gate_bypass) v(xtop.xchain.xshifter.xb11p25.xbit.gate_shunt) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_out)
