@@ -50,11 +50,11 @@ crossings:
 picture: layout
 	python3 layout/picture.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png $(CORES:%=build/layout/%.gds)
 
-# Results table and curves of doc/datasheet.rst, from the last signoff runs of both configurations
+# Results table and curves of doc/datasheet.rst, from the last signoff runs of both configurations and make crossings
 RUN ?= build/signoff
 RUN_NAME ?= signoff run on signoff/rx_chain.toml and signoff/vga.toml
 datasheet:
-	python3 -m dahlia.datasheet $(RUN)/rx_chain --also signoff/vga.toml $(RUN)/vga --table doc/datasheet_results.rst --plots doc/datasheet --title "$(RUN_NAME)"
+	python3 -m dahlia.datasheet $(RUN)/rx_chain --also signoff/vga.toml $(RUN)/vga --table doc/datasheet_results.rst --plots doc/datasheet --title "$(RUN_NAME)" --crossings build/crossings/figures.csv --crossings-title "make crossings"
 
 # Touchstone cases of tests/test_model.py, from the model bench at tt
 model-cases:

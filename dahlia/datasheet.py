@@ -58,14 +58,37 @@ def netlist_mark(run, row, where):
     return "E" if any("extracted by Magic" in line for line in headings) else "S"
 
 
-def results_table(configuration, run, model_rows, logic_rows, prefix=""):
+def worse(row, first, second):
+    """The pair (value, ...) of the two that is further from meeting the row."""
+    if first is None:
+        return second
+    if "max" in row:
+        return second if second[0] > first[0] else first
+    return second if second[0] < first[0] else first
+
+
+def read_crossings(path):
+    """Figures of make crossings by bench and name, as (value, case) pairs."""
+    figures = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            key = f"{record['bench']}.{record['figure']}"
+            figures.setdefault(key, []).append((float(record["value"]), record["case"]))
+    if not figures:
+        raise ValueError(f"{path}: no figures")
+    return figures
+
+
+def results_table(configuration, run, model_rows, logic_rows, prefix="", crossings=None):
     rows = limits(configuration)
     values = read_values(run / "spec" / "values.csv")
     lines = []
     for name, row in rows.items():
-        cells = {corner: "" for corner in CORNERS}
+        cells = {corner: None for corner in CORNERS}
         samples = []
         for where, value in values.get(name, []):
+            # a row with settings (vdd=1.75, vdd_logic=1.08) shows its worst at each corner
+            corner, _, setting = where.partition(" ")
             if name in logic_rows:
                 text = f"{value:.4g}"
             elif name in model_rows:
@@ -74,10 +97,11 @@ def results_table(configuration, run, model_rows, logic_rows, prefix=""):
                 text = f"{value:.4g} {netlist_mark(run, row, where)}"
             if where.startswith("tt sample"):
                 samples.append((value, text))
-            elif where in cells:
-                cells[where] = text
+            elif corner in cells and (not setting or "=" in setting):
+                cells[corner] = worse(row, cells[corner], (value, text))
             else:
                 raise ValueError(f"row {name}: unknown place {where!r}")
+        cells = {corner: cell[1] if cell else "" for corner, cell in cells.items()}
         if samples:
             pick = max if "max" in row else min
             sample_text = f"{pick(samples)[1]} (worst of {len(samples)})"
@@ -86,7 +110,13 @@ def results_table(configuration, run, model_rows, logic_rows, prefix=""):
         if not any(cells.values()) and not samples:
             cells["tt"] = "not measured"
         name_text = f"{prefix}{name} (stretch)" if row.get("stretch") else f"{prefix}{name}"
-        lines.append([name_text, bound(row), *cells.values(), sample_text])
+        line = [name_text, bound(row), *cells.values(), sample_text]
+        if crossings is not None:
+            found = None
+            for value, case in crossings.get(row["figure"], []):
+                found = worse(row, found, (value, case))
+            line.append(f"{found[0]:.4g} ({found[1]})" if found and "corners" not in row else "")
+        lines.append(line)
     return lines
 
 
@@ -175,19 +205,24 @@ def main(argv=None):
     parser.add_argument("--table", type=pathlib.Path, required=True, help="reST results table to write")
     parser.add_argument("--plots", type=pathlib.Path, required=True, help="folder for the PNG plots")
     parser.add_argument("--title", required=True, help="the run named in the table's caption")
+    parser.add_argument("--crossings", type=pathlib.Path, required=True,
+                        help="figures.csv of make crossings, for the worst crossing of each row")
+    parser.add_argument("--crossings-title", required=True, help="the crossings run named in the caption")
     parser.add_argument("--also", nargs=2, action="append", default=[], metavar=("CONFIGURATION", "RUN"),
                         help="another configuration's rows, from its own run, prefixed by its name")
     arguments = parser.parse_args(argv)
 
     model_rows = {"model_agreement", "rms_phase_band", "model_rms_phase"}
     logic_rows = {"logic_bench", "logic_reset", "flow_violations", "slack_slow", "slack_fast"}
-    header = ["row", "limit", *CORNERS, "samples at tt"]
-    lines = results_table(arguments.configuration, arguments.run, model_rows, logic_rows)
+    crossings = read_crossings(arguments.crossings)
+    header = ["row", "limit", *CORNERS, "samples at tt", "worst crossing"]
+    lines = results_table(arguments.configuration, arguments.run, model_rows, logic_rows, crossings=crossings)
     for configuration, run in arguments.also:
         prefix = pathlib.Path(configuration).stem + "."
-        lines += results_table(configuration, pathlib.Path(run), model_rows, logic_rows, prefix)
+        lines += [line + [""] for line in results_table(configuration, pathlib.Path(run), model_rows, logic_rows, prefix)]
     arguments.table.write_text(
-        f".. Generated by python3 -m dahlia.datasheet from {arguments.title}. Do not edit.\n\n"
+        f".. Generated by python3 -m dahlia.datasheet from {arguments.title}, with the crossings "
+        f"of {arguments.crossings_title}. Do not edit.\n\n"
         + rst_table(header, lines)
         + "\n"
     )
