@@ -230,7 +230,9 @@ def main():
         "",
         "Each block's shortest bench was run once, outside CI, at the crossings that the specification's "
         "supply and temperature ranges allow beyond the five corners, and with the passives at the corner "
-        "opposite to the transistors. "
+        "opposite to the transistors. The chain was also run at every corner with the logic supply at "
+        "each end of its range, and the steering transient through the latch at ss_cold and ff_hot with "
+        "the logic supply at each end. "
         + (f"The drawn cells ({', '.join(drawn)}) are simulated from their extracted netlists, and every "
            "other block from its schematic. " if drawn else "Every block is simulated from its schematic. ")
         + "A figure that a row of "

@@ -77,3 +77,43 @@ Lg (pH)      worst of the corners  ss_hot with bcs passives             worst ot
 ============ ===================== ==================================== ===============================
 
 Lg is now 35 pH, which keeps every corner and crossing at or under 3.25 deg. Cx in the drawn core was kept. The smaller Lg also raises the VGA's gain at tt from 14.20 to 14.89 dB and its range, and the chain rows, Rollett K and the kick decay were run again at tt, ss_hot and ff_cold with no row near its limit. With Lg left out the variation is 7.9 to 10.8 deg at the five corners, so the planted fault still fails.
+
+Bandgap stuck at a low state when cold
+--------------------------------------
+
+The first Brokaw core on the gate rail had a plain start-up kick that released once the core drew any current. At -40 C and vdd 1.55 V it released too early, and vref stayed at 0.63 to 0.71 V instead of 1.1 V. The ``rail_dc`` bench caught it, because it takes its figures at the end of a transient from vdd at 0 rather than from an operating point. The core's output PMOS is now four times its amplifier's load, so no low state is stable, and the kick only starts it.
+
+Bandgap reference spread over mismatch
+--------------------------------------
+
+With one npn13G2 unit against eight, vref spread by 18 mV (one sigma) over the ten samples at tt, because each unit's area varies by about 10% and the PTAT voltage carries that difference scaled up by the resistor ratio. The core now has 8 units against 64, and the spread is 4 to 6 mV. The rail's spread over the samples is 5.6 mV (``signoff sim signoff/rx_chain.toml rail_dc --corner tt --samples 10``).
+
+Bandgap loop margin at ff_cold
+------------------------------
+
+The Brokaw core's own amplifier loop had 18 deg of phase margin at ff_cold with a 0.34 pF Miller capacitor. It is now 1.4 pF, which gave 73 to 90 deg at every corner in scratch runs that broke the loop at the core's bases (Middlebrook's method). No bench of the project's runs that loop; the ``rail_start`` and ``rail_dc`` transients show no ringing at any corner.
+
+Rail ringing through the reference
+----------------------------------
+
+The regulator's input pair swings its tail node when the rail moves, and that swing reached vref through the reference-side gate and rang against the bandgap's output near 30 MHz. A 50 kohm and 2.4 pF filter on the reference input stopped it.
+
+Rail designs that missed their loop rows
+----------------------------------------
+
+A second regulator, drawn up alongside the one kept, used an lv PMOS input pair and a source follower driving a 1400 um hv PMOS pass device. Its loop crossed 9.6 MHz at ss_cold with the steering load, against 20 MHz, could not carry 1 mA at ss_cold (the rail fell to 0.99 V, because the follower's Vsg at -40 C left the pass gate no room at 1.55 V), and let the rail sag by 16.8 mV over the 32-code ramp at ff_hot. Along the way it showed two more faults: a pass gate driven as a current mirror put a pole under 1 MHz at the idle current, and an error amplifier with a gain of about 16 let the rail follow vdd by 3%. The kept design uses an hv NMOS pair biased by a current that rises with temperature, a lag network, and a five-to-one mirror into a 200 um pass device, and it meets every row of the rail at every corner.
+
+Emitter buses left out of the extracted VGA
+-------------------------------------------
+
+Extraction is capacitance only, so the drawn Metal2 emitter buses carried no inductance, and about 15 pH in the tuning stage and 7 pH in the output stage stood unmodelled in series with Lg and Le2. They are now ``coil`` instances in ``vga.sp``, each the partial self-inductance of its bus times the share that units spread along a bus fed from one end see (about a third). With them in place Lg was re-centred from 35 to 20 pH and Le2 from 12 to 5 pH, and Le from 32 to 27 pH keeps the input stage's total. The worst phase variation of the chain's gain sweep is then 2.98 deg, at the ss_hot crossing with bcs passives (3.25 deg before). The estimate is uncertain, so it was run at half and at twice its value with Lg, Le and Le2 held:
+
+============  ====  =======  ======  =======  ======  ===============  ===============
+buses         tt    ss_cold  ss_hot  ff_cold  ff_hot  ss_hot, bcs RC   ff_cold, wcs RC
+============  ====  =======  ======  =======  ======  ===============  ===============
+half          2.12  3.84     1.84    2.32     2.20    1.49             3.22
+as estimated  1.22  2.79     1.43    1.70     2.13    2.98             2.43
+twice         1.49  1.84     3.40    0.65     3.04    5.49             1.53
+============  ====  =======  ======  =======  ======  ===============  ===============
+
+The figures are ``vga_sweep.phase_var_deg`` in deg, from ``signoff sim signoff/rx_chain.toml vga_sweep`` at each corner with the cores extracted, the crossings by swapping the passive libraries of those runs' decks. At twice the estimate the ss_hot crossing with bcs passives misses the 5 deg limit, so the bus is worth measuring or redrawing as a star fed at its middle (about 3 pH) when the amplifier is next drawn.
