@@ -1,32 +1,33 @@
-* Switched low-pass T, 11.25 deg: a coil and switch in series bridge the arms in
+* Switched low-pass T, 11.25 deg: a series LC bypass and a switch bridge the arms in
 * the reference state, and the shunt capacitor is switched to ground in the shifted state
 .subckt bit11p25 in out ctl ctl_n gnd
 * ARMS
-* 48 pH each, the switch parasitics absorbed
-Xarm_in in mid coil l=48p q=15 cp=1f
-Xarm_out mid out coil l=48p q=15 cp=1f
+* 47 pH each, the switch parasitics absorbed
+Xarm_in in mid coil l=47p q=15 cp=1f
+Xarm_out mid out coil l=47p q=15 cp=1f
 
 * BYPASS
-* The 210 pH coil keeps the bypass branch mostly reactive, so the reference
-* state's phase hardly follows the switch's Ron over the corners.
-Xbypass_coil in bypass coil l=210p q=15 cp=0.5f
-* Ron 47 ohm, Coff 7 fF
-Xbypass bypass gate_bypass out gnd sg13_lv_nmos w=15u l=0.13u ng=15
-* 3.8 kohm, gate time constant about 150 ps
-Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=1.09u b=0
+* The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
+* reference state lag with it, so the step holds over the cap corners.
+Xbypass_coil in bypass coil l=191p q=15 cp=0.5f
+Xbypass_cap bypass bypass_switch cap_cmim w=9.11u l=9.11u $ about 126 fF
+* Ron about 35 ohm at 1.2 V
+Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=20u l=0.13u ng=20
+* 2.9 kohm, gate time constant about 150 ps
+Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=0.78u b=0
 
 * SHUNT
-* 17 fF
-Xshunt_cap mid shunt cap_cmim w=3.33u l=3.33u
-* Ron 16 ohm, so the hot corners' rise in Ron moves the shunt branch little
-Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=44u l=0.13u ng=44
-* 1.3 kohm, gate time constant about 150 ps
-Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=0.78u b=0
+Xshunt_cap mid shunt cap_cmim w=2.49u l=2.49u $ about 10 fF
+* Ron about 17 ohm at 1.2 V
+Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=41u l=0.13u ng=41
+* 1.4 kohm, gate time constant about 150 ps
+Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=0.84u b=0
 
 * DC RETURNS
 * about 16 kohm, far above the 50 ohm ports
 Xreturn_mid mid gnd gnd rhigh w=0.5u l=5u b=0
-* About 1.9 kohm. The shunt switch's gate edge kicks this node by 40 mV, and a
-* 16 kohm return left it drifting through the next slot's window.
+* About 1.9 kohm. The switches' gate edges kick these nodes by about 40 mV, and a
+* 16 kohm return left them drifting through the next slot's window.
 Xreturn_shunt shunt gnd gnd rhigh w=0.5u l=0.55u b=0
+Xreturn_bypass bypass_switch gnd gnd rhigh w=0.5u l=0.55u b=0
 .ends bit11p25

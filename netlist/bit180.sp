@@ -2,33 +2,33 @@
 * each path, the low-pass path selected in the shifted state
 .subckt bit180 in out ctl ctl_n gnd
 * PORT COILS
-* 110 pH resonates the off path's switch capacitance at each port and returns the ports to ground
-Xport_in in gnd coil l=110p q=15 cp=2f
-Xport_out out gnd coil l=110p q=15 cp=2f
+* 94 pH resonates the off path's switch capacitance at each port and returns the ports to ground
+Xport_in in gnd coil l=94p q=15 cp=2f
+Xport_out out gnd coil l=94p q=15 cp=2f
 
 * LOW-PASS PATH
-* Ron 9.9 ohm, Coff 13 fF
-Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=71u l=0.13u ng=71
-Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=71u l=0.13u ng=71
-* 135 pH and 51 fF give about 90 deg of lag with the switch capacitance
-Xlp_arm_in lp_in lp_mid coil l=135p q=15 cp=2f
-Xlp_arm_out lp_mid lp_out coil l=135p q=15 cp=2f
+* Ron about 8.5 ohm at 1.2 V
+Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=82u l=0.13u ng=82
+Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=82u l=0.13u ng=82
+* 133 pH and about 51 fF give about 90 deg of lag with the switch capacitance
+Xlp_arm_in lp_in lp_mid coil l=133p q=15 cp=2f
+Xlp_arm_out lp_mid lp_out coil l=133p q=15 cp=2f
 Xlp_cap lp_mid gnd cap_cmim w=5.78u l=5.78u
 
 * HIGH-PASS PATH
-Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=71u l=0.13u ng=71
-Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=71u l=0.13u ng=71
-* 56 fF and 130 pH give about 90 deg of lead
+Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=82u l=0.13u ng=82
+Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=82u l=0.13u ng=82
+* about 56 fF and 130 pH give about 90 deg of lead
 Xhp_cap_in hp_in hp_mid cap_cmim w=6.06u l=6.06u
 Xhp_cap_out hp_mid hp_out cap_cmim w=6.06u l=6.06u
 Xhp_coil hp_mid gnd coil l=130p q=15 cp=2f
 
 * GATE RESISTORS
-* about 0.8 kohm each, gate time constant about 150 ps
-Xlp_in_rg ctl gate_lp_in gnd rhigh w=1.5u l=0.77u b=0
-Xlp_out_rg ctl gate_lp_out gnd rhigh w=1.5u l=0.77u b=0
-Xhp_in_rg ctl_n gate_hp_in gnd rhigh w=1.5u l=0.77u b=0
-Xhp_out_rg ctl_n gate_hp_out gnd rhigh w=1.5u l=0.77u b=0
+* about 0.70 kohm each, gate time constant about 150 ps
+Xlp_in_rg ctl gate_lp_in gnd rhigh w=1.5u l=0.62u b=0
+Xlp_out_rg ctl gate_lp_out gnd rhigh w=1.5u l=0.62u b=0
+Xhp_in_rg ctl_n gate_hp_in gnd rhigh w=1.5u l=0.62u b=0
+Xhp_out_rg ctl_n gate_hp_out gnd rhigh w=1.5u l=0.62u b=0
 
 * DC RETURNS
 * About 1.9 kohm. The switches' gate edges kick these nodes by up to 80 mV, and

@@ -1,32 +1,33 @@
-* Switched low-pass T, 22.5 deg: a coil and switch in series bridge the arms in
+* Switched low-pass T, 22.5 deg: a series LC bypass and a switch bridge the arms in
 * the reference state, and the shunt capacitor is switched to ground in the shifted state
 .subckt bit22p5 in out ctl ctl_n gnd
 * ARMS
-* 64 pH each, the switch parasitics absorbed
-Xarm_in in mid coil l=64p q=15 cp=1f
-Xarm_out mid out coil l=64p q=15 cp=1f
+* 59 pH each, the switch parasitics absorbed
+Xarm_in in mid coil l=59p q=15 cp=1f
+Xarm_out mid out coil l=59p q=15 cp=1f
 
 * BYPASS
-* The 231 pH coil keeps the bypass branch mostly reactive, so the reference
-* state's phase hardly follows the switch's Ron over the corners.
+* The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
+* reference state lag with it, so the step holds over the cap corners.
 Xbypass_coil in bypass coil l=231p q=15 cp=0.5f
-* Ron 44 ohm, Coff 7.5 fF
-Xbypass bypass gate_bypass out gnd sg13_lv_nmos w=16u l=0.13u ng=16
-* 3.6 kohm, gate time constant about 150 ps
-Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=1.0u b=0
+Xbypass_cap bypass bypass_switch cap_cmim w=6.46u l=6.46u $ about 64 fF
+* Ron about 47 ohm at 1.2 V
+Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=15u l=0.13u ng=15
+* 3.8 kohm, gate time constant about 150 ps
+Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=1.09u b=0
 
 * SHUNT
-* 33 fF
-Xshunt_cap mid shunt cap_cmim w=4.70u l=4.70u
-* Ron 20 ohm, so the hot corners' rise in Ron moves the shunt branch little
-Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=35u l=0.13u ng=35
-* 1.6 kohm, gate time constant about 150 ps
-Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=1.0u b=0
+Xshunt_cap mid shunt cap_cmim w=4.66u l=4.66u $ about 33 fF
+* Ron about 33 ohm at 1.2 V
+Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=21u l=0.13u ng=21
+* 2.7 kohm, gate time constant about 150 ps
+Xshunt_rg ctl gate_shunt gnd rhigh w=0.5u l=0.74u b=0
 
 * DC RETURNS
 * about 16 kohm, far above the 50 ohm ports
 Xreturn_mid mid gnd gnd rhigh w=0.5u l=5u b=0
-* About 1.9 kohm. The shunt switch's gate edge kicks this node by 40 mV, and a
-* 16 kohm return left it drifting through the next slot's window.
+* About 1.9 kohm. The switches' gate edges kick these nodes by about 40 mV, and a
+* 16 kohm return left them drifting through the next slot's window.
 Xreturn_shunt shunt gnd gnd rhigh w=0.5u l=0.55u b=0
+Xreturn_bypass bypass_switch gnd gnd rhigh w=0.5u l=0.55u b=0
 .ends bit22p5

@@ -2,33 +2,33 @@
 * each path, the low-pass path selected in the shifted state
 .subckt bit90 in out ctl ctl_n gnd
 * PORT COILS
-* 98 pH resonates the off path's switch capacitance at each port and returns the ports to ground
-Xport_in in gnd coil l=98p q=15 cp=2f
-Xport_out out gnd coil l=98p q=15 cp=2f
+* 107 pH resonates the off path's switch capacitance at each port and returns the ports to ground
+Xport_in in gnd coil l=107p q=15 cp=2f
+Xport_out out gnd coil l=107p q=15 cp=2f
 
 * LOW-PASS PATH
-* Ron 10.4 ohm, Coff 13 fF
-Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=67u l=0.13u ng=67
-Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=67u l=0.13u ng=67
-* 53 pH and 53 fF give about 45 deg of lag with the switch capacitance
-Xlp_arm_in lp_in lp_mid coil l=53p q=15 cp=2f
-Xlp_arm_out lp_mid lp_out coil l=53p q=15 cp=2f
-Xlp_cap lp_mid gnd cap_cmim w=5.92u l=5.92u
+* Ron about 10.8 ohm at 1.2 V
+Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=65u l=0.13u ng=65
+Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=65u l=0.13u ng=65
+* 49 pH and about 45 fF give about 45 deg of lag with the switch capacitance
+Xlp_arm_in lp_in lp_mid coil l=49p q=15 cp=2f
+Xlp_arm_out lp_mid lp_out coil l=49p q=15 cp=2f
+Xlp_cap lp_mid gnd cap_cmim w=5.41u l=5.41u
 
 * HIGH-PASS PATH
-Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=67u l=0.13u ng=67
-Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=67u l=0.13u ng=67
-* 127 fF and 220 pH give about 45 deg of lead
-Xhp_cap_in hp_in hp_mid cap_cmim w=9.16u l=9.16u
-Xhp_cap_out hp_mid hp_out cap_cmim w=9.16u l=9.16u
-Xhp_coil hp_mid gnd coil l=220p q=15 cp=2f
+Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=65u l=0.13u ng=65
+Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=65u l=0.13u ng=65
+* about 101 fF and 177 pH give about 45 deg of lead
+Xhp_cap_in hp_in hp_mid cap_cmim w=8.15u l=8.15u
+Xhp_cap_out hp_mid hp_out cap_cmim w=8.15u l=8.15u
+Xhp_coil hp_mid gnd coil l=177p q=15 cp=2f
 
 * GATE RESISTORS
-* about 0.9 kohm each, gate time constant about 150 ps
-Xlp_in_rg ctl gate_lp_in gnd rhigh w=1.5u l=0.82u b=0
-Xlp_out_rg ctl gate_lp_out gnd rhigh w=1.5u l=0.82u b=0
-Xhp_in_rg ctl_n gate_hp_in gnd rhigh w=1.5u l=0.82u b=0
-Xhp_out_rg ctl_n gate_hp_out gnd rhigh w=1.5u l=0.82u b=0
+* about 0.88 kohm each, gate time constant about 150 ps
+Xlp_in_rg ctl gate_lp_in gnd rhigh w=1.5u l=0.8u b=0
+Xlp_out_rg ctl gate_lp_out gnd rhigh w=1.5u l=0.8u b=0
+Xhp_in_rg ctl_n gate_hp_in gnd rhigh w=1.5u l=0.8u b=0
+Xhp_out_rg ctl_n gate_hp_out gnd rhigh w=1.5u l=0.8u b=0
 
 * DC RETURNS
 * About 1.9 kohm. The switches' gate edges kick these nodes by up to 80 mV, and
