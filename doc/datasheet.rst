@@ -1,7 +1,7 @@
 dahlia-steer datasheet
 ======================
 
-dahlia-steer sets the phase and gain of one receive element of a 60 GHz phased array on IHP SG13G2. The RF path is a passive 5-bit switch-type phase shifter followed by a three-stage npn13G2 variable gain amplifier. The shifter's T-type bits sit in the order 180, 22.5, 45, 11.25 and 90 deg, switched by sg13_lv NMOS devices whose gates swing between 0 and 1.2 V. The amplifier is a common-emitter input stage, a gain-tuning cascode and a common-emitter output stage with an L-match to 50 ohm.
+dahlia-steer sets the phase and gain of one receive element of a 60 GHz phased array on IHP SG13G2. The RF path is a passive 5-bit switch-type phase shifter followed by a three-stage npn13G2 variable gain amplifier. The shifter's T-type bits sit in the order 180, 22.5, 45, 11.25 and 90 deg, switched by sg13_lv NMOS devices whose gates swing between 0 and 1.2 V. The switch drivers sit on a 1.2 V gate rail that a bandgap and a regulator on vdd hold within 2%, so the phase does not follow the logic supply. The amplifier is a common-emitter input stage, a gain-tuning cascode and a common-emitter output stage with an L-match to 50 ohm.
 
 The tuning stage is a phase-compensated cascode. Its gain follows its emitter current, which vctrl sets, and a cap_cmim Cx at the common-base device's base together with the degeneration coil Lg cancels the phase shift that the bias-dependent base-emitter capacitance would cause. The insertion phase therefore stays flat over the gain range without a lookup table.
 
@@ -20,8 +20,8 @@ load        input     0 / vdd_logic         code is taken on the rising edge
 rst_n       input     0 / vdd_logic         asynchronous, low clears the state to 00000
 vctrl       input     0 to 1.2 V            gain control, highest gain at 1.2 V, draws under 50 uA
 iref        input     100 uA into the pin   reference current for the amplifier's bias
-vdd         supply    1.55 to 1.75 V        amplifier
-vdd_logic   supply    1.08 to 1.32 V        latch and switch drivers
+vdd         supply    1.55 to 1.75 V        amplifier, bandgap and gate rail
+vdd_logic   supply    1.08 to 1.32 V        state latch
 gnd         ground
 =========== ========= ===================== ==========================================================
 

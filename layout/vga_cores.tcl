@@ -268,12 +268,12 @@ proc vga_bias_via {layers x1 y1 x2 y2} {
 
 build vga_bias {
     # MIRROR ROWS
-    # d dummy, r Xp0, i Xpin, o Xpout, t Xpoff, v Xpv, x Xpt
-    set row "doioioiooioiooioioirrtoioiooioiooioioiod"
+    # d dummy, r Xp0, i Xpin, o Xpout, b Xpbl, v Xpv, x Xpt
+    set row "doioioiooioiooioioirrboioiooioiooioioiod"
     append row "dxxxxxxvvxxxxxxd"
     set pitch 1.6
     set first 2.0
-    set bus [dict create t -3.3 x -3.3 i -4.3 o -5.3 r -6.3 v -7.3]
+    set bus [dict create t -3.3 x -3.3 i -4.3 o -5.3 r -6.3 v -7.3 b -8.3]
     set right 95.0
 
     rect nwell 0.8 -2.9 [expr {$first + 55 * $pitch + 1.2}] 4.3
@@ -320,7 +320,8 @@ build vga_bias {
         pin $name metal3 [expr {$right - 1}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]
     }
     rect metal3 0.5 -6.55 70 -6.05
-    rect metal3 0.5 -7.55 [expr {$first + 55 * $pitch}] -7.05
+    rect metal3 70.0 -7.55 [expr {$first + 55 * $pitch}] -7.05
+    rect metal3 34.5 -8.55 85.5 -8.05
 
     # CASCODE TOP RESISTOR
     rppd rcas 93.0 -1.0 0.5 2.6
@@ -341,8 +342,8 @@ build vga_bias {
         npn $name $x $yn
     }
 
-    # emitters to ground
-    rect metal2 1.0 [expr {$yn - 0.7}] 58.0 [expr {$yn + 0.7}]
+    # emitters to ground, on to the bleed mirror
+    rect metal2 1.0 [expr {$yn - 0.7}] 89.6 [expr {$yn + 0.7}]
 
     # collector stubs on metal2
     foreach x {5.5 21.5 32.7 43.9 55.1} {
@@ -397,11 +398,64 @@ build vga_bias {
     rect metal2 4.78 -23.7 4.98 -23.0
     rect metal2 3.02 -23.7 4.98 -23.3
     vga_bias_via {via2 via3} 2.9 -23.8 3.5 -23.2
-    rect metal4 2.9 -23.8 3.5 -7.05
-    vga_bias_via via3 2.9 -7.55 3.5 -7.05
+    rect metal4 2.9 -23.8 3.5 -20.0
+    vga_bias_via via3 2.9 -20.5 3.5 -20.0
+    rect metal3 2.9 -20.5 76.0 -20.0
     rhigh rv 8.0 -24.23 1 5.6
     rect metal2 3.9 -19.2 4.1 -17.8
     rect metal2 3.9 -18.4 8.93 -17.8
+
+    # VCTRL CASCODE
+    box 69.0 -19.9 69.0 -19.9
+    magic::gencell sg13g2::sg13_hv_nmos mc w 4 l 0.45 nf 8 topc 1 botc 0 guard 0 viagate 0
+    select clear
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {69.0 + 0.83 * $k}]
+        if {$k % 2} {
+            rect metal2 [expr {$x + 0.05}] -15.8 [expr {$x + 0.25}] -14.3
+            rect via2 [expr {$x - 0.1}] -14.9 [expr {$x + 0.4}] -14.3
+        } else {
+            rect metal2 [expr {$x + 0.05}] -20.0 [expr {$x + 0.25}] -19.6
+        }
+    }
+    rect via2 69.05 -20.5 75.89 -20.0
+    rect metal3 69.73 -14.9 75.21 -14.3
+    vga_bias_via via3 72.2 -14.9 72.8 -14.3
+    rect metal4 72.2 -14.9 72.8 -7.05
+    vga_bias_via via3 72.2 -7.55 72.8 -7.05
+    rect metal1 69.36 -15.58 92.2 -15.42
+    vga_bias_via via1 91.7 -15.8 92.2 -15.3
+    rect metal2 91.7 -15.8 92.2 3.0
+
+    # BLEED MIRROR
+    box 63.0 -11.6 63.0 -11.6
+    magic::gencell sg13g2::sg13_lv_nmos nbl w 0.5 l 4 nf 6 topc 1 botc 0 guard 0 viagate 0
+    select clear
+    rect metal1 63.36 -10.78 89.22 -10.38
+    for {set k 0} {$k <= 6} {incr k} {
+        set x [expr {63.0 + 4.38 * $k}]
+        if {$k % 2} {
+            rect metal2 [expr {$x + 0.05}] -11.0 [expr {$x + 0.25}] -8.05
+            rect via1 [expr {$x - 0.05}] -10.78 [expr {$x + 0.35}] -10.38
+            rect via2 [expr {$x - 0.15}] -8.55 [expr {$x + 0.45}] -8.05
+        } else {
+            rect metal2 [expr {$x + 0.05}] -12.4 [expr {$x + 0.25}] -11.3
+        }
+    }
+    box 62.5 -16.5 62.5 -16.5
+    magic::gencell sg13g2::sg13_lv_nmos nbo w 0.5 l 4 nf 1 topc 1 botc 0 guard 0 viagate 0
+    select clear
+    rect metal2 62.55 -15.9 62.75 -12.4
+    rect metal2 66.93 -20.0 67.13 -16.2
+    rect via2 66.78 -20.5 67.28 -20.0
+    rect metal1 64.35 -15.68 64.85 -15.1
+    vga_bias_via {via1 via2} 64.35 -15.6 64.85 -15.1
+    rect metal3 64.35 -15.6 64.85 -8.05
+    rect ptap 62.0 -13.5 89.0 -12.5
+    rect ptapc 62.3 -13.2 88.7 -12.8
+    foreach x {65 75 85} {
+        vga_bias_via via1 $x -13.2 [expr {$x + 1}] -12.8
+    }
 
     # CAPACITORS
     set yc -35.4

@@ -1,13 +1,13 @@
 # dahlia-steer
 
-dahlia-steer is the 60 GHz receive-path phase and gain control of one phased-array element on IHP SG13G2. A passive 5-bit switch-type phase shifter (T-type bits in the order 180, 22.5, 45, 11.25 and 90 deg, sg13_lv NMOS switches) is followed by a three-stage npn13G2 variable gain amplifier whose tuning stage is a phase-compensated cascode (Cx at the common-base device's base, degeneration coil Lg).
+dahlia-steer is the 60 GHz receive-path phase and gain control of one phased-array element on IHP SG13G2. A passive 5-bit switch-type phase shifter (T-type bits in the order 180, 22.5, 45, 11.25 and 90 deg, sg13_lv NMOS switches driven from a 1.2 V gate rail regulated from vdd) is followed by a three-stage npn13G2 variable gain amplifier whose tuning stage is a phase-compensated cascode (Cx at the common-base device's base, degeneration coil Lg).
 
 ```
-                 code[4:0], load, rst_n (0/1.2 V)
+                 code[4:0], load, rst_n (0/vdd_logic)
                       |
-                state_latch (five flip-flops, kit standard cells)
+                state_latch (five flip-flops, kit standard cells, on vdd_logic)
                       |
-                switch_driver x5 (ctl, ctl_n)
+                switch_driver x5 (ctl, ctl_n) <-- gate_rail (1.2 V) <-- bandgap <-- vdd
                       |
  rf_in --> bit180 --> bit22p5 --> bit45 --> bit11p25 --> bit90 --> vga_input --> vga_tune --> vga_output --> rf_out
  50 ohm                                                               |  (Cx, Lg)  |                  50 ohm
