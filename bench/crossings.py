@@ -14,7 +14,7 @@ CONFIG = "signoff/rx_chain.toml"
 OUT = ROOT / "build" / "crossings"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
 RECORD = OUT / "figures.csv"
-WORKERS = 3
+WORKERS = 4
 
 # Shortest bench of each block: the bits alone, the VGA alone, its operating
 # points, and the chain and its gain sweep for the rows that only the whole path
@@ -35,7 +35,7 @@ SUPPLY_CASES = [
 # steering transient at the two corners where the logic supply moved the phase most.
 LOGIC_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LOGIC_ENDS = ["1.08", "1.32"]
-STEERING_CORNERS = ["ss_cold", "ff_hot"]
+STEERING_CORNERS = {"ss_cold": "1.75", "ff_hot": "1.55"}  # each with the other end of vdd
 
 # Each takes the named corner's deck and swaps its resistor and capacitor libraries.
 PASSIVE_CASES = [
@@ -186,6 +186,12 @@ def main():
     shutil.rmtree(OUT, ignore_errors=True)
 
     cases = []
+    for corner, vdd in STEERING_CORNERS.items():
+        for end in LOGIC_ENDS:
+            name = f"steer_{corner}_{end.replace('.', 'v')}"
+            about = f"steering through the latch at {corner} with vdd at {vdd} V and the logic supply at {end} V"
+            cases.append((name, about, "steer",
+                          lambda n=name, c=corner, v=vdd, e=end: supply_case(n, c, {"vdd": v, "vdd_logic": e}, "steer")))
     for name, corner, settings, about in SUPPLY_CASES:
         for bench in BENCHES:
             cases.append((name, about, bench, lambda n=name, c=corner, s=settings, b=bench: supply_case(n, c, s, b)))
@@ -195,12 +201,6 @@ def main():
             about = f"{corner} with the logic supply at {end} V"
             cases.append((name, about, "chain",
                           lambda n=name, c=corner, e=end: supply_case(n, c, {"vdd_logic": e}, "chain")))
-    for corner in STEERING_CORNERS:
-        for end in LOGIC_ENDS:
-            name = f"steer_{corner}_{end.replace('.', 'v')}"
-            about = f"steering through the latch at {corner} with the logic supply at {end} V"
-            cases.append((name, about, "steer",
-                          lambda n=name, c=corner, e=end: supply_case(n, c, {"vdd_logic": e}, "steer")))
     for name, corner, swaps, about in PASSIVE_CASES:
         for bench in BENCHES:
             cases.append((name, about, bench,
@@ -232,7 +232,7 @@ def main():
         "supply and temperature ranges allow beyond the five corners, and with the passives at the corner "
         "opposite to the transistors. The chain was also run at every corner with the logic supply at "
         "each end of its range, and the steering transient through the latch at ss_cold and ff_hot with "
-        "the logic supply at each end. "
+        "the logic supply at each end, on the other end of vdd. "
         + (f"The drawn cells ({', '.join(drawn)}) are simulated from their extracted netlists, and every "
            "other block from its schematic. " if drawn else "Every block is simulated from its schematic. ")
         + "A figure that a row of "

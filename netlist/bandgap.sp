@@ -1,6 +1,8 @@
 * Brokaw bandgap on npn13G2 with resistor collector loads: the core's collectors sit
 * near vdd, above the bases, and an NMOS amplifier equalises the two collector currents
 .subckt bandgap vref vdd gnd
+* start the operating point on the core's working state, not its zero-current one
+.nodeset v(vref)=1.1
 * CORE
 * Eight units against 64: a single unit's VBE mismatch, times the PTAT gain of about 7,
 * spread vref by 18 mV rms over the mismatch samples, and 4 to 6 mV this way

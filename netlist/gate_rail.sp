@@ -2,6 +2,9 @@
 * error amplifier, a gate driver mirroring into the hv PMOS pass device, and a cap_cmim
 * bank at the rail. sense and fb are joined at the level above, so a bench can break the loop there.
 .subckt gate_rail vref rail sense fb vdd gnd
+* The operating point starts the rail at its level. From all nodes at zero the solver met
+* a NaN in the HBT model's temperature function and, at ff_hot and ss_hot, lost one point in 96.
+.nodeset v(rail)=1.2
 * AMPLIFIER BIAS
 * (vref - Vbe)/R rises with temperature about as kT/q does, so the input pair's gm,
 * and with it the loop's crossing, holds from -40 to 85 C
