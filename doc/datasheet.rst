@@ -40,26 +40,42 @@ source and load                       50 ohm
 code setup to the rising edge of load 0.5 ns, as simulated in the steering transient
 ===================================== ===================================================
 
-The corners are tt (1.65 V, 1.2 V, 27 C), ss_cold and ss_hot (1.55 V, 1.08 V, -40 and 85 C, wcs resistors, capacitors and HBTs) and ff_cold and ff_hot (1.75 V, 1.32 V, -40 and 85 C, bcs).
+A row with settings (vdd 1.75 V for the ratings, vdd_logic at both ends, vdd at both ends for the rail) shows its worst setting at each corner. The corners are tt (1.65 V, 1.2 V, 27 C), ss_cold and ss_hot (1.55 V, 1.08 V, -40 and 85 C, wcs resistors, capacitors and HBTs) and ff_cold and ff_hot (1.75 V, 1.32 V, -40 and 85 C, bcs).
 
 Results
 -------
 
-The table holds every row of ``signoff/rx_chain.toml`` and of ``signoff/vga.toml`` at each corner where the row is judged, from the run named in its first line. The samples column is the worst of ten fixed-seed mismatch samples at tt. Every locked row is met at every corner, and so is every row of the project's own.
+The table holds every row of ``signoff/rx_chain.toml`` and of ``signoff/vga.toml`` at each corner where the row is judged, from the run named in its first line. The samples column is the worst of ten fixed-seed mismatch samples at tt, and the crossings column the worst case of ``make crossings`` (``doc/crossings.rst``) for the rows whose figure it prints. Every locked row is met at every corner, and so is every row of the project's own.
 
-Each figure is marked by the netlist that made it: S where every block was simulated from its schematic, E where the amplifier cores were simulated from their extracted layout (the phase shifter, the coils and the levels above them stay schematic), and M for the behavioural model, a scikit-rf cascade of the blocks' Touchstone files written at the same corner. The logic rows come from the RTL in Icarus and from the latch's routed layout in the kit's OpenROAD flow, and are run once, so they sit in the tt column.
+Each figure is marked by the netlist that made it: S where every block was simulated from its schematic, E where the amplifier cores were simulated from their extracted layout (the phase shifter, the gate rail, the coils and the levels above them stay schematic), and M for the behavioural model, a scikit-rf cascade of the blocks' Touchstone files written at the same corner. The logic rows come from the RTL in Icarus and from the latch's routed layout in the kit's OpenROAD flow, and are run once, so they sit in the tt column.
 
 .. include:: datasheet_results.rst
 
 Behavioural model
 -----------------
 
-The model cascades the two-ports of the five wrapped bits (each bit with its 5 fF port wire loads) in both states and of the VGA at vctrl 0.6 V, in the order of the chain. The ``model`` bench writes their Touchstone files at each corner (``bits/NAME/bit_0.s2p`` and ``bit_1.s2p``, ``vga/vga.s2p``, 57 to 64 GHz in 1 GHz steps), and ``dahlia.model.cascade`` reads them. At tt the model's rms phase error lies within 4e-6 deg of the transistor chain's, because the chain is those same blocks joined port to port. Across 57 to 64 GHz its rms phase error is at most 6.40 deg (ss_cold), against the specification's stretch goal of 10 deg.
+The model cascades the two-ports of the five wrapped bits (each bit with its 5 fF port wire loads and its driver on a gate rail of its own) in both states and of the VGA at vctrl 0.6 V, in the order of the chain. The ``model`` bench writes their Touchstone files at each corner (``bits/NAME/bit_0.s2p`` and ``bit_1.s2p``, ``vga/vga.s2p``, 57 to 64 GHz in 1 GHz steps), and ``dahlia.model.cascade`` reads them. The chain is those same blocks joined port to port, so the agreement at tt (5e-6 deg) shows only that no block couples to another outside its ports, and it cannot fail otherwise. The model earns its place on what CI does not simulate: across 57 to 64 GHz its rms phase error is at most 7.93 deg (ff_cold), against the specification's stretch goal of 10 deg.
+
+Gate rail
+---------
+
+The switch drivers run from a 1.2 V rail that a regulator on vdd holds against a Brokaw bandgap (npn13G2, 8 units against 64). The regulator is an hv NMOS error amplifier biased by a current that rises with temperature, a five-to-one mirror into a 200 um hv PMOS pass device, a lag network, and a bank of 147 pF of cap_cmim at the rail (0.098 mm2). The bank supplies the drivers' charge when a code changes, and the loop restores the rail between codes. The divider is the bleed, so the bandgap and the rail draw 403 uA at tt.
+
+================================================ ===================================
+figure (same run as the results)                 value
+================================================ ===================================
+rail, every corner, vdd 1.55 and 1.75 V          1.192 to 1.207 V
+rail, ten mismatch samples at tt                 1.194 to 1.213 V
+loop phase margin, no load and 1 mA              49.9 deg or more (ff_cold)
+loop crossing at the 0.2 mA steering load        24.3 MHz or more (ss_hot)
+settling after a 1 us vdd ramp                   0.35 us or less (ss_cold)
+droop, all-bits toggle and 32-code ramp          8.3 mV or less (ff_hot)
+================================================ ===================================
 
 State latch
 -----------
 
-The latch is five ``sg13g2_dfrbpq_1`` flip-flops on vdd_logic. Its timing was closed in the kit's OpenROAD flow with load as a 2 ns clock and code arriving 0.5 ns before the rising edge, with a 5% derate. The worst slack is 0.23 ns at the slow corner (1.08 V, 125 C, recovery of rst_n) and 0.39 ns at the fast corner (1.32 V, -40 C). The steering transient loads every code through the latch on transistors at each corner, and the slowest gate settles 2.2 ns after the code changes, at ss_cold.
+The latch is five ``sg13g2_dfrbpq_1`` flip-flops on vdd_logic, whose outputs drive the switch drivers' inputs on the gate rail directly. Its timing was closed in the kit's OpenROAD flow with load as a 2 ns clock and code arriving 0.5 ns before the rising edge, with a 5% derate. The worst slack is 0.23 ns at the slow corner (1.08 V, 125 C, recovery of rst_n) and 0.39 ns at the fast corner (1.32 V, -40 C). The steering transient loads every code through the latch on transistors at each corner, and the slowest gate settles 2.2 ns after the code changes, at ss_cold.
 
 Curves
 ------

@@ -92,3 +92,58 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - A project row on ``model.rms_phase_deg`` at tt, and a second entry of the bit fault.
      - The ``[[fault]]`` entries bit_cap_unit (``spec:rms_phase``) and bit_cap_unit_model (``spec:model_rms_phase``, a project row at 9 deg) share one patch, and both are caught in ``signoff run signoff/rx_chain.toml``. Under the slip the model's rms phase error was 16.2 deg at tt (one ``signoff sim`` of the model bench on a patched copy, with Lg at 50 pH).
+
+Gate rail and the first release
+-------------------------------
+
+The built first release was read as a designer would read it, and the plan's section on the gate rail, the drawn phase shifter and the 6-bit version was reviewed by a reviewer who had no part in it. The results below come from ``signoff run signoff/rx_chain.toml`` with the gate rail in place and the amplifier cores extracted (Lg 20 pH), unless a row names another run. R22's 6-bit part and R25 come with the drawn phase shifter and the 6-bit version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - R17
+     - The corners paired the logic supply and the passives with the transistors. With the drivers on vdd_logic, the rms phase error reached 5.62 deg at ss_cold with vdd_logic 1.32 V, and the steering transient at ss_cold with vdd 1.75 V and vdd_logic 1.32 V read 31 steps.
+     - serious
+     - The switch drivers sit on a 1.2 V gate rail regulated from vdd (``netlist/bandgap.sp``, ``netlist/gate_rail.sp``), and the five bits were re-centred on it against the chain at every corner. The latch stays on vdd_logic.
+     - The project's row ``rms_phase_logic_supply`` judges ``chain.rms_phase_deg`` at every corner with vdd_logic at 1.08 and 1.32 V: at most 1.98 deg (ff_hot, 1.08 V) against 8 deg, and the two ends of the logic supply differ by at most 0.02 deg at any corner, where the first release spread from 1.11 to 5.62 deg at ss_cold. ``make crossings`` runs the chain at both ends of the logic supply at every corner and the steering transient at ss_cold and ff_hot at both ends (``doc/crossings.rst``): the chain is at most 2.69 deg over every crossing (ss_hot transistors with bcs passives) and every steering case reads 32 steps, the slowest gates settling 1.29 ns after a slot's first edge (ss_cold, vdd 1.75 V, vdd_logic 1.08 V).
+   * - R18
+     - The drawn emitter buses add inductance that extraction leaves out, about 15 pH in series with Lg.
+     - serious
+     - Each emitter bus in series with a coil is a ``coil`` in ``vga.sp`` with its partial-inductance estimate, length and width (15.4 pH for vga_tune, 7.0 pH for vga_output, 5.3 pH for vga_input). Lg was re-centred from 35 to 20 pH, Le2 from 12 to 5 pH, Le from 32 to 27 pH.
+     - ``vga_phase`` is at most 2.74 deg (ss_cold) over the five corners, and ``make crossings`` gives at most 2.94 deg (slow and cold on the high supplies). With the estimate at half and twice its value (``doc/failures.rst``) the chain's phase variation stays within 5 deg at the five corners, and reaches 5.49 deg at twice the estimate at the ss_hot crossing with bcs passives, which a star-fed emitter would remove.
+   * - R19
+     - The model's agreement with the chain holds by construction.
+     - moderate
+     - None to the row. The datasheet's model section says so, and the model serves the band figure and later the 6-bit cascade.
+     - ``model_agreement`` is 5e-6 deg at tt. Each bit's Touchstone run puts its driver on a gate rail of its own, so the agreement is no longer exact.
+   * - R20
+     - The noise figure was referred to the simulation temperature.
+     - moderate
+     - ``dahlia/noise.py`` takes the source resistor's own noise at the simulation temperature out and refers what the circuit adds to 290 K.
+     - ``tests/test_errors.py`` holds a 10 dB matched attenuator simulated by ngspice at 290 K (noise figure 10.0 dB) and at 85 C (10.83 dB, as 1 + (L - 1) T / 290 K gives), and a known density at 85 C. ``noise_figure`` at tt reads 18.41 dB, against the stretch goal of 28 dB.
+   * - R21
+     - The cascode base needed gmin stepping to find its operating point.
+     - moderate
+     - Not fixed as planned. Every operating point at ss_cold, ss_hot, ff_cold and ff_hot steps, and tt does not. A copy of the ss_hot deck steps at 85 C and not at 27 C with every other setting kept, and pinning vcas or the other bias nodes does not remove it, so vcas is only where the pivot fails. With the gate rail in place one operating point in 96 at ss_hot failed outright (the HBT model's temperature function returned NaN), and a 1 Tohm shunt from every node to ground (``[spice] options`` in ``signoff/rx_chain.toml``) made every point converge.
+     - Every chain run at every corner and the ten samples at tt give values. The ss_hot sample 2 case of the first release gives 2.41 deg on the extracted cores (``signoff sim signoff/rx_chain.toml chain --corner ss_hot --samples 10``, before the gate rail), and every sample of seed 9001 gives a value. Listed in ``signoff/pending`` as ``chain_op_gmin``.
+   * - R22
+     - The bits as centred could not meet 2.8 deg for six bits, and gave 3.86 deg at ss_cold with the gates at exactly 1.2 V.
+     - serious
+     - The three small bits got a cap_cmim in series with their bypass coil and switch, so the reference state follows the MIM corner that moved their step most, and all five bits were re-centred against the chain at the five corners.
+     - ``rms_phase`` is at most 1.98 deg (ff_hot) over the five corners on the rail, against the 2 deg target and the specification's 8 deg, and 2.69 deg at the worst passive crossing against 3 deg. The sum of the bit errors stays within 3.88 deg at every corner and crossing (``bits`` bench). With the gates driven at 1.176 and 1.224 V (the rail's 2% window, by setting the drivers' supply before the rail was in place) the chain reached 2.25 deg at ss_hot and 2.24 deg at ff_hot, because the small bits' steps move by about 0.3 deg per 24 mV of gate drive. The 6-bit model cascade comes with the 6-bit version.
+   * - R23
+     - The gate rail sags under the drivers' steering load.
+     - serious
+     - A bank of 20 cap_cmim plates (147 pF, 0.098 mm2) at the rail holds the sub-ns charge, the 200 um hv PMOS pass device carries the average, the feedback divider is the 0.2 mA bleed, and the loop crosses 24 MHz or more at the steering load.
+     - ``rail_step`` drives the five real drivers and bits from the rail through an all-bits toggle and the 32-code ramp: the droop is at most 8.3 mV (ff_hot) against 12 mV, the toggle drawing 0.75 to 0.92 pC. The loop's margin is 49.9 deg or more at no load and at 1 mA (ff_cold), and it crosses 24.3 MHz or more at the steering load (ss_hot). The steering transient prints the rail's minimum and each slot's gates against it: at tt the rail falls to 1.193 V and every gate sits within 8.9 mV of its rail at the close of its window; at the steering crossings the rail's least is 1.182 V (ff_hot, vdd 1.55 V).
+   * - R24
+     - A 64-code steering transient puts CI over 30 minutes, and the load-ground fault reran the 68 ns transient.
+     - serious
+     - The load-ground fault fails ``steer_short_typical``, a 12 ns run through the latch over codes 28 to 31 and back to 0 (``bench/steer_short.sp``), whose last step toggles every bit.
+     - ``[[fault]]`` load_ground reads 0 steps on ``steer_short_typical`` and is caught. The whole ``.ci/run`` on a clean clone took CI_TIME; the steering transient is the longest bench (STEER_CPU).
