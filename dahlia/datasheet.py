@@ -50,7 +50,7 @@ def bound(row):
 def netlist_mark(run, row, where):
     """E where a run simulated any drawn cell from its extraction, else S, read from the run's cells.spice."""
     bench = row["figure"].split(".")[0]
-    folder = where.replace("tt sample ", "tt_sample_")
+    folder = where.replace("tt sample ", "tt_sample_").replace(" ", "_").replace("=", "_")
     cells = run / "spec" / bench / folder / "cells.spice"
     if not cells.is_file():
         raise ValueError(f"row {row['name']} at {where}: {cells} missing")

@@ -75,7 +75,7 @@ droop, all-bits toggle and 32-code ramp          8.3 mV or less (ff_hot)
 State latch
 -----------
 
-The latch is five ``sg13g2_dfrbpq_1`` flip-flops on vdd_logic, whose outputs drive the switch drivers' inputs on the gate rail directly. Its timing was closed in the kit's OpenROAD flow with load as a 2 ns clock and code arriving 0.5 ns before the rising edge, with a 5% derate. The worst slack is 0.23 ns at the slow corner (1.08 V, 125 C, recovery of rst_n) and 0.39 ns at the fast corner (1.32 V, -40 C). The steering transient loads every code through the latch on transistors at each corner, and the slowest gate settles 2.2 ns after the code changes, at ss_cold.
+The latch is five ``sg13g2_dfrbpq_1`` flip-flops on vdd_logic, whose outputs drive the switch drivers' inputs on the gate rail directly. Its timing was closed in the kit's OpenROAD flow with load as a 2 ns clock and code arriving 0.5 ns before the rising edge, with a 5% derate. The worst slack is 0.23 ns at the slow corner (1.08 V, 125 C, recovery of rst_n) and 0.39 ns at the fast corner (1.32 V, -40 C). The steering transient loads every code through the latch on transistors at each corner, with the drivers on the gate rail. At ss_cold the slowest slot's gates settle 1.31 ns after its first gate edge, and the tightest window closes 0.43 ns before the next gate edge. The rail's least value during the 34 slots is 1.191 V (ss_hot).
 
 Curves
 ------

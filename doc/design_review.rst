@@ -146,4 +146,4 @@ The built first release was read as a designer would read it, and the plan's sec
      - A 64-code steering transient puts CI over 30 minutes, and the load-ground fault reran the 68 ns transient.
      - serious
      - The load-ground fault fails ``steer_short_typical``, a 12 ns run through the latch over codes 28 to 31 and back to 0 (``bench/steer_short.sp``), whose last step toggles every bit.
-     - ``[[fault]]`` load_ground reads 0 steps on ``steer_short_typical`` and is caught. The whole ``.ci/run`` on a clean clone took CI_TIME; the steering transient is the longest bench (STEER_CPU).
+     - ``[[fault]]`` load_ground reads 0 steps on ``steer_short_typical`` and is caught. The whole ``.ci/run`` on a clean clone of f169c67 took 33.7 min on 8 cores, over the 30 min aimed at, and is listed in ``signoff/pending`` as ``ci_time``. The longest one-thread runs were the steering transient (16.0 min at ff_hot), stability (4.4 min), the chain (3.1 min) and the short steering run (2.2 min), and the faults took 13 min.

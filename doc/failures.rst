@@ -117,3 +117,13 @@ twice         1.49  1.84     3.40    0.65     3.04    5.49             1.53
 ============  ====  =======  ======  =======  ======  ===============  ===============
 
 The figures are ``vga_sweep.phase_var_deg`` in deg, from ``signoff sim signoff/rx_chain.toml vga_sweep`` at each corner with the cores extracted, the crossings by swapping the passive libraries of those runs' decks. At twice the estimate the ss_hot crossing with bcs passives misses the 5 deg limit, so the bus is worth measuring or redrawing as a star fed at its middle (about 3 pH) when the amplifier is next drawn.
+
+Steering transient past its time-out
+------------------------------------
+
+With the bandgap's 72 HBTs and the regulator in the circuit, the 68 ns steering transient took more than the bench's 25 minutes at every corner in a clean-clone ``.ci/run`` that ran beside ``make crossings``, and every steering row gave no value. The time-out was raised to 45 minutes; run alone, the five corners took 13 to 16 minutes each. It is a limit on the run, not on any figure.
+
+Operating points lost to a NaN in the HBT model
+-----------------------------------------------
+
+With the gate rail in the chain, one operating point in 96 failed outright at ss_hot, and after the V-to-I cascode was added one at ff_hot, after gmin and source stepping and the transient fallback. The HBT model's temperature function had returned NaN on a first Newton step from all nodes at zero. A 1 Tohm shunt from every node to ground (``rshunt`` in ``[spice] options``) and ``.nodeset`` lines that start the rail at 1.2 V and the bandgap output at 1.1 V made every point of the chain and stability benches converge at the five corners and both logic supplies. The gmin stepping itself remains (``chain_op_gmin`` in ``signoff/pending``).
