@@ -1,29 +1,16 @@
 rail_step: gate rail droop under the five drivers, all-bits toggle and the 32-code ramp
-.include $ROOT/netlist/bandgap.sp
-.include $ROOT/netlist/gate_rail.sp
 .include $ROOT/netlist/bit_wires.sp
+.include $ROOT/netlist/phase_shifter.sp
 
 .param toggle_v = 1.2
 .param ramp_v = 0
 
-* SUPPLY AND RAIL
+* SUPPLY AND PHASE SHIFTER
+* The rail, its drivers and the bits they load are the phase shifter's own.
 Vdd vdd 0 {vdd}
-Xref vref vdd 0 bandgap
-Xrail vref rail loop loop vdd 0 gate_rail
-
-* DRIVERS AND BITS, AS IN THE PHASE SHIFTER
 Rin in 0 50
 Rout out 0 50
-Xb180 in n180 ctl4 ctl_n4 0 bit180_wired
-Xb22p5 n180 n22p5 ctl1 ctl_n1 0 bit22p5_wired
-Xb45 n22p5 n45 ctl2 ctl_n2 0 bit45_wired
-Xb11p25 n45 n11p25 ctl0 ctl_n0 0 bit11p25_wired
-Xb90 n11p25 out ctl3 ctl_n3 0 bit90_wired
-Xd180 code4 ctl4 ctl_n4 rail 0 switch_driver
-Xd90 code3 ctl3 ctl_n3 rail 0 switch_driver
-Xd45 code2 ctl2 ctl_n2 rail 0 switch_driver
-Xd22p5 code1 ctl1 ctl_n1 rail 0 switch_driver
-Xd11p25 code0 ctl0 ctl_n0 rail 0 switch_driver
+Xshifter in out code4 code3 code2 code1 code0 vdd 0 phase_shifter
 
 * CODE PINS
 * Each pin is the sum of a toggle source and a ramp source, and the run sets one of
@@ -57,7 +44,7 @@ Rcode1 drive1 code1 500
 Rcode0 drive0 code0 500
 
 .options method=gear reltol=1e-4
-.save v(rail)
+.save v(xshifter.rail)
 
 .control
 setplot const
@@ -76,8 +63,8 @@ foreach sequence 1 2
   tran 2p 100n 0 5p
   let before = -1
   let lowest = 10
-  meas tran before find v(rail) at=19n
-  meas tran lowest min v(rail) from=19n to=100n
+  meas tran before find v(xshifter.rail) at=19n
+  meas tran lowest min v(xshifter.rail) from=19n to=100n
   let droop = 1000*(before - lowest)
 
   * A rail that starts off its set point, or a failed measure, fails the figure.
