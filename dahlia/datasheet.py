@@ -67,6 +67,14 @@ def worse(row, first, second):
     return second if second[0] < first[0] else first
 
 
+def worst(row, pairs):
+    """The pair (value, ...) furthest from meeting the row, or None for no pairs."""
+    found = None
+    for pair in pairs:
+        found = worse(row, found, pair)
+    return found
+
+
 def read_crossings(path):
     """Figures of make crossings by bench and name, as (value, case) pairs."""
     figures = {}
@@ -102,19 +110,13 @@ def results_table(configuration, run, model_rows, logic_rows, prefix="", crossin
             else:
                 raise ValueError(f"row {name}: unknown place {where!r}")
         cells = {corner: cell[1] if cell else "" for corner, cell in cells.items()}
-        if samples:
-            pick = max if "max" in row else min
-            sample_text = f"{pick(samples)[1]} (worst of {len(samples)})"
-        else:
-            sample_text = ""
+        sample_text = f"{worst(row, samples)[1]} (worst of {len(samples)})" if samples else ""
         if not any(cells.values()) and not samples:
             cells["tt"] = "not measured"
         name_text = f"{prefix}{name} (stretch)" if row.get("stretch") else f"{prefix}{name}"
         line = [name_text, bound(row), *cells.values(), sample_text]
         if crossings is not None:
-            found = None
-            for value, case in crossings.get(row["figure"], []):
-                found = worse(row, found, (value, case))
+            found = worst(row, crossings.get(row["figure"], []))
             line.append(f"{found[0]:.4g} ({found[1]})" if found and "corners" not in row else "")
         lines.append(line)
     return lines

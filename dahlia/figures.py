@@ -121,8 +121,7 @@ def steer(arguments):
     gains = result.amplitude_db - 20 * numpy.log10(arguments.source / 2)
     # gate levels at the close of each window, once their edges have died away
     closes = result.window_start + arguments.cycles / arguments.frequency
-    gaps = steering.gate_gaps(time, gates, rail, closes)
-    tops = numpy.interp(closes, time, numpy.broadcast_to(rail, time.shape))
+    tops, gaps = steering.gate_gaps(time, gates, rail, closes)
     for index, (lag, gain, settled, start) in enumerate(zip(result.lag_deg, gains, result.settled, result.window_start)):
         print(
             f"slot {index}: lag {round(lag, 2) % 360:.2f} deg, gain {gain:.2f} dB, "

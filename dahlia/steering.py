@@ -35,20 +35,16 @@ def gates_quiet(gates, rail):
 
 
 def gate_gaps(time, gates, rail, instants):
-    """Largest distance of any gate from the rail it sits nearest, at each instant.
+    """Rail level and the largest distance of any gate from the rail it sits nearest, at each instant.
 
     A gate above half the rail is taken as high and measured against the rail at that
     instant, and any other gate against ground.
     """
     gates = numpy.atleast_2d(gates)
-    rail = numpy.broadcast_to(rail, time.shape)
-    gaps = []
-    for instant in instants:
-        level = numpy.array([numpy.interp(instant, time, gate) for gate in gates])
-        top = numpy.interp(instant, time, rail)
-        high = level > top / 2
-        gaps.append(numpy.where(high, numpy.abs(top - level), numpy.abs(level)).max())
-    return numpy.array(gaps)
+    tops = numpy.interp(instants, time, numpy.broadcast_to(rail, time.shape))
+    levels = numpy.array([numpy.interp(instants, time, gate) for gate in gates])
+    gaps = numpy.where(levels > tops / 2, numpy.abs(tops - levels), numpy.abs(levels)).max(axis=0)
+    return tops, gaps
 
 
 def correlate(time, value, frequency, start, stop):
