@@ -127,3 +127,18 @@ Operating points lost to a NaN in the HBT model
 -----------------------------------------------
 
 With the gate rail in the chain, one operating point in 96 failed outright at ss_hot, and after the V-to-I cascode was added one at ff_hot, after gmin and source stepping and the transient fallback. The HBT model's temperature function had returned NaN on a first Newton step from all nodes at zero. A 1 Tohm shunt from every node to ground (``rshunt`` in ``[spice] options``) and ``.nodeset`` lines that start the rail at 1.2 V and the bandgap output at 1.1 V made every point of the chain and stability benches converge at the five corners and both logic supplies. The gmin stepping itself remains (``chain_op_gmin`` in ``signoff/pending``).
+
+Small bits that drifted with the MIM corner
+-------------------------------------------
+
+With the switch gates held at 1.2 V at every corner, the first release's bits gave a chain rms phase error of 3.86 deg at ss_cold and 2.45 deg at ff_hot. Swapping the passive libraries in the bits' deck showed that the 45 deg bit's step moved about 4.5 deg from bcs to wcs capacitors, 2 deg from cold to hot and 1.3 deg with the MOS corner, so Ron was not the main cause. A fixed arm with a switched shunt capacitor was tried for the 45 deg bit and dropped: the step it needed left the match at -5.4 dB and the loss at 6 dB, and the step still spread by 4.4 deg over the corners. Each small bit now has a cap_cmim in series with its bypass coil and switch, so the reference state lags with the MIM corner as the shifted state does. With the bypass switch's Ron now setting the reference phase at first order, the step moves about 0.3 deg per 24 mV of gate drive.
+
+Bits centred alone that broke the chain
+---------------------------------------
+
+Re-centring each bit alone between 50 ohm ports, with wider switches on the small bits, brought every bit within about 2 deg on the ``bits`` bench, but the chain then read 2.7 to 4.25 deg at every corner, because the bits load one another and the 45 deg bit was matched to only -10 dB. All five bits were then centred against the chain at the five corners, and the chain's rms phase error is at most 1.98 deg on the rail. The 90 deg bit alone now errs by 3.6 deg at ff_hot on the ``bits`` bench, which its neighbours make up in the chain.
+
+Bleed for the V-to-I cascode
+----------------------------
+
+The thick-oxide cascode over the V-to-I NMOS needs a small current at vctrl 0, or its source floats up and the thin-oxide device sees the supply again. A bleed from a Widlar source spread the tuning current at vctrl 0 from 0.25 mA (ss_cold) to 0.63 mA (ff_hot), outside the dc_tune_low row, because its resistor and its ratio to iref drift with the corner. A 6:1 NMOS mirror fed from a finger on pgate tracks iref instead. At L = 0.5 um that mirror gave 42% too much bleed, because its output sits near 0.83 V and its diode near 0.37 V, and L = 4 um brought it within a few percent. A 1 um wide diode then put the feeding PMOS at 1.17 V drain to source at ff_cold, 34 mV under its rating, and a 0.5 um diode brought it to 1.02 V.

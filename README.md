@@ -45,7 +45,7 @@ The figures of the gate-rail release come from the whole `signoff run signoff/rx
 | latch routing and DRC violations (OpenROAD flow) | flow | 0 | 0 | (run once) | 0 | (run once) |
 | latch worst slack with a 5% derate, slow and fast Liberty | flow | at least 0 | 0.23 ns slow, 0.39 ns fast | (run once) | 0.23 ns slow, 0.39 ns fast | (run once) |
 
-The gate rail's rows are the project's own, the stability and start-up rows of a feedback amplifier and a self-biased block, from the same run:
+The gate rail's rows are the project's own, the stability and start-up rows of a feedback amplifier and a self-biased block, from the same run, with the bandgap and the rail simulated from their schematics:
 
 | figure | bench | limit | tt | over the corners |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The gate rail's rows are the project's own, the stability and start-up rows of a
 
 The largest thin-oxide pair is the gate of the VGA bias's V-to-I NMOS against its body at vctrl 1.2 V, the top of the vctrl pin's range. A thick-oxide cascode now takes the swing of the V-to-I's drain node, which sat at 1.6 V at vctrl 0 in the first release.
 
-`signoff run signoff/vga.toml` checks the drawn cores alone and ends SIGNOFF PASS: zero DRC errors and an LVS match for all four, and, with the cores extracted, a tuning range of the VGA alone between 50 ohm ports of 12.42 dB at ss_cold, its worst corner, against 6 dB (14.78 dB at tt). The cores take 1149 (vga_input), 2363 (vga_tune), 1357 (vga_output) and 4988 um2 (vga_bias); the V-to-I's cascode and bleed fit in the bias core's spare area.
+`signoff run signoff/vga.toml`, in the same clean-clone run, checks the drawn cores alone and ends SIGNOFF PASS: zero DRC errors and an LVS match for all four, and, with the cores extracted, a tuning range of the VGA alone between 50 ohm ports of 12.42 dB at ss_cold, its worst corner, against 6 dB (14.78 dB at tt). The cores take 1149 (vga_input), 2363 (vga_tune), 1357 (vga_output) and 4988 um2 (vga_bias); the V-to-I's cascode and bleed fit in the bias core's spare area.
 
 ![The drawn cores: vga_input, vga_tune, vga_output and vga_bias](doc/layout.png)
 
