@@ -21,7 +21,7 @@ WORKERS = 4
 # prints. The VGA's benches have no logic supply, and signoff refuses a setting
 # that a deck never uses.
 BENCHES = ["bits", "vga", "dc", "chain", "vga_sweep", "rail_dc", "rail_loop"]
-LOGIC_SUPPLY = {"bits": True, "vga": False, "dc": False, "chain": True, "vga_sweep": True,
+LOGIC_SUPPLY = {"bits": True, "vga": False, "dc": False, "chain": True, "chain_mid": True, "vga_sweep": True,
                 "rail_dc": False, "rail_loop": False, "steer": True}
 
 SUPPLY_CASES = [
@@ -199,8 +199,8 @@ def main():
         for end in LOGIC_ENDS:
             name = f"logic_{corner}_{end.replace('.', 'v')}"
             about = f"{corner} with the logic supply at {end} V"
-            cases.append((name, about, "chain",
-                          lambda n=name, c=corner, e=end: supply_case(n, c, {"vdd_logic": e}, "chain")))
+            cases.append((name, about, "chain_mid",
+                          lambda n=name, c=corner, e=end: supply_case(n, c, {"vdd_logic": e}, "chain_mid")))
     for name, corner, swaps, about in PASSIVE_CASES:
         for bench in BENCHES:
             cases.append((name, about, bench,

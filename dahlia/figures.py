@@ -35,12 +35,8 @@ def read_set(directory, pattern, grid):
 # SUBCOMMANDS
 
 
-def chain(arguments):
-    s = read_set(arguments.directory, "chain_{v}_{k}.s2p", BAND)
-    centre = band_index(CENTRE)
-    mid = s[VCTRL_MV.index(600), :, centre, 1, 0]
-    top = s[VCTRL_MV.index(1200), :, centre, 1, 0]
-
+def mid_gain_figures(mid):
+    """The listing and the error figures of the 32 codes' S21 at 60 GHz and vctrl 600 mV."""
     lags = errors.phase_lags(mid)
     phase_errors = errors.phase_errors(mid).round(2) + 0.0  # no "-0.00" in the listing
     gains = errors.gain_db(mid)
@@ -48,10 +44,17 @@ def chain(arguments):
         print(f"code {code}: lag {round(lags[code], 2) % 360:.2f} deg, error {phase_errors[code]:+.2f} deg, gain {gains[code]:.2f} dB")
 
     worst_error, worst_code = errors.worst_phase_error(mid)
-    lowest, lowest_code = errors.lowest_gain(top)
     figure("rms_phase_deg", errors.rms_phase_error(mid))
     figure("rms_gain_db", errors.rms_gain_error(mid))
     print(f"worst phase error {worst_error:+.2f} deg at code {worst_code}")
+
+
+def chain(arguments):
+    s = read_set(arguments.directory, "chain_{v}_{k}.s2p", BAND)
+    centre = band_index(CENTRE)
+    mid_gain_figures(s[VCTRL_MV.index(600), :, centre, 1, 0])
+
+    lowest, lowest_code = errors.lowest_gain(s[VCTRL_MV.index(1200), :, centre, 1, 0])
     figure("gain_worst_db", lowest)
     print(f"lowest gain at code {lowest_code}, vctrl 1200 mV")
 
@@ -60,6 +63,12 @@ def chain(arguments):
         v, k, f = numpy.unravel_index(numpy.argmax(match), match.shape)
         figure(f"{name}_worst_db", match[v, k, f])
         print(f"{name} worst at {BAND[f] / 1e9:.0f} GHz, code {k}, vctrl {VCTRL_MV[v]} mV")
+
+
+def chain_mid(arguments):
+    directory = pathlib.Path(arguments.directory)
+    centre = band_index(CENTRE)
+    mid_gain_figures(numpy.array([touchstone.read_two_port(directory / f"chain_600_{k}.s2p", BAND)[centre, 1, 0] for k in CODES]))
 
 
 def read_sweep(directory):
@@ -183,6 +192,10 @@ def parser():
     command = commands.add_parser("chain")
     command.add_argument("directory")
     command.set_defaults(run=chain)
+
+    command = commands.add_parser("chain_mid")
+    command.add_argument("directory")
+    command.set_defaults(run=chain_mid)
 
     command = commands.add_parser("vga_sweep")
     command.add_argument("directory")

@@ -120,6 +120,27 @@ def test_chain_garbled_file_fails(tmp_path, capsys):
     assert "chain_0_0.s2p" in error
 
 
+def test_chain_mid(tmp_path, capsys):
+    chain_set(tmp_path)
+    for v in (0, 1200):
+        for k in CODES:
+            (tmp_path / f"chain_{v}_{k}.s2p").unlink()
+    status, printed, error = run(["chain_mid", tmp_path], capsys)
+    assert status == 0, error
+    assert set(printed) == {"rms_phase_deg", "rms_gain_db"}
+    assert printed["rms_phase_deg"] == pytest.approx(numpy.sqrt(13 / 31), rel=1e-4)
+    assert printed["rms_gain_db"] == pytest.approx(0.25, rel=1e-4)
+
+
+def test_chain_mid_missing_file_fails(tmp_path, capsys):
+    chain_set(tmp_path)
+    (tmp_path / "chain_600_31.s2p").unlink()
+    status, printed, error = run(["chain_mid", tmp_path], capsys)
+    assert status == 1
+    assert "chain_600_31.s2p" in error
+    assert not printed
+
+
 # VGA SWEEP
 
 
