@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Showing that a fault moves the model needed a judge of our own.
      - moderate
      - A project row on ``model.rms_phase_deg`` at tt, and a second entry of the bit fault.
-     - The ``[[fault]]`` entries bit_cap_unit (``spec:rms_phase``) and bit_cap_unit_model (``spec:model_rms_phase``, a project row at 9 deg) share one patch, and both are caught in ``signoff run signoff/rx_chain.toml``. Under the slip the model's rms phase error was 16.2 deg at tt (one ``signoff sim`` of the model bench on a patched copy, with Lg at 50 pH).
+     - The ``[[fault]]`` entries bit_cap_unit (``spec:rms_phase_logic_supply``, the chain's rms phase error on the mid-gain bench at both ends of the logic supply; ``spec:rms_phase`` until the gate rail) and bit_cap_unit_model (``spec:model_rms_phase``, a project row at 9 deg) share one patch, and both are caught in ``signoff run signoff/rx_chain.toml``. Under the slip the model's rms phase error was 16.2 deg at tt (one ``signoff sim`` of the model bench on a patched copy, with Lg at 50 pH).
 
 Gate rail and the first release
 -------------------------------
@@ -130,7 +130,7 @@ The built first release was read as a designer would read it, and the plan's sec
    * - R21
      - The cascode base needed gmin stepping to find its operating point.
      - moderate
-     - Not fixed as planned. Every operating point at ss_cold, ss_hot, ff_cold and ff_hot steps, and tt does not. A copy of the ss_hot deck steps at 85 C and not at 27 C with every other setting kept, and pinning vcas or the other bias nodes does not remove it, so vcas is only where the pivot fails. With the gate rail in place one operating point in 96 at ss_hot failed outright (the HBT model's temperature function returned NaN), and a 1 Tohm shunt from every node to ground (``[spice] options`` in ``signoff/rx_chain.toml``) made every point converge.
+     - Not fixed as planned, because the cause is in the HBT model rather than in a DC path. A lone npn13G2 fed a base current steps at every temperature but the model's 27 C, after NaN in its self-heating temperature function, and a nodeset on its thermal node removes that. With the gate rail in place every operating point of the chain steps, tt included, and nodesets at 27 C only change the solver's path (``doc/failures.rst``, "Operating points that need gmin stepping"). One operating point in 96 at ss_hot once failed outright, and a 1 Tohm shunt from every node to ground (``[spice] options`` in ``signoff/rx_chain.toml``) made every point converge.
      - Every chain run at every corner and the ten samples at tt give values. The ss_hot sample 2 case of the first release gives 2.41 deg on the extracted cores (``signoff sim signoff/rx_chain.toml chain --corner ss_hot --samples 10``, before the gate rail), and every sample of seed 9001 gives a value. Listed in ``signoff/pending`` as ``chain_op_gmin``.
    * - R22
      - The bits as centred could not meet 2.8 deg for six bits, and gave 3.86 deg at ss_cold with the gates at exactly 1.2 V.

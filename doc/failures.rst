@@ -128,6 +128,27 @@ Operating points lost to a NaN in the HBT model
 
 With the gate rail in the chain, one operating point in 96 failed outright at ss_hot, and after the V-to-I cascode was added one at ff_hot, after gmin and source stepping and the transient fallback. The HBT model's temperature function had returned NaN on a first Newton step from all nodes at zero. A 1 Tohm shunt from every node to ground (``rshunt`` in ``[spice] options``) and ``.nodeset`` lines that start the rail at 1.2 V and the bandgap output at 1.1 V made every point of the chain and stability benches converge at the five corners and both logic supplies. The gmin stepping itself remains (``chain_op_gmin`` in ``signoff/pending``).
 
+Operating points that need gmin stepping
+----------------------------------------
+
+Every operating point of the chain needs dynamic gmin stepping, tt included since the gate rail went in. It takes 900 to 1250 Newton iterations, 1.5 to 2 s a point, which is most of the time of the chain, stability and noise benches. A lone npn13G2 shows the cause outside the design:
+
+.. code-block:: spice
+
+   lone npn13G2 at 85 C with a base current source
+   .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+   .temp 85
+   Vcollector collector 0 1.2
+   Ibase 0 base 10u
+   Xq collector base 0 0 npn13G2 Nx=1
+   .control
+   op
+   print v(base)
+   .endc
+   .end
+
+At 85 C, 60 C, 100 C and -40 C, ngspice 45 prints "The temperature limiting function received NaN" and then steps gmin, and at 27 C, the model's tnom, it does neither. A ``.nodeset v(xq.t)=0`` on the device's thermal node removes both. In the VGA alone the same nodeset on all 31 thermal nodes removed the stepping at tt and ff_hot only, and nodesets on every node from the tt solution let Newton converge directly at some corners and not at others. Nodesets on all 130 nodes from the tt solution together with the thermal nodes let the VGA converge directly at vctrl 0 at ss_hot, ss_cold and ff_cold (19 to 31 iterations), but such a list follows the extracted netlist's node names and would have to be remade with every layout change, so it was not adopted. At 27 C the bandgap alone and the gate rail fed from a fixed 1.105 V each converge directly (24 and 31 iterations) and step together, and the VGA steps at vctrl 1.2 V. There a nodeset on any of the V-to-I's four nodes, or on vdd itself, let Newton converge, so the nodesets change the solver's path rather than supply a missing DC path. No start value or DC path in the design removes the stepping at every corner, and a stepped point lands within the solver's tolerance of a direct one (13 uV on the lone device's base).
+
 Small bits that drifted with the MIM corner
 -------------------------------------------
 
