@@ -59,7 +59,7 @@ The model cascades the two-ports of the five wrapped bits (each bit with its 5 f
 Gate rail
 ---------
 
-The switch drivers run from a 1.2 V rail that a regulator on vdd holds against a Brokaw bandgap (npn13G2, 8 units against 64). The regulator is an hv NMOS error amplifier biased by a current that rises with temperature, a five-to-one mirror into a 200 um hv PMOS pass device, a lag network, and a bank of 147 pF of cap_cmim at the rail (0.098 mm2). The bank supplies the drivers' charge when a code changes, and the loop restores the rail between codes. The divider is the bleed, so the bandgap and the rail draw 403 uA at tt.
+The switch drivers run from a 1.2 V rail that a regulator on vdd holds against a Brokaw bandgap (npn13G2, 16 units against 16, run at a 32:1 current ratio by their collector loads). The regulator is an hv NMOS error amplifier biased by a current that rises with temperature, a five-to-one mirror into a 200 um hv PMOS pass device, a lag network, and a bank of 147 pF of cap_cmim at the rail (0.098 mm2). The bank supplies the drivers' charge when a code changes, and the loop restores the rail between codes. The divider is the bleed, so the bandgap and the rail draw 403 uA at tt.
 
 ================================================ ===================================
 figure (same run as the results)                 value

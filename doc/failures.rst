@@ -86,12 +86,22 @@ The first Brokaw core on the gate rail had a plain start-up kick that released o
 Bandgap reference spread over mismatch
 --------------------------------------
 
-With one npn13G2 unit against eight, vref spread by 18 mV (one sigma) over the ten samples at tt, because each unit's area varies by about 10% and the PTAT voltage carries that difference scaled up by the resistor ratio. The core now has 8 units against 64, and the spread is 4 to 6 mV. The rail's spread over the samples is 5.6 mV (``signoff sim signoff/rx_chain.toml rail_dc --corner tt --samples 10``).
+With one npn13G2 unit against eight, vref spread by 18 mV (one sigma) over the ten samples at tt, because each unit's area varies by about 10% and the PTAT voltage carries that difference scaled up by the resistor ratio. The core then had 8 units against 64, and the spread was 4 to 6 mV, with the rail's spread over the samples 5.6 mV (``signoff sim signoff/rx_chain.toml rail_dc --corner tt --samples 10``). Those 72 HBTs slowed every chain operating point, so the core is now 16 units against 16, the smallest offset that 32 units allow, with the ratio made by the collector loads. A ratio of 8 that way gave 8.1 mV over the ten samples, because most of the current then runs on the undegenerated side and the amplifier's offset moves vref further. A ratio of 32 with a 32/2 um input pair lowers the PTAT gain on the HBT offset from 6.8 to 3.9, and the rail now spreads by 3.4 mV (one sigma) over the ten samples. Over 60 seeds of the bandgap alone vref spreads by 5.4 mV against 8.3 mV for 8 units against 64.
 
 Bandgap loop margin at ff_cold
 ------------------------------
 
-The Brokaw core's own amplifier loop had 18 deg of phase margin at ff_cold with a 0.34 pF Miller capacitor. It is now 1.4 pF, which gave 73 to 90 deg at every corner in scratch runs that broke the loop at the core's bases (Middlebrook's method). No bench of the project's runs that loop; the ``rail_start`` and ``rail_dc`` transients show no ringing at any corner.
+The Brokaw core's own amplifier loop had 18 deg of phase margin at ff_cold with a 0.34 pF Miller capacitor, and 1.4 pF brought it over 45 deg. With the 16 against 16 core and its tracking capacitor (below), 1.4 pF left ff_cold at 44 deg at vdd 1.75 V, and the Miller capacitor is now 2.4 pF. Scratch runs that break the loop at the core's bases by double injection (Middlebrook's method) give 53.9 to 65.8 deg over the five corners and vdd 1.55 to 1.75 V, the crossing at 2.6 to 6.8 MHz. No bench of the project's runs that loop. The ``rail_start`` and ``rail_dc`` transients show no ringing at any corner.
+
+Bandgap start-up overshoot
+--------------------------
+
+With the collector loads at a 16:1 or 32:1 ratio, the low side's collector sits behind about 500 kohm and lagged the 1 us vdd ramp of ``rail_start``. The amplifier read the lag as too little current, and the rail overshot to 1.36 V at ff_hot with a ratio of 16 and to 1.50 V with 32. About 1.4 pF of cap_cmim from vdd to that collector makes it follow the ramp, and the rail now settles without overshoot in at most 3.1 us (ss_hot). A 1.8 pF capacitor overcompensated and stretched the settling to 4.5 us. The 8 against 64 core had peaked at 1.227 V at ff_hot.
+
+Resistor instances in the steering transient
+--------------------------------------------
+
+A first cut of the 16 against 16 core split the 32:1 load into unit resistors, and each rppd instance cost the 3 ns steering probe about 140 ms against about 47 ms for an HBT, which took most of the saving. Each load is now one body (a double-width unit and a 16-segment meander), and the PTAT resistor is one instance.
 
 Rail ringing through the reference
 ----------------------------------
