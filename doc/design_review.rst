@@ -111,7 +111,7 @@ The built first release was read as a designer would read it, and the plan's sec
      - The corners paired the logic supply and the passives with the transistors. With the drivers on vdd_logic, the rms phase error reached 5.62 deg at ss_cold with vdd_logic 1.32 V, and the steering transient at ss_cold with vdd 1.75 V and vdd_logic 1.32 V read 31 steps.
      - serious
      - The switch drivers sit on a 1.2 V gate rail regulated from vdd (``netlist/bandgap.sp``, ``netlist/gate_rail.sp``), and the five bits were re-centred on it against the chain at every corner. The latch stays on vdd_logic.
-     - The project's row ``rms_phase_logic_supply`` judges ``chain.rms_phase_deg`` at every corner with vdd_logic at 1.08 and 1.32 V: at most 1.98 deg (ff_hot, 1.08 V) against 8 deg, and the two ends of the logic supply differ by at most 0.02 deg at any corner, where the first release spread from 1.11 to 5.62 deg at ss_cold. ``make crossings`` runs the chain at both ends of the logic supply at every corner and the steering transient at ss_cold and ff_hot at both ends (``doc/crossings.rst``): the chain is at most 2.69 deg over every crossing (ss_hot transistors with bcs passives) and every steering case reads 32 steps, the slowest gates settling 1.29 ns after a slot's first edge (ss_cold, vdd 1.75 V, vdd_logic 1.08 V).
+     - The project's row ``rms_phase_logic_supply`` judges ``chain_mid.rms_phase_deg`` (the same figure from the 32 mid-gain points alone) at every corner with vdd_logic at 1.08 and 1.32 V: at most 1.97 deg (ff_hot, 1.08 V) against 8 deg, and the two ends of the logic supply differ by at most 0.02 deg at any corner, where the first release spread from 1.11 to 5.62 deg at ss_cold. ``make crossings`` runs the chain at both ends of the logic supply at every corner and the steering transient at ss_cold and ff_hot at both ends (``doc/crossings.rst``): the chain is at most 2.68 deg over every crossing (ss_hot transistors with bcs passives) and every steering case reads 32 steps, the slowest gates settling 1.29 ns after a slot's first edge (ss_cold, vdd 1.75 V, vdd_logic 1.08 V).
    * - R18
      - The drawn emitter buses add inductance that extraction leaves out, about 15 pH in series with Lg.
      - serious
@@ -136,14 +136,14 @@ The built first release was read as a designer would read it, and the plan's sec
      - The bits as centred could not meet 2.8 deg for six bits, and gave 3.86 deg at ss_cold with the gates at exactly 1.2 V.
      - serious
      - The three small bits got a cap_cmim in series with their bypass coil and switch, so the reference state follows the MIM corner that moved their step most, and all five bits were re-centred against the chain at the five corners.
-     - ``rms_phase`` is at most 1.98 deg (ff_hot) over the five corners on the rail, against the 2 deg target and the specification's 8 deg, and 2.69 deg at the worst passive crossing against 3 deg. The sum of the bit errors stays within 3.88 deg at every corner and crossing (``bits`` bench). With the gates driven at 1.176 and 1.224 V (the rail's 2% window, by setting the drivers' supply before the rail was in place) the chain reached 2.25 deg at ss_hot and 2.24 deg at ff_hot, because the small bits' steps move by about 0.3 deg per 24 mV of gate drive. The 6-bit model cascade comes with the 6-bit version.
+     - ``rms_phase`` is at most 1.97 deg (ff_hot) over the five corners on the rail, against the 2 deg target and the specification's 8 deg, and 2.68 deg at the worst passive crossing against 3 deg. The sum of the bit errors stays within 3.85 deg at every corner and crossing (``bits`` bench). With the gates driven at 1.176 and 1.224 V (the rail's 2% window, by setting the drivers' supply before the rail was in place) the chain reached 2.25 deg at ss_hot and 2.24 deg at ff_hot, because the small bits' steps move by about 0.3 deg per 24 mV of gate drive. The 6-bit model cascade comes with the 6-bit version.
    * - R23
      - The gate rail sags under the drivers' steering load.
      - serious
      - A bank of 20 cap_cmim plates (147 pF, 0.098 mm2) at the rail holds the sub-ns charge, the 200 um hv PMOS pass device carries the average, the feedback divider is the 0.2 mA bleed, and the loop crosses 24 MHz or more at the steering load.
-     - ``rail_step`` drives the five real drivers and bits from the rail through an all-bits toggle and the 32-code ramp: the droop is at most 8.3 mV (ff_hot) against 12 mV, the toggle drawing 0.75 to 0.92 pC. The loop's margin is 49.9 deg or more at no load and at 1 mA (ff_cold), and it crosses 24.3 MHz or more at the steering load (ss_hot). The steering transient prints the rail's minimum and each slot's gates against it: at tt the rail falls to 1.193 V and every gate sits within 8.9 mV of its rail at the close of its window; at the steering crossings the rail's least is 1.182 V (ff_hot, vdd 1.55 V).
+     - ``rail_step`` drives the five real drivers and bits from the rail through an all-bits toggle and the 32-code ramp: the droop is at most 8.3 mV (ff_hot) against 12 mV, the toggle drawing 0.75 to 0.92 pC. The loop's margin is 49.9 deg or more at no load and at 1 mA (ff_cold), and it crosses 24.3 MHz or more at the steering load (ss_hot). The steering transient prints the rail's minimum and each slot's gates against it: at tt the rail falls to 1.193 V and every gate sits within 8.9 mV of its rail at the close of its window; at the steering crossings the rail's least is 1.183 V (ff_hot, vdd 1.55 V).
    * - R24
      - A 64-code steering transient puts CI over 30 minutes, and the load-ground fault reran the 68 ns transient.
      - serious
      - The load-ground fault fails ``steer_short_typical``, a 12 ns run through the latch over codes 28 to 31 and back to 0 (``bench/steer_short.sp``), whose last step toggles every bit.
-     - ``[[fault]]`` load_ground reads 0 steps on ``steer_short_typical`` and is caught. The whole ``.ci/run`` on a clean clone of f169c67 took 33.7 min on 8 cores, over the 30 min aimed at, and is listed in ``signoff/pending`` as ``ci_time``. The longest one-thread runs were the steering transient (16.0 min at ff_hot), stability (4.4 min), the chain (3.1 min) and the short steering run (2.2 min), and the faults took 13 min.
+     - ``[[fault]]`` load_ground reads 0 steps on ``steer_short_typical`` and is caught. A clean-clone ``.ci/run`` of f169c67 took 33.7 min on 8 cores, led by the steering transient (16.0 min at ff_hot) and a cap-unit fault that reran the 96-point chain at every corner (13 min). Three changes brought it under 30 min. The logic supply row reads ``chain_mid``, the 32 mid-gain points that its figure needs, and the cap-unit fault is judged there. The bandgap's core is now 16 units against 16, which took 40 HBTs out of every run and halved the Newton iterations of a chain operating point at tt (886 to 441 on one scratch point). The whole ``.ci/run`` on a clean clone of 78f1aed took 21.5 min (1288 s), exit 0 with both configurations SIGNOFF PASS, the rows 890 s and the faults 360 s. The longest one-thread runs were the steering transient (11.2 min at ff_hot, 10.9 min at tt), the chain (2.4 min at ss_cold), stability (2.3 min at ss_cold) and the short steering run (1.8 min).

@@ -20,16 +20,16 @@ Code k asks for a phase lag of k x 11.25 deg (code[0] is the 11.25 deg bit, code
 
 The switch drivers sit on a 1.2 V gate rail (`netlist/gate_rail.sp`, an hv NMOS error amplifier and a 200 um hv PMOS pass device with a 147 pF cap_cmim bank) regulated from vdd against a Brokaw bandgap (`netlist/bandgap.sp`), so the switch gates no longer follow the logic supply, and the five bits were re-centred on that rail against the chain at every corner. The amplifier's three cores and their bias are drawn (`layout/vga_cores.tcl`), and every chain row runs on their extracted netlists, with the drawn emitter buses estimated as coils in series with Lg, Le and Le2 at the level above. The phase shifter, the gate rail, the coils and the levels above them are still schematic. The state latch is synthesised from `rtl/state_latch.sv` onto the kit's transistor-level standard cells for the steering transient.
 
-The figures of the gate-rail release come from the whole `signoff run signoff/rx_chain.toml` in `.ci/run` on a clean clone (commit f169c67), at the five corners (ss_cold, ss_hot, tt, ff_cold, ff_hot) and the ten mismatch samples. The first release's figures were made at commit a3fad5f by `signoff run signoff/rx_chain.toml --only spec`. Every locked row is met at every corner in both.
+The figures of the gate-rail release come from the whole `signoff run signoff/rx_chain.toml` in `.ci/run` on a clean clone (commit 78f1aed), at the five corners (ss_cold, ss_hot, tt, ff_cold, ff_hot) and the ten mismatch samples. The first release's figures were made at commit a3fad5f by `signoff run signoff/rx_chain.toml --only spec`. Every locked row is met at every corner in both.
 
 | figure | bench | specification | tt, first release | worst corner, first release | tt | worst corner |
 |---|---|---|---|---|---|---|
 | steering through the latch, steps in order of 32 | steer | 32 | 32 | 32 at every corner | 32 | 32 at every corner |
-| rms phase error, 32 codes, vctrl 0.6 V | chain | at most 8 deg | 1.00 deg | 2.10 deg at ss_hot | 0.86 deg | 1.98 deg at ff_hot |
-| the same with vdd_logic at 1.08 and 1.32 V (the project's row) | chain | at most 8 deg | | 5.62 deg at ss_cold, 1.32 V | 0.86 deg | 1.98 deg at ff_hot, 1.08 V |
-| rms phase error, 10 mismatch samples at tt | chain | at most 8 deg | 1.41 deg (worst sample) | | 1.24 deg (worst sample) | |
+| rms phase error, 32 codes, vctrl 0.6 V | chain | at most 8 deg | 1.00 deg | 2.10 deg at ss_hot | 0.86 deg | 1.97 deg at ff_hot |
+| the same with vdd_logic at 1.08 and 1.32 V (the project's row) | chain | at most 8 deg | | 5.62 deg at ss_cold, 1.32 V | 0.86 deg | 1.97 deg at ff_hot, 1.08 V |
+| rms phase error, 10 mismatch samples at tt | chain | at most 8 deg | 1.41 deg (worst sample) | | 1.18 deg (worst sample) | |
 | rms gain error, 32 codes, vctrl 0.6 V | chain | at most 2 dB | 0.53 dB | 0.75 dB at ss_cold | 0.80 dB | 1.14 dB at ff_cold |
-| gain at vctrl 1.2 V, worst code | chain | at least -8 dB | 3.20 dB | -4.96 dB at ss_hot | 1.36 dB | -5.50 dB at ss_hot |
+| gain at vctrl 1.2 V, worst code | chain | at least -8 dB | 3.20 dB | -4.96 dB at ss_hot | 1.35 dB | -5.52 dB at ss_hot |
 | input return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -15.37 dB | -12.12 dB at ss_hot | -15.86 dB | -13.17 dB at ss_hot |
 | output return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -12.64 dB | -9.39 dB at ff_cold | -12.56 dB | -9.36 dB at ff_cold |
 | VGA tuning range, code 0, vctrl 0 to 1.2 V | vga_sweep | at least 6 dB | 15.28 dB | 12.84 dB at ss_cold | 14.67 dB | 12.30 dB at ss_cold |
@@ -37,8 +37,8 @@ The figures of the gate-rail release come from the whole `signoff run signoff/rx
 | supply power at vctrl 1.2 V, gate rail and latch included | power | at most 26 mW | 24.43 mW | (tt only) | 24.84 mW | (tt only) |
 | Rollett K, 1 to 100 GHz, all codes, vctrl 0, 0.6, 1.2 V | stability | at least 1 | 496 | 223 at ff_cold | 588 | 291 at ff_cold |
 | Rollett delta, same sweep | stability | at most 1 | 0.972 | 0.973 at ff_cold | 0.976 | 0.976 at ff_cold |
-| noise figure at vctrl 1.2 V, worst code, referred to 290 K (estimated from `.noise`, stretch) | noise | at most 28 dB | 16.67 dB (referred to the simulation temperature) | (tt only) | 18.41 dB | (tt only) |
-| model against the transistor chain, rms phase at 60 GHz (model) | model | at most 1 deg | 4e-6 deg | (tt only) | 5e-6 deg | (tt only) |
+| noise figure at vctrl 1.2 V, worst code, referred to 290 K (estimated from `.noise`, stretch) | noise | at most 28 dB | 16.67 dB (referred to the simulation temperature) | (tt only) | 18.42 dB | (tt only) |
+| model against the transistor chain, rms phase at 60 GHz (model) | model | at most 1 deg | 4e-6 deg | (tt only) | 7e-6 deg | (tt only) |
 | model rms phase error across 57 to 64 GHz (model, stretch) | model | at most 10 deg | 6.09 deg | 6.40 deg at ss_cold | 3.97 deg | 7.93 deg at ff_cold |
 | model rms phase error at 60 GHz (model, the project's row) | model | at most 9 deg | 1.00 deg | (tt only) | 0.86 deg | (tt only) |
 | latch testbench failures, unknowns after reset (Icarus) | logic | 0, 0 | 0, 0 | (run once) | 0, 0 | (run once) |
@@ -49,13 +49,13 @@ The gate rail's rows are the project's own, the stability and start-up rows of a
 
 | figure | bench | limit | tt | over the corners |
 |---|---|---|---|---|
-| rail with the drivers idle, vdd 1.55 and 1.75 V | rail_dc | 1.176 to 1.224 V | 1.196 to 1.203 V | 1.192 V (ff_hot, 1.55 V) to 1.207 V (ss_hot, 1.75 V) |
-| rail over the ten mismatch samples at tt | rail_dc | 1.176 to 1.224 V | 1.194 to 1.213 V | |
-| bandgap output | rail_dc | 1.089 to 1.122 V | 1.105 V | 1.099 (ff_hot) to 1.112 V (ss_hot) |
+| rail with the drivers idle, vdd 1.55 and 1.75 V | rail_dc | 1.176 to 1.224 V | 1.196 to 1.203 V | 1.193 V (ff_hot, 1.55 V) to 1.206 V (ss_hot, 1.75 V) |
+| rail over the ten mismatch samples at tt | rail_dc | 1.176 to 1.224 V | 1.193 to 1.205 V | |
+| bandgap output | rail_dc | 1.089 to 1.122 V | 1.105 V | 1.100 (ff_hot) to 1.110 V (ss_hot) |
 | current of the bandgap and the rail, bleed included | rail_dc | at most 500 uA | 403 uA | (tt only) |
 | loop phase margin, worse of no load and 1 mA | rail_loop | at least 45 deg | 58.4 deg | 49.9 deg at ff_cold |
 | loop crossing at the 0.2 mA steering load | rail_loop | at least 20 MHz | 35.1 MHz | 24.3 MHz at ss_hot |
-| settling within 2% after a 1 us vdd ramp through 1 ohm | rail_start | at most 10 us | 0.11 us | 0.35 us at ss_cold |
+| settling within 2% after a 1 us vdd ramp through 1 ohm | rail_start | at most 10 us | 1.87 us | 3.14 us at ss_hot |
 | droop, worse of an all-bits toggle and the 32-code ramp | rail_step | at most 12 mV | 6.9 mV | 8.3 mV at ff_hot |
 | largest thin-oxide terminal pair in the blocks on vdd, vdd 1.75 V | ratings | at most 1.2 V | 1.20 V | 1.20 V at every corner |
 | largest thick-oxide terminal pair in the blocks on vdd, vdd 1.75 V | ratings | at most 3.3 V | 1.75 V | 1.75 V at every corner |
@@ -82,7 +82,7 @@ The project's own rows hold the VGA's operating point and its cascode (design re
 
 Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, a unit slip in the 45 deg bit's shunt capacitor fails both the chain's rms phase error at the two ends of the logic supply and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the short steering run (`bench/steer_short.sp`, codes 28 to 31 and back to 0 through the latch) at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`.
 
-The crossings beyond the corners are in `doc/crossings.rst`, made by `make crossings` with the cores extracted and the gate rail in place: slow and cold on the high supplies, fast and hot on the low supplies, passives against transistors, the chain at every corner with the logic supply at each end, and the steering transient at ss_cold (vdd 1.75 V) and ff_hot (vdd 1.55 V) with the logic supply at each end. Every case ran and met every row that reads it. The chain's rms phase error reaches 2.69 deg at its worst crossing (ss_hot transistors with bcs passives), against 6.13 deg at the passive crossings of the first release, and every steering case reads 32 steps. The chain's phase variation reaches 2.94 deg at its worst crossing (slow and cold on the high supplies).
+The crossings beyond the corners are in `doc/crossings.rst`, made by `make crossings` with the cores extracted and the gate rail in place: slow and cold on the high supplies, fast and hot on the low supplies, passives against transistors, the chain at every corner with the logic supply at each end, and the steering transient at ss_cold (vdd 1.75 V) and ff_hot (vdd 1.55 V) with the logic supply at each end. Every case ran and met every row that reads it. The chain's rms phase error reaches 2.68 deg at its worst crossing (ss_hot transistors with bcs passives), against 6.13 deg at the passive crossings of the first release, and every steering case reads 32 steps. The chain's phase variation reaches 2.94 deg at its worst crossing (slow and cold on the high supplies).
 
 One test is a listed miss: the bits cascaded without their wire loads should miss the chain's rms phase error by more than 1 deg (design review R7), but land 0.72 deg from it at tt (model against the chain with the first release's bits and the cores extracted, from `make model-cases`), because the loads shift every code's phase nearly alike. It stays in `tests/test_model.py` as an expected failure and in `signoff/pending`.
 
@@ -111,7 +111,7 @@ make band       # the tuning current span sweep behind the dc rows' tuning bound
 make crossings  # each block's shortest bench at the crossings, the logic supply cases and steering, rewriting doc/crossings.rst (outside CI)
 ```
 
-`make steer` prints the figures on the terminal and each slot's lag and gain in `build/signoff/rx_chain.sim.steer/spec/steer/tt/post.log`. A steering run takes about 12 minutes a corner at tt, because the latch's flip-flops, the drivers, the bandgap and the regulator are simulated on transistors at a 0.5 ps step. The `bits` and `vga` benches characterise the bits and the VGA alone. No locked row reads them, so `signoff run` leaves them out, and they are run with `signoff sim signoff/rx_chain.toml bits --corner tt` (or `vga`). The `model` bench leaves the blocks' Touchstone files in its run folder, for a system model to cascade with `dahlia.model`.
+`make steer` prints the figures on the terminal and each slot's lag and gain in `build/signoff/rx_chain.sim.steer/spec/steer/tt/post.log`. A steering run takes about 11 minutes a corner, because the latch's flip-flops, the drivers, the bandgap and the regulator are simulated on transistors at a 0.5 ps step. The `bits` and `vga` benches characterise the bits and the VGA alone. No locked row reads them, so `signoff run` leaves them out, and they are run with `signoff sim signoff/rx_chain.toml bits --corner tt` (or `vga`). The `model` bench leaves the blocks' Touchstone files in its run folder, for a system model to cascade with `dahlia.model`.
 
 ## Layout of the repository
 
