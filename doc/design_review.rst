@@ -131,7 +131,7 @@ The built first release was read as a designer would read it, and the plan's sec
      - The cascode base needed gmin stepping to find its operating point.
      - moderate
      - Not fixed as planned, because the cause is in the HBT model rather than in a DC path. A lone npn13G2 fed a base current steps at every temperature but the model's 27 C, after NaN in its self-heating temperature function, and a nodeset on its thermal node removes that. With the gate rail in place every operating point of the chain steps, tt included, and nodesets at 27 C only change the solver's path (``doc/failures.rst``, "Operating points that need gmin stepping"). One operating point in 96 at ss_hot once failed outright, and a 1 Tohm shunt from every node to ground (``[spice] options`` in ``signoff/rx_chain.toml``) made every point converge.
-     - Every chain run at every corner and the ten samples at tt give values. The ss_hot sample 2 case of the first release gives 2.41 deg on the extracted cores (``signoff sim signoff/rx_chain.toml chain --corner ss_hot --samples 10``, before the gate rail), and every sample of seed 9001 gives a value. Listed in ``signoff/pending`` as ``chain_op_gmin``.
+     - Every chain run at every corner and the ten samples at tt give values. The ss_hot sample 2 case of the first release gives 2.34 deg on the extracted cores with the gate rail (``signoff sim signoff/rx_chain.toml chain --corner ss_hot --samples 10``), every sample of that seed and of seed 9001 gives a value (1.61 to 2.36 and 1.52 to 2.58 deg), and none prints a singular matrix. Listed in ``signoff/pending`` as ``chain_op_gmin``.
    * - R22
      - The bits as centred could not meet 2.8 deg for six bits, and gave 3.86 deg at ss_cold with the gates at exactly 1.2 V.
      - serious
