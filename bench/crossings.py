@@ -33,6 +33,8 @@ SUPPLY_CASES = [
 
 # The chain at every corner with the logic supply at each end of its range, and the
 # steering transient at the two corners where the logic supply moved the phase most.
+# chain_mid is the logic supply row's own bench, and the chain gives every other chain row.
+LOGIC_BENCHES = ["chain", "chain_mid"]
 LOGIC_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LOGIC_ENDS = ["1.08", "1.32"]
 STEERING_CORNERS = {"ss_cold": "1.75", "ff_hot": "1.55"}  # each with the other end of vdd
@@ -199,8 +201,9 @@ def main():
         for end in LOGIC_ENDS:
             name = f"logic_{corner}_{end.replace('.', 'v')}"
             about = f"{corner} with the logic supply at {end} V"
-            cases.append((name, about, "chain_mid",
-                          lambda n=name, c=corner, e=end: supply_case(n, c, {"vdd_logic": e}, "chain_mid")))
+            for bench in LOGIC_BENCHES:
+                cases.append((name, about, bench,
+                              lambda n=name, c=corner, e=end, b=bench: supply_case(n, c, {"vdd_logic": e}, b)))
     for name, corner, swaps, about in PASSIVE_CASES:
         for bench in BENCHES:
             cases.append((name, about, bench,

@@ -146,4 +146,4 @@ The built first release was read as a designer would read it, and the plan's sec
      - A 64-code steering transient puts CI over 30 minutes, and the load-ground fault reran the 68 ns transient.
      - serious
      - The load-ground fault fails ``steer_short_typical``, a 12 ns run through the latch over codes 28 to 31 and back to 0 (``bench/steer_short.sp``), whose last step toggles every bit.
-     - ``[[fault]]`` load_ground reads 0 steps on ``steer_short_typical`` and is caught. A clean-clone ``.ci/run`` of f169c67 took 33.7 min on 8 cores, led by the steering transient (16.0 min at ff_hot) and a cap-unit fault that reran the 96-point chain at every corner (13 min). Three changes brought it under 30 min. The logic supply row reads ``chain_mid``, the 32 mid-gain points that its figure needs, and the cap-unit fault is judged there. The bandgap's core is now 16 units against 16, which took 40 HBTs out of every run and halved the Newton iterations of a chain operating point at tt (886 to 441 on one scratch point). The whole ``.ci/run`` on a clean clone of 78f1aed took 21.5 min (1288 s), exit 0 with both configurations SIGNOFF PASS, the rows 890 s and the faults 360 s. The longest one-thread runs were the steering transient (11.2 min at ff_hot, 10.9 min at tt), the chain (2.4 min at ss_cold), stability (2.3 min at ss_cold) and the short steering run (1.8 min).
+     - ``[[fault]]`` load_ground reads 0 steps on ``steer_short_typical`` and is caught. A clean-clone ``.ci/run`` of f169c67 took 33.7 min on 8 cores, led by the steering transient (16.0 min at ff_hot) and a cap-unit fault that reran the 96-point chain at every corner (13 min). Three changes brought it under 30 min. The logic supply row reads ``chain_mid``, the 32 mid-gain points that its figure needs, and the cap-unit fault is judged there. The bandgap's core is now 16 units against 16, which took 40 HBTs out of every run and halved the Newton iterations of a chain operating point at tt (886 to 441 on one scratch point). The whole ``.ci/run`` on a clean clone of 78f1aed took 21.5 min (1288 s), exit 0 with both configurations SIGNOFF PASS, the rows 890 s and the faults 360 s, and on one of 727e6cf, with the same figures, 20.5 min. The longest one-thread runs were the steering transient (11.2 min at ff_hot, 10.9 min at tt), the chain (2.4 min at ss_cold), stability (2.3 min at ss_cold) and the short steering run (1.8 min).

@@ -20,7 +20,7 @@ Code k asks for a phase lag of k x 11.25 deg (code[0] is the 11.25 deg bit, code
 
 The switch drivers sit on a 1.2 V gate rail (`netlist/gate_rail.sp`, an hv NMOS error amplifier and a 200 um hv PMOS pass device with a 147 pF cap_cmim bank) regulated from vdd against a Brokaw bandgap (`netlist/bandgap.sp`), so the switch gates no longer follow the logic supply, and the five bits were re-centred on that rail against the chain at every corner. The amplifier's three cores and their bias are drawn (`layout/vga_cores.tcl`), and every chain row runs on their extracted netlists, with the drawn emitter buses estimated as coils in series with Lg, Le and Le2 at the level above. The phase shifter, the gate rail, the coils and the levels above them are still schematic. The state latch is synthesised from `rtl/state_latch.sv` onto the kit's transistor-level standard cells for the steering transient.
 
-The figures of the gate-rail release come from the whole `signoff run signoff/rx_chain.toml` in `.ci/run` on a clean clone (commit 78f1aed), at the five corners (ss_cold, ss_hot, tt, ff_cold, ff_hot) and the ten mismatch samples. The first release's figures were made at commit a3fad5f by `signoff run signoff/rx_chain.toml --only spec`. Every locked row is met at every corner in both.
+The figures of the gate-rail release come from the whole `signoff run signoff/rx_chain.toml` in `.ci/run` on a clean clone (commit 78f1aed, and again at 727e6cf with the same figures), at the five corners (ss_cold, ss_hot, tt, ff_cold, ff_hot) and the ten mismatch samples. The first release's figures were made at commit a3fad5f by `signoff run signoff/rx_chain.toml --only spec`. Every locked row is met at every corner in both.
 
 | figure | bench | specification | tt, first release | worst corner, first release | tt | worst corner |
 |---|---|---|---|---|---|---|
