@@ -24,11 +24,11 @@ def band_index(frequency):
     return int(numpy.argmin(numpy.abs(BAND - frequency)))
 
 
-def read_set(directory, pattern, grid):
+def read_set(directory, pattern, grid, vctrl_mv=VCTRL_MV):
     """S-parameters shaped (vctrl, code, frequency, 2, 2) of one file per vctrl and code."""
     directory = pathlib.Path(directory)
     return numpy.array(
-        [[touchstone.read_two_port(directory / pattern.format(v=v, k=k), grid) for k in CODES] for v in VCTRL_MV]
+        [[touchstone.read_two_port(directory / pattern.format(v=v, k=k), grid) for k in CODES] for v in vctrl_mv]
     )
 
 
@@ -66,9 +66,8 @@ def chain(arguments):
 
 
 def chain_mid(arguments):
-    directory = pathlib.Path(arguments.directory)
-    centre = band_index(CENTRE)
-    mid_gain_figures(numpy.array([touchstone.read_two_port(directory / f"chain_600_{k}.s2p", BAND)[centre, 1, 0] for k in CODES]))
+    s = read_set(arguments.directory, "chain_{v}_{k}.s2p", BAND, vctrl_mv=(600,))
+    mid_gain_figures(s[0, :, band_index(CENTRE), 1, 0])
 
 
 def read_sweep(directory):
