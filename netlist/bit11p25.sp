@@ -1,15 +1,12 @@
-* Switched low-pass T, 11.25 deg: a series LC bypass and a switch bridge the arms in
-* the reference state, and the shunt capacitor is switched to ground in the shifted state
-.subckt bit11p25 in out ctl ctl_n gnd
-* ARMS
-* 47 pH each, the switch parasitics absorbed
-Xarm_in in mid coil l=47p q=15 cp=1f
-Xarm_out mid out coil l=47p q=15 cp=1f
+* Drawn core of the 11.25 deg bit, a switched low-pass T: a series LC bypass and a
+* switch bridge the arms in the reference state, and the shunt capacitor is switched to
+* ground in the shifted state. The coils stay outside the core (bit_wires.sp): the arms
+* from the input to mid and from mid to out, and the bypass coil from the input to bypass.
+.subckt bit11p25 mid bypass out ctl ctl_n gnd
 
 * BYPASS
 * The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
 * reference state lag with it, so the step holds over the cap corners.
-Xbypass_coil in bypass coil l=191p q=15 cp=0.5f
 Xbypass_cap bypass bypass_switch cap_cmim w=9.11u l=9.11u $ about 126 fF
 * Ron about 35 ohm at 1.2 V
 Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=20u l=0.13u ng=20

@@ -1,18 +1,14 @@
-* Switched high-pass T / low-pass T, 180 deg: series switches at both ends of
-* each path, the low-pass path selected in the shifted state
-.subckt bit180 in out ctl ctl_n gnd
-* PORT COILS
-* 94 pH resonates the off path's switch capacitance at each port and returns the ports to ground
-Xport_in in gnd coil l=94p q=15 cp=2f
-Xport_out out gnd coil l=94p q=15 cp=2f
+* Drawn core of the 180 deg bit, a switched high-pass T / low-pass T with series
+* switches at both ends of each path, the low-pass path selected in the shifted state.
+* The coils stay outside the core (bit_wires.sp): the low-pass arms between lp_in,
+* lp_mid and lp_out, the high-pass shunt coil on hp_mid and the port coils on in and out.
+.subckt bit180 in out ctl ctl_n lp_in lp_mid lp_out hp_mid gnd
 
 * LOW-PASS PATH
 * Ron about 8.5 ohm at 1.2 V
 Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=82u l=0.13u ng=82
 Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=82u l=0.13u ng=82
 * 133 pH and about 51 fF give about 90 deg of lag with the switch capacitance
-Xlp_arm_in lp_in lp_mid coil l=133p q=15 cp=2f
-Xlp_arm_out lp_mid lp_out coil l=133p q=15 cp=2f
 Xlp_cap lp_mid gnd cap_cmim w=5.78u l=5.78u
 
 * HIGH-PASS PATH
@@ -21,7 +17,6 @@ Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=82u l=0.13u ng=82
 * about 56 fF and 130 pH give about 90 deg of lead
 Xhp_cap_in hp_in hp_mid cap_cmim w=6.06u l=6.06u
 Xhp_cap_out hp_mid hp_out cap_cmim w=6.06u l=6.06u
-Xhp_coil hp_mid gnd coil l=130p q=15 cp=2f
 
 * GATE RESISTORS
 * about 0.70 kohm each, gate time constant about 150 ps

@@ -1,15 +1,12 @@
-* Switched low-pass T, 22.5 deg: a series LC bypass and a switch bridge the arms in
-* the reference state, and the shunt capacitor is switched to ground in the shifted state
-.subckt bit22p5 in out ctl ctl_n gnd
-* ARMS
-* 59 pH each, the switch parasitics absorbed
-Xarm_in in mid coil l=59p q=15 cp=1f
-Xarm_out mid out coil l=59p q=15 cp=1f
+* Drawn core of the 22.5 deg bit, a switched low-pass T: a series LC bypass and a
+* switch bridge the arms in the reference state, and the shunt capacitor is switched to
+* ground in the shifted state. The coils stay outside the core (bit_wires.sp): the arms
+* from the input to mid and from mid to out, and the bypass coil from the input to bypass.
+.subckt bit22p5 mid bypass out ctl ctl_n gnd
 
 * BYPASS
 * The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
 * reference state lag with it, so the step holds over the cap corners.
-Xbypass_coil in bypass coil l=231p q=15 cp=0.5f
 Xbypass_cap bypass bypass_switch cap_cmim w=6.46u l=6.46u $ about 64 fF
 * Ron about 47 ohm at 1.2 V
 Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=15u l=0.13u ng=15

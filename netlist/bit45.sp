@@ -1,15 +1,12 @@
-* Switched low-pass T, 45 deg: a series LC bypass and a switch bridge the arms in
-* the reference state, and the shunt capacitor is switched to ground in the shifted state
-.subckt bit45 in out ctl ctl_n gnd
-* ARMS
-* 93 pH each, the switch parasitics absorbed
-Xarm_in in mid coil l=93p q=15 cp=1f
-Xarm_out mid out coil l=93p q=15 cp=1f
+* Drawn core of the 45 deg bit, a switched low-pass T: a series LC bypass and a
+* switch bridge the arms in the reference state, and the shunt capacitor is switched to
+* ground in the shifted state. The coils stay outside the core (bit_wires.sp): the arms
+* from the input to mid and from mid to out, and the bypass coil from the input to bypass.
+.subckt bit45 mid bypass out ctl ctl_n gnd
 
 * BYPASS
 * The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
 * reference state lag with it, so the step holds over the cap corners.
-Xbypass_coil in bypass coil l=248p q=15 cp=0.5f
 Xbypass_cap bypass bypass_switch cap_cmim w=5.15u l=5.15u $ about 41 fF
 * Ron about 32 ohm at 1.2 V
 Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=22u l=0.13u ng=22

@@ -1,18 +1,14 @@
-* Switched high-pass T / low-pass T, 90 deg: series switches at both ends of
-* each path, the low-pass path selected in the shifted state
-.subckt bit90 in out ctl ctl_n gnd
-* PORT COILS
-* 107 pH resonates the off path's switch capacitance at each port and returns the ports to ground
-Xport_in in gnd coil l=107p q=15 cp=2f
-Xport_out out gnd coil l=107p q=15 cp=2f
+* Drawn core of the 90 deg bit, a switched high-pass T / low-pass T with series
+* switches at both ends of each path, the low-pass path selected in the shifted state.
+* The coils stay outside the core (bit_wires.sp): the low-pass arms between lp_in,
+* lp_mid and lp_out, the high-pass shunt coil on hp_mid and the port coils on in and out.
+.subckt bit90 in out ctl ctl_n lp_in lp_mid lp_out hp_mid gnd
 
 * LOW-PASS PATH
 * Ron about 10.8 ohm at 1.2 V
 Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=65u l=0.13u ng=65
 Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=65u l=0.13u ng=65
 * 49 pH and about 45 fF give about 45 deg of lag with the switch capacitance
-Xlp_arm_in lp_in lp_mid coil l=49p q=15 cp=2f
-Xlp_arm_out lp_mid lp_out coil l=49p q=15 cp=2f
 Xlp_cap lp_mid gnd cap_cmim w=5.41u l=5.41u
 
 * HIGH-PASS PATH
@@ -21,7 +17,6 @@ Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=65u l=0.13u ng=65
 * about 101 fF and 177 pH give about 45 deg of lead
 Xhp_cap_in hp_in hp_mid cap_cmim w=8.15u l=8.15u
 Xhp_cap_out hp_mid hp_out cap_cmim w=8.15u l=8.15u
-Xhp_coil hp_mid gnd coil l=177p q=15 cp=2f
 
 * GATE RESISTORS
 * about 0.88 kohm each, gate time constant about 150 ps
