@@ -1,6 +1,7 @@
 .PHONY: test unit layout latch signoff steer r1 band crossings picture datasheet model-cases
 
 CORES = vga_input vga_tune vga_output vga_bias
+SHIFTER = bit180 bit90 bit22p5 bit45 bit11p25 switch_driver bandgap gate_rail
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 test: unit layout latch signoff
@@ -8,12 +9,14 @@ test: unit layout latch signoff
 unit:
 	python3 -m pytest -q tests
 
-# Magic draws the cores into build/layout, then the resistors get the layers it leaves off
+# Magic draws the cores and the phase shifter's leaves into build/layout, then the
+# resistors get the layers it leaves off
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/vga_cores.tcl </dev/null > magic.log 2>&1
-	for cell in $(CORES); do python3 layout/resistor_blocks.py build/layout/$$cell.gds; done
+	cd build/layout && $(MAGIC) ../../layout/shifter.tcl </dev/null > shifter.log 2>&1
+	for cell in $(CORES) $(SHIFTER); do test ! -f build/layout/$$cell.gds || python3 layout/resistor_blocks.py build/layout/$$cell.gds; done
 
 # Yosys maps the state latch onto the kit's cells, and the converter writes it as a subcircuit
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
