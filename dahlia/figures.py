@@ -70,6 +70,27 @@ def chain_mid(arguments):
     mid_gain_figures(s[0, :, band_index(CENTRE), 1, 0])
 
 
+# each bit by its code and nominal lag
+SHIFTER_BITS = (("b180", 16, 180.0), ("b90", 8, 90.0), ("b45", 4, 45.0), ("b22p5", 2, 22.5), ("b11p25", 1, 11.25))
+
+
+def shifter(arguments):
+    s = read_set(arguments.directory, "shifter_{k}.s2p", BAND, vctrl_mv=(0,))[0]
+    s21 = s[:, band_index(CENTRE), 1, 0]
+    mid_gain_figures(s21)
+
+    # each bit alone against the reference state, code 0
+    lags = errors.phase_lags(s21)
+    gains = errors.gain_db(s21)
+    for name, code, nominal in SHIFTER_BITS:
+        figure(f"{name}_error_deg", float(errors.wrap_deg(lags[code] - nominal)))
+        figure(f"{name}_loss_db", float(gains[0] - gains[code]))
+
+    figure("loss_worst_db", float(-gains.min()))
+    for name, row, column in (("s11", 0, 0), ("s22", 1, 1)):
+        figure(f"{name}_worst_db", float(errors.gain_db(s[..., row, column]).max()))
+
+
 def read_sweep(directory):
     """S21 at 60 GHz of the vga_sweep bench's files, one a vctrl step."""
     directory = pathlib.Path(directory)
@@ -195,6 +216,10 @@ def parser():
     command = commands.add_parser("chain_mid")
     command.add_argument("directory")
     command.set_defaults(run=chain_mid)
+
+    command = commands.add_parser("shifter")
+    command.add_argument("directory")
+    command.set_defaults(run=shifter)
 
     command = commands.add_parser("vga_sweep")
     command.add_argument("directory")

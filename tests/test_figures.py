@@ -141,6 +141,50 @@ def test_chain_mid_missing_file_fails(tmp_path, capsys):
     assert not printed
 
 
+# PHASE SHIFTER
+
+
+def shifter_set(directory):
+    """32 files: at 60 GHz the 90 deg bit lags 1.5 deg late and loses 0.4 dB, code 24 leads
+    2 deg, and code 31 has the worst input match, -12 dB at 57 GHz."""
+    error = numpy.zeros(32)
+    error[8], error[24] = 1.5, -2.0
+    level = numpy.full(32, -6.0)
+    level[8] = -6.4
+    for k in CODES:
+        s = numpy.zeros((8, 2, 2), dtype=complex)
+        s[:, 0, 0] = s[:, 1, 1] = 0.1
+        s[:, 1, 0] = s[:, 0, 1] = polar(-20.0, 0.0)
+        s[3, 1, 0] = polar(level[k], -40.0 - 11.25 * k - error[k])
+        if k == 31:
+            s[0, 0, 0] = 10 ** (-12 / 20)
+        write_s2p(directory / f"shifter_{k}.s2p", BAND, s)
+
+
+def test_shifter(tmp_path, capsys):
+    shifter_set(tmp_path)
+    status, printed, error = run(["shifter", tmp_path], capsys)
+    assert status == 0, error
+    assert printed["rms_phase_deg"] == pytest.approx(numpy.sqrt(6.25 / 31), rel=1e-4)
+    assert printed["b90_error_deg"] == pytest.approx(1.5, abs=1e-4)
+    assert printed["b90_loss_db"] == pytest.approx(0.4, abs=1e-4)
+    for name in ("b180", "b45", "b22p5", "b11p25"):
+        assert printed[f"{name}_error_deg"] == pytest.approx(0.0, abs=1e-4)
+        assert printed[f"{name}_loss_db"] == pytest.approx(0.0, abs=1e-4)
+    assert printed["loss_worst_db"] == pytest.approx(6.4, abs=1e-4)
+    assert printed["s11_worst_db"] == pytest.approx(-12.0, abs=1e-4)
+    assert printed["s22_worst_db"] == pytest.approx(-20.0, abs=1e-4)
+
+
+def test_shifter_missing_file_fails(tmp_path, capsys):
+    shifter_set(tmp_path)
+    (tmp_path / "shifter_16.s2p").unlink()
+    status, printed, error = run(["shifter", tmp_path], capsys)
+    assert status == 1
+    assert "shifter_16.s2p" in error
+    assert not printed
+
+
 # VGA SWEEP
 
 
