@@ -47,15 +47,36 @@ def bound(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def netlist_mark(run, row, where):
-    """E where a run simulated any drawn cell from its extraction, else S, read from the run's cells.spice."""
+def drawn_cells(configuration):
+    """Cells of a configuration that have a layout, from its library default or their own entry."""
+    text = tomllib.loads(pathlib.Path(configuration).read_text())
+    library = text.get("library", {})
+    drawn = {name for name in library.get("cells", []) if library.get("layout")}
+    for cell in text.get("cell", []):
+        if cell.get("layout"):
+            drawn.add(cell["name"])
+        elif "layout" in cell:
+            drawn.discard(cell["name"])
+    return drawn
+
+
+def netlist_mark(run, row, where, drawn):
+    """E where the run simulated every drawn cell it holds from its extraction, S where it
+    simulated none, P where only some, read from the run's cells.spice."""
     bench = row["figure"].split(".")[0]
     folder = where.replace("tt sample ", "tt_sample_").replace(" ", "_").replace("=", "_")
     cells = run / "spec" / bench / folder / "cells.spice"
     if not cells.is_file():
         raise ValueError(f"row {row['name']} at {where}: {cells} missing")
-    headings = [line for line in cells.read_text().splitlines() if line.startswith("* ")]
-    return "E" if any("extracted by Magic" in line for line in headings) else "S"
+    extracted = {}
+    for line in cells.read_text().splitlines():
+        if line.startswith("* ") and not line.startswith("* The cells of"):
+            name, _, how = line[2:].partition(",")
+            extracted[name.strip()] = "extracted by Magic" in how
+    held = [extracted[name] for name in sorted(drawn) if name in extracted]
+    if held and all(held):
+        return "E"
+    return "P" if any(held) else "S"
 
 
 def worse(row, first, second):
@@ -89,6 +110,7 @@ def read_crossings(path):
 
 def results_table(configuration, run, model_rows, logic_rows, prefix="", crossings=None):
     rows = limits(configuration)
+    drawn = drawn_cells(configuration)
     values = read_values(run / "spec" / "values.csv")
     lines = []
     for name, row in rows.items():
@@ -102,7 +124,7 @@ def results_table(configuration, run, model_rows, logic_rows, prefix="", crossin
             elif name in model_rows:
                 text = f"{value:.4g} M"
             else:
-                text = f"{value:.4g} {netlist_mark(run, row, where)}"
+                text = f"{value:.4g} {netlist_mark(run, row, where, drawn)}"
             if where.startswith("tt sample"):
                 samples.append((value, text))
             elif corner in cells and (not setting or "=" in setting):
