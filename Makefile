@@ -49,9 +49,9 @@ band:
 crossings:
 	python3 bench/crossings.py
 
-# Picture of the drawn cores for the datasheet
+# Picture of the drawn cells for the datasheet
 picture: layout
-	python3 layout/picture.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png $(CORES:%=build/layout/%.gds)
+	python3 layout/picture.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png $(CORES:%=build/layout/%.gds) $(SHIFTER:%=build/layout/%.gds)
 
 # Results table and curves of doc/datasheet.rst, from the last signoff runs of both configurations and make crossings
 RUN ?= build/signoff
