@@ -28,7 +28,7 @@ proc npn {name x y} {
 # w is one finger's width, as the kit's generator takes it
 proc mos {kind name x y w l fingers} {
     box $x $y $x $y
-    magic::gencell sg13g2::$kind $name w $w l $l nf $fingers topc 1 botc 0 guard 0 viagate 0
+    magic::gencell sg13g2::$kind $name w $w l $l nf $fingers topc 1 botc 0 guard 0 viagate 0 viadrn +30 viasrc -30
     select clear
 }
 
@@ -92,6 +92,8 @@ proc hilo_stack {x1 y1 x2 y2 low high} {
 
 # one gencell of a switch: strips on even places run down to the bus ending at
 # low, the others up to the bus starting at high
+# Each strip's Via1 and Metal2 stay at the end toward its own bus, which takes
+# about half of the drain to source wiring capacitance off the comb.
 proc hilo_comb {name x y fingers gates_below low high} {
     set width [expr {$fingers * 0.51 + 0.3}]
     if {$::hilo_flip} {
@@ -99,12 +101,12 @@ proc hilo_comb {name x y fingers gates_below low high} {
     }
     box $x $y $x $y
     if {$gates_below} {
-        magic::gencell sg13g2::sg13_lv_nmos $name w 1 l 0.13 nf $fingers topc 0 botc 1 guard 0 viagate 0
+        magic::gencell sg13g2::sg13_lv_nmos $name w 1 l 0.13 nf $fingers topc 0 botc 1 guard 0 viagate 0 viadrn +30 viasrc -30
         set strip_low [expr {$y + 0.4}]
         set strip_high [expr {$y + 1.34}]
         set gate [expr {$y + 0.07}]
     } else {
-        magic::gencell sg13g2::sg13_lv_nmos $name w 1 l 0.13 nf $fingers topc 1 botc 0 guard 0 viagate 0
+        magic::gencell sg13g2::sg13_lv_nmos $name w 1 l 0.13 nf $fingers topc 1 botc 0 guard 0 viagate 0 viadrn +30 viasrc -30
         set strip_low [expr {$y + 0.21}]
         set strip_high [expr {$y + 1.15}]
         set gate [expr {$y + 1.32}]
@@ -113,9 +115,9 @@ proc hilo_comb {name x y fingers gates_below low high} {
     for {set k 0} {$k <= $fingers} {incr k} {
         set xs [expr {$x + 0.05 + 0.51 * $k}]
         if {$k % 2 == 0} {
-            rect metal2 $xs $low [expr {$xs + 0.2}] $strip_low
+            rect metal2 $xs $low [expr {$xs + 0.2}] [expr {$strip_low + 0.35}]
         } else {
-            rect metal2 $xs $strip_high [expr {$xs + 0.2}] $high
+            rect metal2 $xs [expr {$strip_high - 0.35}] [expr {$xs + 0.2}] $high
         }
     }
     rect metal1 [expr {$x + 0.25}] $gate [expr {$x + $width - 0.25}] [expr {$gate + 0.16}]
@@ -148,48 +150,49 @@ proc hilo_half {side fingers rg_l} {
     # HIGH-PASS SWITCH
     hilo_comb x${hp}_a $xl 5.8 $first 1 5.5 7.5
     hilo_comb x${hp}_b $x2 5.8 $second 1 5.5 7.5
-    hilo_stack $xl 2.2 [expr {$end + 0.3}] 5.5 2 5
+    hilo_stack $xl 3.0 [expr {$end + 0.3}] 5.5 2 5
 
     # RF PORT BAND
-    hilo_stack 0 7.5 [expr {$end + 0.3}] 11.5 2 5
+    hilo_stack 0 7.5 [expr {$end + 0.3}] 10.5 2 5
     set xpin [hilo_x 0]
-    pin $side metal3 [expr {min($xpin, [hilo_x 1.0])}] 7.5 [expr {max($xpin, [hilo_x 1.0])}] 11.5
+    pin $side metal3 [expr {min($xpin, [hilo_x 1.0])}] 7.5 [expr {max($xpin, [hilo_x 1.0])}] 10.5
 
     # LOW-PASS SWITCH
-    hilo_comb x${lp}_a $xl 11.8 $first 0 11.5 13.5
-    hilo_comb x${lp}_b $x2 11.8 $second 0 11.5 13.5
-    hilo_stack $xl 13.5 [expr {$end + 0.3}] 16.0 2 5
+    hilo_comb x${lp}_a $xl 10.8 $first 0 10.5 12.5
+    hilo_comb x${lp}_b $x2 10.8 $second 0 10.5 12.5
+    hilo_stack $xl 12.5 [expr {$end + 0.3}] 15.0 2 5
     set xmid [expr {($xl + $end) / 2}]
-    hilo_rect metal5 [expr {$xmid - 2.0}] 16.0 [expr {$xmid + 2.0}] $top
+    hilo_rect metal5 [expr {$xmid - 2.0}] 15.0 [expr {$xmid + 2.0}] $top
     set a [hilo_x [expr {$xmid - 2.0}]]
     set b [hilo_x [expr {$xmid + 2.0}]]
     pin $lp metal5 [expr {min($a, $b)}] [expr {$top - 1.0}] [expr {max($a, $b)}] $top
 
     # SUBSTRATE TAPS
     foreach xt [list [expr {$xl - 1.2}] [expr {$xl + $w1 + 0.6}] [expr {$end + 0.6}]] {
-        hilo_rect ptap $xt 6.4 [expr {$xt + 0.6}] 12.6
-        hilo_rect ptapc [expr {$xt + 0.15}] 6.55 [expr {$xt + 0.45}] 12.45
-        hilo_rect metal1 $xt 6.4 [expr {$xt + 0.6}] 12.6
+        hilo_rect ptap $xt 6.4 [expr {$xt + 0.6}] 11.6
+        hilo_rect ptapc [expr {$xt + 0.15}] 6.55 [expr {$xt + 0.45}] 11.45
+        hilo_rect metal1 $xt 6.4 [expr {$xt + 0.6}] 11.6
     }
-    hilo_rect metal1 [expr {$xl - 1.2}] 8.5 [expr {$end + 1.2}] 10.5
+    hilo_rect metal1 [expr {$xl - 1.2}] 8.85 [expr {$end + 1.2}] 9.15
     hilo_rect metal1 [expr {$xl - 1.2}] 0 [expr {$xl - 0.6}] 6.4
 
     # GATE RESISTORS
     set xr [expr {$end + 2.1}]
     hilo_rect metal1 [expr {$xl + 0.25}] 5.87 [expr {$xr + 0.5}] 6.03
-    hilo_rect metal1 [expr {$xl + 0.25}] 13.12 [expr {$xr + 0.5}] 13.28
+    hilo_rect metal1 [expr {$xl + 0.25}] 12.12 [expr {$xr + 0.5}] 12.28
     set y [expr {5.8 - $rg_l - 0.525}]
     hilo_gate_resistor x${hp}_rg $xr $y 1.5 $rg_l
     hilo_rect metal1 [expr {$xr + 0.02}] 1.5 [expr {$xr + 0.42}] [expr {$y + 0.335}]
     hilo_rect via1 [expr {$xr + 0.02}] 1.5 [expr {$xr + 0.42}] 1.8
-    hilo_gate_resistor x${lp}_rg $xr 13.0 1.5 $rg_l
-    hilo_rect metal1 [expr {$xr + 0.02}] [expr {13.0 + $rg_l + 0.525}] [expr {$xr + 0.42}] [expr {$top - 0.5}]
+    hilo_gate_resistor x${lp}_rg $xr 12.0 1.5 $rg_l
+    hilo_rect metal1 [expr {$xr + 0.02}] [expr {12.0 + $rg_l + 0.525}] [expr {$xr + 0.42}] [expr {$top - 0.5}]
     hilo_rect via1 [expr {$xr + 0.02}] [expr {$top - 0.8}] [expr {$xr + 0.42}] [expr {$top - 0.5}]
 
     # DC RETURN
     set xd [expr {$end - 3.0}]
     hilo_gate_resistor xreturn_${hp} $xd 1.0 0.5 0.55
     hilo_rect via1 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 2.365
+    hilo_rect metal2 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 3.0
     # the kit cell leaves Metal2 under its lower contact below the minimum area
     hilo_rect metal2 [expr {$xd + 0.02}] 0.8 [expr {$xd + 0.48}] 1.4
 }
@@ -229,7 +232,7 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
     set ytop_plate [expr {$yc + $ph - 0.8}]
 
     # hp_in, from its bus up to the top plate
-    rect metal5 [expr {$end + 0.3}] 2.2 [expr {$xm - 0.56}] 5.5
+    rect metal5 [expr {$end + 0.3}] 3.0 [expr {$xm - 0.56}] 5.5
     rect via5 [expr {$xm - 1.88}] 3.42 [expr {$xm - 1.08}] 4.88
     rect metal6 [expr {$xm - 2.3}] 3.0 [expr {$xm + 1.8}] 5.3
 
@@ -241,7 +244,7 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
     pin hp_mid metal5 $xg 0 [expr {$xg + 2.54}] 1.0
 
     # hp_out, bottom plate straight into its bus
-    rect metal5 [expr {$xc + $ph - 0.5}] 2.2 [expr {$hilo_span - $end - 0.3}] 5.5
+    rect metal5 [expr {$xc + $ph - 0.5}] 3.0 [expr {$hilo_span - $end - 0.3}] 5.5
 
     # LOW-PASS CAPACITOR
     set xlp [expr {$xm + $ph + 1.42 - $pl / 2}]
