@@ -130,69 +130,73 @@ proc hilo_gate_resistor {name x y w l} {
     rhigh $name $x $y $w $l
 }
 
-# switch pair, taps, gate resistors and DC return of one side
+# switch pairs, taps, gate resistors and DC return of one side
+# Each switch is two gencells stacked about its own inner bus, with the port
+# bands outside, so a bus is about half the switch's total width long and the
+# shared port band screens hp_in from lp_in.
 proc hilo_half {side fingers rg_l} {
     global hilo
     lassign $fingers first second
-    set w1 [expr {$first * 0.51 + 0.3}]
-    set w2 [expr {$second * 0.51 + 0.3}]
     set xl 4.0
-    set x2 [expr {$xl + $w1 + 1.8}]
-    set end [expr {$x2 + $w2}]
-    set edge [dict get $hilo edge]
+    set end [expr {$xl + max($first, $second) * 0.51 + 0.3}]
+    set xr [expr {$end + 3.7}]
     set top [dict get $hilo top]
     if {$side eq "in"} {
-        lassign {lp_in hp_in in} lp hp
+        lassign {lp_in hp_in} lp hp
     } else {
-        lassign {lp_out hp_out out} lp hp
+        lassign {lp_out hp_out} lp hp
     }
+
+    # RF PORT BANDS
+    hilo_stack 0 3.0 $end 5.5 2 5
+    hilo_stack 0 12.5 $end 15.5 2 5
+    hilo_stack 0 22.5 $end 25.0 2 5
+    hilo_stack 0 3.0 3.0 25.0 2 5
+    set a [hilo_x 0]
+    set b [hilo_x 1.0]
+    pin $side metal3 [expr {min($a, $b)}] 3.0 [expr {max($a, $b)}] 25.0
 
     # HIGH-PASS SWITCH
     hilo_comb x${hp}_a $xl 5.8 $first 1 5.5 7.5
-    hilo_comb x${hp}_b $x2 5.8 $second 1 5.5 7.5
-    hilo_stack $xl 3.0 [expr {$end + 0.3}] 5.5 2 5
-
-    # RF PORT BAND
-    hilo_stack 0 7.5 [expr {$end + 0.3}] 10.5 2 5
-    set xpin [hilo_x 0]
-    pin $side metal3 [expr {min($xpin, [hilo_x 1.0])}] 7.5 [expr {max($xpin, [hilo_x 1.0])}] 10.5
+    hilo_comb x${hp}_b $xl 10.8 $second 0 10.5 12.5
+    hilo_stack [expr {$xl - 0.3}] 7.5 [expr {$end + 2.6}] 10.5 2 5
 
     # LOW-PASS SWITCH
-    hilo_comb x${lp}_a $xl 10.8 $first 0 10.5 12.5
-    hilo_comb x${lp}_b $x2 10.8 $second 0 10.5 12.5
-    hilo_stack $xl 12.5 [expr {$end + 0.3}] 15.0 2 5
-    set xmid [expr {($xl + $end) / 2}]
-    hilo_rect metal5 [expr {$xmid - 2.0}] 15.0 [expr {$xmid + 2.0}] $top
-    set a [hilo_x [expr {$xmid - 2.0}]]
-    set b [hilo_x [expr {$xmid + 2.0}]]
+    hilo_comb x${lp}_a $xl 15.8 $first 1 15.5 17.5
+    hilo_comb x${lp}_b $xl 20.8 $second 0 20.5 22.5
+    hilo_stack [expr {$xl - 0.3}] 17.5 [expr {$end + 2.6}] 20.5 2 5
+    hilo_stack [expr {$end + 0.6}] 20.5 [expr {$end + 2.6}] $top 2 5
+    set a [hilo_x [expr {$end + 0.6}]]
+    set b [hilo_x [expr {$end + 2.6}]]
     pin $lp metal5 [expr {min($a, $b)}] [expr {$top - 1.0}] [expr {max($a, $b)}] $top
 
-    # SUBSTRATE TAPS
-    foreach xt [list [expr {$xl - 1.2}] [expr {$xl + $w1 + 0.6}] [expr {$end + 0.6}]] {
-        hilo_rect ptap $xt 6.4 [expr {$xt + 0.6}] 11.6
-        hilo_rect ptapc [expr {$xt + 0.15}] 6.55 [expr {$xt + 0.45}] 11.45
-        hilo_rect metal1 $xt 6.4 [expr {$xt + 0.6}] 11.6
-    }
-    hilo_rect metal1 [expr {$xl - 1.2}] 8.85 [expr {$end + 1.2}] 9.15
-    hilo_rect metal1 [expr {$xl - 1.2}] 0 [expr {$xl - 0.6}] 6.4
+    # SUBSTRATE TAP
+    hilo_rect ptap [expr {$xl - 1.2}] 5.8 [expr {$xl - 0.6}] 22.3
+    hilo_rect ptapc [expr {$xl - 1.05}] 5.95 [expr {$xl - 0.75}] 22.15
+    hilo_rect metal1 [expr {$xl - 1.2}] 0 [expr {$xl - 0.6}] 22.3
+
+    # GATE LINES
+    hilo_rect metal1 [expr {$xl + 0.25}] 5.87 [expr {$xr + 0.5}] 6.03
+    hilo_rect metal1 [expr {$xl + 0.25}] 12.12 [expr {$end + 3.3}] 12.28
+    hilo_rect metal1 [expr {$end + 3.0}] 5.87 [expr {$end + 3.3}] 12.28
+    hilo_rect metal1 [expr {$xl + 0.25}] 15.87 [expr {$end + 3.3}] 16.03
+    hilo_rect metal1 [expr {$xl + 0.25}] 22.12 [expr {$xr + 0.5}] 22.28
+    hilo_rect metal1 [expr {$end + 3.0}] 15.87 [expr {$end + 3.3}] 22.28
 
     # GATE RESISTORS
-    set xr [expr {$end + 2.1}]
-    hilo_rect metal1 [expr {$xl + 0.25}] 5.87 [expr {$xr + 0.5}] 6.03
-    hilo_rect metal1 [expr {$xl + 0.25}] 12.12 [expr {$xr + 0.5}] 12.28
     set y [expr {5.8 - $rg_l - 0.525}]
     hilo_gate_resistor x${hp}_rg $xr $y 1.5 $rg_l
     hilo_rect metal1 [expr {$xr + 0.02}] 1.5 [expr {$xr + 0.42}] [expr {$y + 0.335}]
     hilo_rect via1 [expr {$xr + 0.02}] 1.5 [expr {$xr + 0.42}] 1.8
-    hilo_gate_resistor x${lp}_rg $xr 12.0 1.5 $rg_l
-    hilo_rect metal1 [expr {$xr + 0.02}] [expr {12.0 + $rg_l + 0.525}] [expr {$xr + 0.42}] [expr {$top - 0.5}]
+    hilo_gate_resistor x${lp}_rg $xr 22.0 1.5 $rg_l
+    hilo_rect metal1 [expr {$xr + 0.02}] [expr {22.0 + $rg_l + 0.525}] [expr {$xr + 0.42}] [expr {$top - 0.5}]
     hilo_rect via1 [expr {$xr + 0.02}] [expr {$top - 0.8}] [expr {$xr + 0.42}] [expr {$top - 0.5}]
 
     # DC RETURN
-    set xd [expr {$end - 3.0}]
+    set xd [expr {$end + 1.0}]
     hilo_gate_resistor xreturn_${hp} $xd 1.0 0.5 0.55
     hilo_rect via1 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 2.365
-    hilo_rect metal2 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 3.0
+    hilo_rect metal2 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 7.6
     # the kit cell leaves Metal2 under its lower contact below the minimum area
     hilo_rect metal2 [expr {$xd + 0.02}] 0.8 [expr {$xd + 0.48}] 1.4
 }
@@ -200,16 +204,16 @@ proc hilo_half {side fingers rg_l} {
 proc hilo_core {fingers rg_l hp_cap lp_cap} {
     global hilo hilo_flip hilo_span
     lassign $fingers first second
-    set end [expr {4.0 + ($first + $second) * 0.51 + 0.6 + 1.8}]
+    set end [expr {4.0 + max($first, $second) * 0.51 + 0.3}]
     set ph [expr {$hp_cap + 1.2}]
     set pl [expr {$lp_cap + 1.2}]
-    set xm [expr {$end + 6.2}]
+    set xm [expr {$end + 6.8}]
     set xc [expr {$xm + $ph + 2.84}]
     set hilo_span [expr {$xc + $ph + ($xm - $end) + $end}]
-    set yc 2.2
-    set ylp [expr {$yc + $ph + 1.5}]
-    set top [expr {$ylp + $pl + 3.2}]
-    set hilo [dict create edge $hilo_span top $top]
+    set yc [expr {9.0 - $ph / 2}]
+    set top [expr {max($yc + $ph + 1.5 + $pl + 3.2, 26.0)}]
+    set ylp [expr {$top - 3.2 - $pl}]
+    set hilo [dict create top $top]
 
     foreach {flip side} {0 in 1 out} {
         set hilo_flip $flip
@@ -221,7 +225,7 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
     pin gnd metal1 0 0 $hilo_span 1.2
 
     # CONTROL LINES
-    set x1 [expr {$end + 2.12}]
+    set x1 [expr {$end + 3.72}]
     set x2 [expr {$hilo_span - $x1}]
     pin ctl metal2 $x1 [expr {$top - 0.8}] $x2 [expr {$top - 0.5}]
     pin ctl_n metal2 $x1 1.5 $x2 1.8
@@ -232,9 +236,9 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
     set ytop_plate [expr {$yc + $ph - 0.8}]
 
     # hp_in, from its bus up to the top plate
-    rect metal5 [expr {$end + 0.3}] 3.0 [expr {$xm - 0.56}] 5.5
-    rect via5 [expr {$xm - 1.88}] 3.42 [expr {$xm - 1.08}] 4.88
-    rect metal6 [expr {$xm - 2.3}] 3.0 [expr {$xm + 1.8}] 5.3
+    rect metal5 [expr {$end + 2.6}] 7.5 [expr {$xm - 0.56}] 10.5
+    rect via5 [expr {$xm - 1.88}] 8.12 [expr {$xm - 1.08}] 9.88
+    rect metal6 [expr {$xm - 2.3}] 7.7 [expr {$xm + 1.8}] 10.3
 
     # hp_mid, bottom plate of the first to top plate of the second
     set xg [expr {$xm + $ph}]
@@ -244,7 +248,7 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
     pin hp_mid metal5 $xg 0 [expr {$xg + 2.54}] 1.0
 
     # hp_out, bottom plate straight into its bus
-    rect metal5 [expr {$xc + $ph - 0.5}] 3.0 [expr {$hilo_span - $end - 0.3}] 5.5
+    rect metal5 [expr {$xc + $ph - 0.5}] 7.5 [expr {$hilo_span - $end - 2.6}] 10.5
 
     # LOW-PASS CAPACITOR
     set xlp [expr {$xm + $ph + 1.42 - $pl / 2}]
