@@ -148,13 +148,13 @@ proc hilo_half {side fingers rg_l} {
     }
 
     # RF PORT BANDS
-    hilo_stack 0 3.0 $end 5.5 2 5
+    hilo_stack 0 3.5 $end 5.5 2 5
     hilo_stack 0 12.5 $end 15.5 2 5
-    hilo_stack 0 22.5 $end 25.0 2 5
-    hilo_stack 0 3.0 3.0 25.0 2 5
+    hilo_stack 0 22.5 $end 24.5 2 5
+    hilo_stack 0 3.5 2.2 24.5 2 5
     set a [hilo_x 0]
     set b [hilo_x 1.0]
-    pin $side metal3 [expr {min($a, $b)}] 3.0 [expr {max($a, $b)}] 25.0
+    pin $side metal3 [expr {min($a, $b)}] 3.5 [expr {max($a, $b)}] 24.5
 
     # HIGH-PASS SWITCH
     hilo_comb x${hp}_a $xl 5.8 $first 1 5.5 7.5
@@ -211,7 +211,7 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
     set xc [expr {$xm + $ph + 2.84}]
     set hilo_span [expr {$xc + $ph + ($xm - $end) + $end}]
     set yc [expr {9.0 - $ph / 2}]
-    set top [expr {max($yc + $ph + 1.5 + $pl + 3.2, 26.0)}]
+    set top [expr {max($yc + $ph + 1.5 + $pl + 3.2, 25.5)}]
     set ylp [expr {$top - 3.2 - $pl}]
     set hilo [dict create top $top]
 
