@@ -90,10 +90,10 @@ proc hilo_stack {x1 y1 x2 y2 low high} {
     }
 }
 
-# one gencell of a switch: strips on even places run down to the bus ending at
-# low, the others up to the bus starting at high
-# Each strip's Via1 and Metal2 stay at the end toward its own bus, which takes
-# about half of the drain to source wiring capacitance off the comb.
+# One gencell of a switch. Strips on even places run down to the bus that ends
+# at low, the others up to the bus that starts at high. Each strip keeps its Via1
+# and Metal2 at the end toward its own bus, which takes about half of the drain
+# to source wiring capacitance off the comb.
 proc hilo_comb {name x y fingers gates_below low high} {
     set width [expr {$fingers * 0.51 + 0.3}]
     if {$::hilo_flip} {
@@ -123,7 +123,7 @@ proc hilo_comb {name x y fingers gates_below low high} {
     rect metal1 [expr {$x + 0.25}] $gate [expr {$x + $width - 0.25}] [expr {$gate + 0.16}]
 }
 
-proc hilo_gate_resistor {name x y w l} {
+proc hilo_resistor {name x y w l} {
     if {$::hilo_flip} {
         set x [expr {$::hilo_span - $x - $w}]
     }
@@ -185,16 +185,16 @@ proc hilo_half {side fingers rg_l} {
 
     # GATE RESISTORS
     set y [expr {5.8 - $rg_l - 0.525}]
-    hilo_gate_resistor x${hp}_rg $xr $y 1.5 $rg_l
+    hilo_resistor x${hp}_rg $xr $y 1.5 $rg_l
     hilo_rect metal1 [expr {$xr + 0.02}] 1.5 [expr {$xr + 0.42}] [expr {$y + 0.335}]
     hilo_rect via1 [expr {$xr + 0.02}] 1.5 [expr {$xr + 0.42}] 1.8
-    hilo_gate_resistor x${lp}_rg $xr 22.0 1.5 $rg_l
+    hilo_resistor x${lp}_rg $xr 22.0 1.5 $rg_l
     hilo_rect metal1 [expr {$xr + 0.02}] [expr {22.0 + $rg_l + 0.525}] [expr {$xr + 0.42}] [expr {$top - 0.5}]
     hilo_rect via1 [expr {$xr + 0.02}] [expr {$top - 0.8}] [expr {$xr + 0.42}] [expr {$top - 0.5}]
 
     # DC RETURN
     set xd [expr {$end + 1.0}]
-    hilo_gate_resistor xreturn_${hp} $xd 1.0 0.5 0.55
+    hilo_resistor xreturn_${hp} $xd 1.0 0.5 0.55
     hilo_rect via1 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 2.365
     hilo_rect metal2 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 7.6
     # the kit cell leaves Metal2 under its lower contact below the minimum area
