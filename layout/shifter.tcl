@@ -91,9 +91,10 @@ proc hilo_stack {x1 y1 x2 y2 low high} {
 }
 
 # One gencell of a switch. Strips on even places run down to the bus that ends
-# at low, the others up to the bus that starts at high. Each strip keeps its Via1
-# and Metal2 at the end toward its own bus, which takes about half of the drain
-# to source wiring capacitance off the comb.
+# at low, the others up to the bus that starts at high, each landing on the
+# bus's Metal3 through its own Via2. Each strip keeps its Via1 and Metal2 at the
+# end toward its own bus, which takes about half of the drain to source wiring
+# capacitance off the comb.
 proc hilo_comb {name x y fingers gates_below low high} {
     set width [expr {$fingers * 0.51 + 0.3}]
     if {$::hilo_flip} {
@@ -115,9 +116,11 @@ proc hilo_comb {name x y fingers gates_below low high} {
     for {set k 0} {$k <= $fingers} {incr k} {
         set xs [expr {$x + 0.05 + 0.51 * $k}]
         if {$k % 2 == 0} {
-            rect metal2 $xs $low [expr {$xs + 0.2}] [expr {$strip_low + 0.35}]
+            rect metal2 $xs [expr {$low - 0.45}] [expr {$xs + 0.2}] [expr {$strip_low + 0.35}]
+            rect via2 [expr {$xs - 0.1}] [expr {$low - 0.45}] [expr {$xs + 0.3}] [expr {$low - 0.05}]
         } else {
-            rect metal2 $xs [expr {$strip_high - 0.35}] [expr {$xs + 0.2}] $high
+            rect metal2 $xs [expr {$strip_high - 0.35}] [expr {$xs + 0.2}] [expr {$high + 0.45}]
+            rect via2 [expr {$xs - 0.1}] [expr {$high + 0.05}] [expr {$xs + 0.3}] [expr {$high + 0.45}]
         }
     }
     rect metal1 [expr {$x + 0.25}] $gate [expr {$x + $width - 0.25}] [expr {$gate + 0.16}]
@@ -148,10 +151,10 @@ proc hilo_half {side fingers rg_l} {
     }
 
     # RF PORT BANDS
-    hilo_stack 0 3.5 $end 5.5 2 5
-    hilo_stack 0 12.5 $end 15.5 2 5
-    hilo_stack 0 22.5 $end 24.5 2 5
-    hilo_stack 0 3.5 2.2 24.5 2 5
+    hilo_stack 0 3.5 $end 5.5 3 5
+    hilo_stack 0 12.5 $end 15.5 3 5
+    hilo_stack 0 22.5 $end 24.5 3 5
+    hilo_stack 0 3.5 2.2 24.5 3 5
     set a [hilo_x 0]
     set b [hilo_x 1.0]
     pin $side metal3 [expr {min($a, $b)}] 3.5 [expr {max($a, $b)}] 24.5
@@ -159,13 +162,13 @@ proc hilo_half {side fingers rg_l} {
     # HIGH-PASS SWITCH
     hilo_comb x${hp}_a $xl 5.8 $first 1 5.5 7.5
     hilo_comb x${hp}_b $xl 10.8 $second 0 10.5 12.5
-    hilo_stack [expr {$xl - 0.3}] 7.5 [expr {$end + 2.6}] 10.5 2 5
+    hilo_stack [expr {$xl - 0.3}] 7.5 [expr {$end + 2.6}] 10.5 3 5
 
     # LOW-PASS SWITCH
     hilo_comb x${lp}_a $xl 15.8 $first 1 15.5 17.5
     hilo_comb x${lp}_b $xl 20.8 $second 0 20.5 22.5
-    hilo_stack [expr {$xl - 0.3}] 17.5 [expr {$end + 2.6}] 20.5 2 5
-    hilo_stack [expr {$end + 0.6}] 20.5 [expr {$end + 2.6}] $top 2 5
+    hilo_stack [expr {$xl - 0.3}] 17.5 [expr {$end + 2.6}] 20.5 3 5
+    hilo_stack [expr {$end + 0.6}] 20.5 [expr {$end + 2.6}] $top 3 5
     set a [hilo_x [expr {$end + 0.6}]]
     set b [hilo_x [expr {$end + 2.6}]]
     pin $lp metal5 [expr {min($a, $b)}] [expr {$top - 1.0}] [expr {max($a, $b)}] $top
@@ -196,7 +199,8 @@ proc hilo_half {side fingers rg_l} {
     set xd [expr {$end + 1.0}]
     hilo_resistor xreturn_${hp} $xd 1.0 0.5 0.55
     hilo_rect via1 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 2.365
-    hilo_rect metal2 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 7.6
+    hilo_rect metal2 [expr {$xd + 0.02}] 2.075 [expr {$xd + 0.48}] 7.95
+    hilo_rect via2 [expr {$xd + 0.04}] 7.55 [expr {$xd + 0.46}] 7.95
     # the kit cell leaves Metal2 under its lower contact below the minimum area
     hilo_rect metal2 [expr {$xd + 0.02}] 0.8 [expr {$xd + 0.48}] 1.4
 }
