@@ -139,10 +139,11 @@ proc lowpass_core {bypass_side bypass_fingers bypass_gate shunt_side shunt_finge
     rect ptap $xs 0 $right 0.6
     rect ptapc [expr {$xs + 0.15}] 0.15 [expr {$right - 0.15}] 0.45
     rect metal1 0 0 $right 1.6
-    lowpass_stack $xs 0.8 $right 1.6 1 5
+    lowpass_stack $xs 0 $right 1.6 2 5
+    rect via1 [expr {$xs + 0.05}] 0.85 [expr {$right - 0.05}] 1.55
     rect metal2 0 0.8 [expr {$xs + 0.5}] 1.6
     rect metal3 $right 0.8 [expr {$bypass_column + 0.45}] 1.6
-    pin gnd metal5 $xs 0.8 [expr {$xs + 2.0}] 1.6
+    pin gnd metal5 $xs 0 $right 1.6
 
     # SHUNT PATH
     lowpass_comb shunt $xs $ys $shunt_fingers
@@ -168,8 +169,10 @@ proc lowpass_core {bypass_side bypass_fingers bypass_gate shunt_side shunt_finge
     lowpass_stack [expr {$shunt_column + 0.05}] 0.8 [expr {$shunt_column + 0.45}] 1.6 2 3
 
     # BYPASS PATH
-    lowpass_stack 0 $yout $lb [expr {$yb - 0.05}] 1 5
-    pin out metal5 [expr {$lb - 1.0}] $yout $lb [expr {$yb - 0.05}]
+    # Metal2 and up stay 0.75 um clear of the comb, where they would add to the switch's off capacitance
+    rect metal1 0 $yout $lb [expr {$yb - 0.05}]
+    lowpass_stack 0 $yout $lb [expr {$yb - 0.8}] 1 5
+    pin out metal5 [expr {$lb - 1.0}] $yout $lb [expr {$yb - 0.8}]
     lowpass_comb bypass 0 $yb $bypass_fingers
     cmim bypass_cap 0 $ybc $bypass_side $bypass_side
     rect metal5 0 [expr {$yb + 2.5}] [expr {max($cb, $lb)}] [expr {$ybc + 0.5}]
