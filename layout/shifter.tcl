@@ -75,6 +75,453 @@ proc build {cell body} {
 
 
 # GATE RAIL
+# Bent rppd and the large cap_cmim plates come from the kit's KLayout PCells, because
+# Magic's generators draw no bends and stop at 30 um plates. They are read in as
+# fixed cells, so the deck sees the PCell's l, b and ps.
+set rail_kit_cells {
+import os, sys
+root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [root, os.path.join(root, "pycell4klayout-api/source/python")]
+import pya
+import sg13g2_pycell_lib
 
+layout = pya.Layout()
+layout.dbu = 0.001
+parts = {
+    "rppd_ptat": ("rppd", {"w": "1u", "l": "279.5u", "b": 1}),
+    "rppd_load_low": ("rppd", {"w": "1u", "l": "122u", "b": 15}),
+    "cmim_40": ("cmim", {"w": "40u", "l": "40u"}),
+    "cmim_50": ("cmim", {"w": "50u", "l": "50u"}),
+    "cmim_70": ("cmim", {"w": "70u", "l": "70u"}),
+}
+for name, (device, values) in parts.items():
+    variant = layout.create_cell(device, "SG13_dev", values)
+    cell = layout.create_cell(name)
+    cell.copy_tree(variant)
+    layout.delete_cell(variant.cell_index())
+layout.write("rail_kit_cells.gds")
+}
+exec python3 - << $rail_kit_cells
+gds read rail_kit_cells.gds
+
+# bus y per net, set by rail_channel
+array set rail_bus {}
+
+# one M3 bus per net, 0.5 um high on a 1 um pitch unless given wider
+proc rail_channel {nets x1 x2 {wide {}}} {
+    global rail_bus rail_bus_top
+    array unset rail_bus
+    set y 0.0
+    foreach net $nets {
+        set height 0.5
+        if {[dict exists $wide $net]} {set height [dict get $wide $net]}
+        set rail_bus($net) [list $y [expr {$y + $height}]]
+        rect metal3 $x1 $y $x2 [expr {$y + $height}]
+        set y [expr {$y + $height + 0.5}]
+    }
+    set rail_bus_top $y
+}
+
+proc rail_bus_y {net} {
+    global rail_bus
+    return $rail_bus($net)
+}
+
+# Metal2 from y down to the net's bus, with Via2 there
+proc rail_drop {net x1 x2 y} {
+    lassign [rail_bus_y $net] y1 y2
+    rect metal2 $x1 $y1 $x2 $y
+    if {$x2 - $x1 < 0.4} {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set x1 [expr {$middle - 0.2}]
+        set x2 [expr {$middle + 0.2}]
+    }
+    rect via2 $x1 $y1 $x2 [expr {min($y2, $y1 + 0.5)}]
+}
+
+# Metal4 from y down to the net's bus, with Via3 there
+proc rail_spine {net x1 x2 y} {
+    lassign [rail_bus_y $net] y1 y2
+    rect metal4 $x1 $y1 $x2 $y
+    rect via3 $x1 $y1 $x2 [expr {min($y2, $y1 + 0.5)}]
+}
+
+# via stack, its metals 0.2 um wider than the cuts' area for the endcap rules
+proc rail_stack {x1 y1 x2 y2 low high} {
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc rail_ptap {x1 y1 x2 y2} {
+    rect ptap $x1 $y1 $x2 $y2
+    rect ptapc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc rail_ntap {x1 y1 x2 y2} {
+    rect ntap $x1 $y1 $x2 $y2
+    rect ntapc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Multi-finger hv MOS with its active area's lower-left corner at (x, y). strips
+# holds the net of every source/drain strip from the left, gates the net of every
+# finger. Strips drop to the channel on Metal2, gates rise to one Metal3 line per
+# net and drop on Metal4 right of the device. Returns the right edge used.
+proc rail_fingers {kind name x y w l strips gates} {
+    set fingers [llength $gates]
+    set pitch [expr {$l + 0.38}]
+    set right [expr {$x + $fingers * $pitch + 0.3}]
+    set top [expr {$y + $w}]
+
+    # the generator puts the active area 0.18 um above the box for NMOS and 0.62 um in
+    # from it for PMOS
+    if {$kind eq "pmos"} {
+        box [expr {$x - 0.62}] [expr {$y - 0.62}] [expr {$x - 0.62}] [expr {$y - 0.62}]
+    } else {
+        box $x [expr {$y - 0.18}] $x [expr {$y - 0.18}]
+    }
+    magic::gencell sg13g2::sg13_hv_$kind $name w $w l $l nf $fingers topc 1 botc 0 guard 0 viagate 0
+    select clear
+
+    # SOURCES AND DRAINS
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xs [expr {$x + 0.15 + $k * $pitch}]
+        rail_drop [lindex $strips $k] [expr {$xs - 0.1}] [expr {$xs + 0.1}] [expr {$y + 0.1}]
+    }
+
+    # GATES
+    set lines [lsort -unique $gates]
+    set half [expr {min(0.18, ($l - 0.04) / 2.0)}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set xg [expr {$x + 0.34 + $k * $pitch + $l / 2.0}]
+        set index [lsearch $lines [lindex $gates $k]]
+        set yline [expr {$top + 1.3 + 0.9 * $index}]
+        rect metal1 [expr {$xg - $half}] [expr {$top + 0.14}] [expr {$xg + $half}] [expr {$top + 0.8}]
+        rect via1 [expr {$xg - $half}] [expr {$top + 0.4}] [expr {$xg + $half}] [expr {$top + 0.8}]
+        rect metal2 [expr {$xg - $half}] [expr {$top + 0.4}] [expr {$xg + $half}] [expr {$yline + 0.4}]
+        rect via2 [expr {$xg - 0.2}] $yline [expr {$xg + 0.2}] [expr {$yline + 0.4}]
+    }
+    set index 0
+    foreach net $lines {
+        set yline [expr {$top + 1.3 + 0.9 * $index}]
+        set xdrop [expr {$right + 1.0 + 1.0 * $index}]
+        rect metal3 $x $yline [expr {$xdrop + 0.4}] [expr {$yline + 0.4}]
+        rect via3 $xdrop $yline [expr {$xdrop + 0.4}] [expr {$yline + 0.4}]
+        rail_spine $net $xdrop [expr {$xdrop + 0.4}] [expr {$yline + 0.4}]
+        incr index
+    }
+
+    # BODY TAP
+    set ytap [expr {$y - 2.0}]
+    if {$kind eq "pmos"} {
+        rect nwell [expr {$x - 2.2}] [expr {$ytap - 0.5}] [expr {$right + 0.62}] [expr {$top + 0.62}]
+        rail_ntap [expr {$x - 1.8}] $ytap $right [expr {$ytap + 0.8}]
+        set bulk vdd
+    } else {
+        rail_ptap [expr {$x - 1.8}] $ytap $right [expr {$ytap + 0.8}]
+        set bulk gnd
+    }
+    rect via1 [expr {$x - 1.7}] [expr {$ytap + 0.2}] [expr {$x - 1.3}] [expr {$ytap + 0.6}]
+    rail_drop $bulk [expr {$x - 1.7}] [expr {$x - 1.3}] [expr {$ytap + 0.6}]
+    return [expr {$right + 1.4 + 1.0 * [llength $lines]}]
+}
+
+# Pair in two-finger units on a shared source, one outer dummy finger each end
+proc rail_pair {kind name x y w l pattern source drains gates} {
+    set strips [list $source]
+    set fingers [list $source]
+    foreach unit [split $pattern ""] {
+        set side [expr {$unit eq "A" ? 0 : 1}]
+        lappend strips $source [lindex $drains $side]
+        lappend fingers [lindex $gates $side] [lindex $gates $side]
+    }
+    lappend strips $source $source
+    lappend fingers $source
+    return [rail_fingers $kind $name $x $y $w $l $strips $fingers]
+}
+
+# Magic rppd with its lower-left at (x, y), the top terminal brought down beside it
+proc rail_resistor {name x y w l bottom top} {
+    rppd $name $x $y $w $l
+    rail_drop $bottom [expr {$x + 0.07}] [expr {$x + $w - 0.07}] [expr {$y + 0.375}]
+    set ypad [expr {$y + $l + 0.485}]
+    rect metal2 [expr {$x + 0.07}] $ypad [expr {$x + $w + 1.4}] [expr {$ypad + 0.37}]
+    rail_drop $top [expr {$x + $w + 0.9}] [expr {$x + $w + 1.4}] [expr {$ypad + 0.37}]
+    return [expr {$x + $w + 4.0}]
+}
+
+# PCell rppd with both terminals at its foot; pads lists the terminals' Metal1 x
+# spans from the cell origin
+proc rail_bent {cell name x y pads nets} {
+    box $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+    select clear
+    foreach {x1 x2} $pads net $nets {
+        set x1 [expr {$x + $x1}]
+        set x2 [expr {$x + $x2}]
+        rect metal1 $x1 [expr {$y - 1.3}] $x2 [expr {$y - 0.2}]
+        rect via1 [expr {$x1 + 0.1}] [expr {$y - 1.2}] [expr {$x2 - 0.1}] [expr {$y - 0.8}]
+        rail_drop $net [expr {$x1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y - 0.8}]
+    }
+}
+
+# MIM plate with its MIM lower-left at (x, y): the top plate's strap and the bottom
+# plate's tab both reach stacks below the plate
+proc rail_plate {cell name x y side top bottom} {
+    if {$cell eq ""} {
+        box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x - 0.6}] [expr {$y - 0.6}]
+        magic::gencell sg13g2::cap_cmim $name w $side l $side
+        select clear
+    } else {
+        box $x $y $x $y
+        getcell $cell child 0 0 parent $x $y
+        identify $name
+        select clear
+    }
+
+    # bottom plate tab
+    rect metal5 [expr {$x + 1.0}] [expr {$y - 4.0}] [expr {$x + 3.0}] $y
+    rail_stack [expr {$x + 1.0}] [expr {$y - 4.0}] [expr {$x + 3.0}] [expr {$y - 2.6}] 2 5
+    rail_drop $bottom [expr {$x + 1.0}] [expr {$x + 3.0}] [expr {$y - 2.6}]
+
+    # top plate strap
+    set xs [expr {$x + $side - 3.6}]
+    rect metal6 $xs [expr {$y - 5.6}] [expr {$x + $side - 0.6}] [expr {$y + 1.5}]
+    rail_stack [expr {$xs + 0.5}] [expr {$y - 5.1}] [expr {$xs + 2.5}] [expr {$y - 3.3}] 2 5
+    rect via5 [expr {$xs + 0.5}] [expr {$y - 5.1}] [expr {$xs + 2.5}] [expr {$y - 3.3}]
+    rail_drop $top [expr {$xs + 0.5}] [expr {$xs + 2.5}] [expr {$y - 3.3}]
+    return [expr {$x + $side + 3.0}]
+}
+
+proc rail_plate_only {cell name x y} {
+    box $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
+# Kit HBT array: rows of units with their collectors and emitters on Metal3 tracks
+# above each row, the bases on one Metal1 line below it. Pattern letters: H high
+# side, L low side, D dummy.
+proc rail_hbt_array {x0 y0 rows} {
+    set pitch 6.7
+    set row_pitch 7.11
+    set columns [string length [lindex $rows 0]]
+    set xlast [expr {$x0 + ($columns - 1) * $pitch}]
+    set tracks {coll_high 1.7 coll_low 2.5 emit 3.3 emit_low 4.1}
+    set spines {coll_high 0.0 coll_low 0.8 emit 1.6 emit_low 2.4}
+    set xspine [expr {$xlast - $pitch + 1.3}]
+    set ytop 0
+
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set y [expr {$y0 + $r * $row_pitch}]
+        set row [lindex $rows $r]
+        set first -1
+        set last -1
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [expr {$x0 + $c * $pitch}]
+            set unit [string index $row $c]
+            npn q_${r}_$c $x $y
+            if {$unit eq "D"} {
+                # dummy with collector, base and emitter joined
+                rect metal1 [expr {$x + 0.6}] [expr {$y - 1.26}] [expr {$x + 1.3}] [expr {$y + 1.25}]
+                rect metal1 [expr {$x + 0.3}] [expr {$y - 0.2}] [expr {$x + 0.7}] [expr {$y + 0.2}]
+                continue
+            }
+            if {$first < 0} {set first $x}
+            set last $x
+            set side [expr {$unit eq "H" ? "high" : "low"}]
+            set ycoll [expr {$y + [dict get $tracks coll_$side]}]
+            set emitter [expr {$unit eq "H" ? "emit" : "emit_low"}]
+            set yemit [expr {$y + [dict get $tracks $emitter]}]
+
+            # collector
+            rect metal1 [expr {$x + 0.4}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 1.62}]
+            rect via1 [expr {$x + 0.4}] [expr {$y + 1.1}] [expr {$x + 0.925}] [expr {$y + 1.55}]
+            rect metal2 [expr {$x + 0.4}] [expr {$y + 1.1}] [expr {$x + 0.925}] [expr {$ycoll + 0.4}]
+            rect via2 [expr {$x + 0.4}] $ycoll [expr {$x + 0.925}] [expr {$ycoll + 0.4}]
+
+            # emitter
+            rect metal2 [expr {$x - 0.925}] [expr {$y + 0.5}] [expr {$x - 0.4}] [expr {$yemit + 0.4}]
+            rect via2 [expr {$x - 0.925}] $yemit [expr {$x - 0.4}] [expr {$yemit + 0.4}]
+        }
+        if {$first < 0} continue
+
+        # base line and its stack to the base spine
+        set xbase [expr {$x0 + 2.4}]
+        rect metal1 $xbase [expr {$y - 1.6}] [expr {$last + 0.975}] [expr {$y - 1.02}]
+        rail_stack [expr {$xbase + 0.1}] [expr {$y - 1.6}] [expr {$xbase + 0.7}] [expr {$y - 1.02}] 1 4
+
+        # collector and emitter tracks
+        dict for {net offset} $tracks {
+            set yt [expr {$y + $offset}]
+            rect metal3 [expr {$first - 1.0}] $yt [expr {$xspine + 2.9}] [expr {$yt + 0.4}]
+            set xs [expr {$xspine + [dict get $spines $net]}]
+            rect via3 $xs $yt [expr {$xs + 0.4}] [expr {$yt + 0.4}]
+        }
+        set ytop [expr {$y + 4.5}]
+        set ybase [expr {$y - 1.02}]
+    }
+
+    # spines down to the channel
+    dict for {net offset} $spines {
+        set xs [expr {$xspine + $offset}]
+        rail_spine $net $xs [expr {$xs + 0.4}] $ytop
+    }
+    rail_spine base [expr {$x0 + 2.5}] [expr {$x0 + 3.1}] $ybase
+
+    # DUMMY TIES AND SUBSTRATE TAP
+    set ylast [expr {$y0 + ([llength $rows] - 1) * $row_pitch}]
+    set ytap [expr {$y0 - 5.5}]
+    foreach x [list $x0 $xlast] {
+        rect metal1 [expr {$x + 0.6}] [expr {$ytap + 0.4}] [expr {$x + 1.3}] [expr {$ylast + 1.25}]
+    }
+    rect metal1 [expr {$x0 + 0.6}] [expr {$y0 - 1.6}] [expr {$xlast + 1.3}] [expr {$y0 - 1.26}]
+    rect metal1 [expr {$x0 + 0.6}] [expr {$ylast + 1.25}] [expr {$xlast + 1.3}] [expr {$ylast + 1.6}]
+    rail_ptap [expr {$x0 - 3.0}] $ytap [expr {$xlast + 3.0}] [expr {$ytap + 0.8}]
+    rect via1 [expr {$x0 - 2.9}] [expr {$ytap + 0.2}] [expr {$x0 - 2.5}] [expr {$ytap + 0.6}]
+    rail_drop gnd [expr {$x0 - 2.9}] [expr {$x0 - 2.5}] [expr {$ytap + 0.6}]
+}
+
+build bandgap {
+    rail_channel {gnd vdd vref base emit emit_low coll_high coll_low tail amp_diode amp_out kick} -4.0 330.0 {gnd 1.0 vdd 1.0}
+    set ydevice [expr {$rail_bus_top + 8.0}]
+
+    # CORE
+    # 16 high against 16 low in a common centroid, ringed by dummies
+    set rows {DDDDDDDDDD DHLLHHLLHD DLHHLLHHLD DHLLHHLLHD DLHHLLHHLD DDDDDDDDDD}
+    rail_hbt_array 4.0 [expr {$ydevice + 3.0}] $rows
+
+    # AMPLIFIER
+    set x 78.0
+    set x [rail_pair nmos m_in $x $ydevice 8 2 ABBA tail {amp_diode amp_out} {coll_low coll_high}]
+    set x [rail_fingers nmos m_kick_sense [expr {$x + 3.0}] $ydevice 2 1 {gnd kick} {vref}]
+    set x [rail_fingers nmos m_kick [expr {$x + 3.0}] $ydevice 1 1 {gnd amp_out} {kick}]
+
+    # LOADS, OUTPUT AND PULL-UP
+    set x [rail_pair pmos m_load [expr {$x + 3.0}] $ydevice 8 1 AB vdd {amp_diode amp_out} {amp_diode amp_diode}]
+    set x [rail_fingers pmos m_out [expr {$x + 3.0}] $ydevice 16 1 {vdd vref vdd vref vdd} {amp_out amp_out amp_out amp_out}]
+    set x [rail_fingers pmos m_kick_pullup [expr {$x + 3.0}] $ydevice 0.5 20 {vdd kick} {gnd}]
+    set xres [expr {max($x + 4.0, 150.0)}]
+
+    # RESISTORS
+    set x $xres
+    set x [rail_resistor r_sum $x $ydevice 1 68 emit gnd]
+    set x [rail_resistor r_load_high $x $ydevice 2 122 coll_high vdd]
+    set x [rail_resistor r_tail $x $ydevice 1 200 tail gnd]
+    set x [rail_resistor r_lift $x $ydevice 1 19 base vref]
+    set x [rail_resistor r_base $x $ydevice 1 320 base gnd]
+    rail_bent rppd_ptat r_ptat [expr {$x + 1.0}] [expr {$ydevice + 1.5}] {0.02 0.98 1.2 2.16} {emit_low emit}
+    set x [expr {$x + 6.0}]
+    rail_bent rppd_load_low r_load_low [expr {$x + 1.0}] [expr {$ydevice + 1.5}] {0.02 0.98 17.72 18.68} {coll_low vdd}
+    set x [expr {$x + 24.0}]
+
+    # CAPACITORS
+    # The MIM's top plate is the first node: vdd for the tracking capacitor, amp_out for the Miller one.
+    set x [rail_plate "" c_track $x [expr {$ydevice + 6.0}] 30 vdd coll_low]
+    set x [rail_plate cmim_40 c_miller $x [expr {$ydevice + 6.0}] 40 amp_out vref]
+
+    # PINS
+    foreach net {gnd vdd vref} {
+        lassign [rail_bus_y $net] y1 y2
+        pin $net metal3 -4.0 $y1 -2.0 $y2
+    }
+}
+
+
+# Kit HBT with its base, emitter and collector dropped to the channel
+proc rail_hbt {name x y coll base emit} {
+    npn $name $x $y
+    rail_drop $emit [expr {$x - 0.925}] [expr {$x - 0.4}] $y
+
+    rect metal1 [expr {$x + 0.5}] [expr {$y - 1.26}] [expr {$x + 1.9}] [expr {$y - 1.02}]
+    rect metal1 [expr {$x + 1.3}] [expr {$y - 1.7}] [expr {$x + 1.9}] [expr {$y - 1.02}]
+    rect via1 [expr {$x + 1.4}] [expr {$y - 1.6}] [expr {$x + 1.8}] [expr {$y - 1.2}]
+    rail_drop $base [expr {$x + 1.4}] [expr {$x + 1.8}] [expr {$y - 1.2}]
+
+    rect metal1 [expr {$x + 0.5}] [expr {$y + 1.01}] [expr {$x + 3.0}] [expr {$y + 1.25}]
+    rect metal1 [expr {$x + 2.6}] [expr {$y - 2.0}] [expr {$x + 3.0}] [expr {$y + 1.25}]
+    rect via1 [expr {$x + 2.6}] [expr {$y - 1.9}] [expr {$x + 3.0}] [expr {$y - 1.5}]
+    rail_drop $coll [expr {$x + 2.6}] [expr {$x + 3.0}] [expr {$y - 1.5}]
+
+    rail_ptap [expr {$x - 3.0}] [expr {$y - 5.5}] [expr {$x + 3.5}] [expr {$y - 4.7}]
+    rect via1 [expr {$x - 2.9}] [expr {$y - 5.3}] [expr {$x - 2.5}] [expr {$y - 4.9}]
+    rail_drop gnd [expr {$x - 2.9}] [expr {$x - 2.5}] [expr {$y - 4.9}]
+    return [expr {$x + 6.0}]
+}
+
+build gate_rail {
+    set nets {rail gnd vdd vref sense fb bias_coll bias_emit bias_gate tail vref_filtered amp_out amp_diode zero pass_gate}
+    rail_channel $nets -4.0 362.0 {rail 4.0 gnd 2.0 vdd 2.0}
+    set ydevice [expr {$rail_bus_top + 8.0}]
+
+    # AMPLIFIER BIAS
+    set x [rail_hbt q_bias 6.0 [expr {$ydevice + 3.0}] bias_coll vref bias_emit]
+    set x [rail_pair pmos m_bias [expr {$x + 3.0}] $ydevice 4 1 AB vdd {bias_coll bias_gate} {bias_coll bias_coll}]
+    set strips {gnd tail gnd tail gnd tail gnd tail gnd bias_gate}
+    set x [rail_fingers nmos m_tail [expr {$x + 3.0}] $ydevice 4 2 $strips [lrepeat 9 bias_gate]]
+
+    # ERROR AMPLIFIER
+    # A is the feedback side, B the reference side
+    set x [rail_pair nmos m_in [expr {$x + 3.0}] $ydevice 10 0.5 ABBAABBA tail {amp_out amp_diode} {fb vref_filtered}]
+    set x [rail_pair pmos m_load [expr {$x + 3.0}] $ydevice 4 0.5 AB vdd {amp_diode amp_out} {amp_diode amp_diode}]
+
+    # GATE DRIVER AND PASS DEVICE
+    set x [rail_fingers nmos m_drive [expr {$x + 3.0}] $ydevice 5 0.45 {gnd pass_gate gnd} {amp_out amp_out}]
+    set strips [concat [lrepeat 4 vdd pass_gate] [lrepeat 20 vdd rail] vdd]
+    set x [rail_fingers pmos m_pass [expr {$x + 3.0}] $ydevice 5 0.45 $strips [lrepeat 48 pass_gate]]
+
+    # RESISTORS
+    set x [expr {$x + 2.0}]
+    set x [rail_resistor r_bias $x $ydevice 1 136 bias_emit gnd]
+    set x [rail_resistor r_filter $x $ydevice 1 190 vref vref_filtered]
+    set x [rail_resistor r_zero $x $ydevice 1 91 amp_out zero]
+    set x [rail_resistor r_top $x $ydevice 2 3.33 rail sense]
+    set x [rail_resistor r_bottom $x $ydevice 2 40 sense gnd]
+
+    # FILTER AND ZERO CAPACITORS
+    set x [rail_plate cmim_40 c_filter [expr {$x + 1.0}] [expr {$ydevice + 6.0}] 40 vref_filtered gnd]
+    set x [rail_plate cmim_50 c_zero $x [expr {$ydevice + 6.0}] 50 zero gnd]
+
+    # DECOUPLING BANK
+    # Five columns of four plates. Bottom plates abut into one Metal5 sheet on gnd,
+    # top plates are bridged on TopMetal1 to the rail.
+    set pitch 71.2
+    for {set c 0} {$c < 5} {incr c} {
+        for {set r 0} {$r < 4} {incr r} {
+            set xb [expr {$c * $pitch}]
+            set yb [expr {-80.6 - $r * $pitch}]
+            rail_plate_only cmim_70 bank_${c}_$r $xb $yb
+            if {$c < 4} {
+                rect metal6 [expr {$xb + 60.0}] [expr {$yb + 30.0}] [expr {$xb + $pitch + 10.0}] [expr {$yb + 40.0}]
+            }
+            if {$r < 3} {
+                rect metal6 [expr {$xb + 30.0}] [expr {$yb - $pitch + 60.0}] [expr {$xb + 40.0}] [expr {$yb + 10.0}]
+            }
+        }
+
+        # rail strap up to the rail bus and gnd tab up to the gnd bus
+        set xb [expr {$c * $pitch}]
+        lassign [rail_bus_y rail] y1 y2
+        rect metal6 [expr {$xb + 28.0}] -11.5 [expr {$xb + 62.0}] [expr {$y2 - 0.1}]
+        rail_stack [expr {$xb + 30.0}] [expr {$y1 + 0.2}] [expr {$xb + 60.0}] [expr {$y2 - 0.2}] 3 5
+        rect via5 [expr {$xb + 30.0}] [expr {$y1 + 0.2}] [expr {$xb + 60.0}] [expr {$y2 - 0.2}]
+        lassign [rail_bus_y gnd] y1 y2
+        rect metal5 [expr {$xb + 10.0}] -10.2 [expr {$xb + 18.0}] $y2
+        rail_stack [expr {$xb + 10.0}] $y1 [expr {$xb + 18.0}] $y2 3 5
+    }
+
+    # PINS
+    foreach net {rail gnd vdd vref sense fb} {
+        lassign [rail_bus_y $net] y1 y2
+        pin $net metal3 -4.0 $y1 -2.0 $y2
+    }
+}
 
 quit -noprompt
