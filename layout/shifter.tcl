@@ -104,19 +104,18 @@ layout.write("rail_kit_cells.gds")
 exec python3 - << $rail_kit_cells
 gds read rail_kit_cells.gds
 
-# bus y per net, set by rail_channel
-array set rail_bus {}
-
-# one M3 bus per net, 0.5 um high on a 1 um pitch unless given wider
-proc rail_channel {nets x1 x2 {wide {}}} {
-    global rail_bus rail_bus_top
+# one M3 bus per net, 0.5 um high on a 1 um pitch unless given wider. Each bus is
+# drawn by rail_buses only over the span that its drops use, to keep the long
+# buses from coupling.
+proc rail_channel {nets {wide {}}} {
+    global rail_bus rail_span rail_bus_top
     array unset rail_bus
+    array unset rail_span
     set y 0.0
     foreach net $nets {
         set height 0.5
         if {[dict exists $wide $net]} {set height [dict get $wide $net]}
         set rail_bus($net) [list $y [expr {$y + $height}]]
-        rect metal3 $x1 $y $x2 [expr {$y + $height}]
         set y [expr {$y + $height + 0.5}]
     }
     set rail_bus_top $y
@@ -127,9 +126,37 @@ proc rail_bus_y {net} {
     return $rail_bus($net)
 }
 
+proc rail_use {net x1 x2} {
+    global rail_span
+    if {[info exists rail_span($net)]} {
+        lassign $rail_span($net) low high
+        set x1 [expr {min($x1, $low)}]
+        set x2 [expr {max($x2, $high)}]
+    }
+    set rail_span($net) [list $x1 $x2]
+}
+
+# the buses, the pins' ones run out to the cell's left edge at x
+proc rail_buses {x pins} {
+    global rail_span
+    foreach net $pins {
+        rail_use $net $x [expr {$x + 2.0}]
+    }
+    foreach net [array names rail_span] {
+        lassign $rail_span($net) x1 x2
+        lassign [rail_bus_y $net] y1 y2
+        rect metal3 $x1 $y1 $x2 $y2
+    }
+    foreach net $pins {
+        lassign [rail_bus_y $net] y1 y2
+        pin $net metal3 $x $y1 [expr {$x + 2.0}] $y2
+    }
+}
+
 # Metal2 from y down to the net's bus, with Via2 there
 proc rail_drop {net x1 x2 y} {
     lassign [rail_bus_y $net] y1 y2
+    rail_use $net $x1 $x2
     rect metal2 $x1 $y1 $x2 $y
     if {$x2 - $x1 < 0.4} {
         set middle [expr {($x1 + $x2) / 2.0}]
@@ -142,6 +169,7 @@ proc rail_drop {net x1 x2 y} {
 # Metal4 from y down to the net's bus, with Via3 there
 proc rail_spine {net x1 x2 y} {
     lassign [rail_bus_y $net] y1 y2
+    rail_use $net $x1 $x2
     rect metal4 $x1 $y1 $x2 $y
     rect via3 $x1 $y1 $x2 [expr {min($y2, $y1 + 0.5)}]
 }
@@ -390,7 +418,7 @@ proc rail_hbt_array {x0 y0 rows} {
 }
 
 build bandgap {
-    rail_channel {gnd vdd vref base emit emit_low coll_high coll_low tail amp_diode amp_out kick} -4.0 330.0 {gnd 1.0 vdd 1.0}
+    rail_channel {gnd vdd vref base emit emit_low coll_high coll_low tail amp_diode amp_out kick} {gnd 1.0 vdd 1.0}
     set ydevice [expr {$rail_bus_top + 8.0}]
 
     # CORE
@@ -427,11 +455,8 @@ build bandgap {
     set x [rail_plate "" c_track $x [expr {$ydevice + 6.0}] 30 vdd coll_low]
     set x [rail_plate cmim_40 c_miller $x [expr {$ydevice + 6.0}] 40 amp_out vref]
 
-    # PINS
-    foreach net {gnd vdd vref} {
-        lassign [rail_bus_y $net] y1 y2
-        pin $net metal3 -4.0 $y1 -2.0 $y2
-    }
+    # CHANNEL AND PINS
+    rail_buses -4.0 {gnd vdd vref}
 }
 
 
@@ -458,7 +483,7 @@ proc rail_hbt {name x y coll base emit} {
 
 build gate_rail {
     set nets {rail gnd vdd vref sense fb bias_coll bias_emit bias_gate tail vref_filtered amp_out amp_diode zero pass_gate}
-    rail_channel $nets -4.0 362.0 {rail 4.0 gnd 2.0 vdd 2.0}
+    rail_channel $nets {rail 4.0 gnd 2.0 vdd 2.0}
     set ydevice [expr {$rail_bus_top + 8.0}]
 
     # AMPLIFIER BIAS
@@ -511,17 +536,16 @@ build gate_rail {
         lassign [rail_bus_y rail] y1 y2
         rect metal6 [expr {$xb + 28.0}] -11.5 [expr {$xb + 62.0}] [expr {$y2 - 0.1}]
         rail_stack [expr {$xb + 30.0}] [expr {$y1 + 0.2}] [expr {$xb + 60.0}] [expr {$y2 - 0.2}] 3 5
+        rail_use rail [expr {$xb + 30.0}] [expr {$xb + 60.0}]
         rect via5 [expr {$xb + 30.0}] [expr {$y1 + 0.2}] [expr {$xb + 60.0}] [expr {$y2 - 0.2}]
         lassign [rail_bus_y gnd] y1 y2
         rect metal5 [expr {$xb + 10.0}] -10.2 [expr {$xb + 18.0}] $y2
         rail_stack [expr {$xb + 10.0}] $y1 [expr {$xb + 18.0}] $y2 3 5
+        rail_use gnd [expr {$xb + 10.0}] [expr {$xb + 18.0}]
     }
 
-    # PINS
-    foreach net {rail gnd vdd vref sense fb} {
-        lassign [rail_bus_y $net] y1 y2
-        pin $net metal3 -4.0 $y1 -2.0 $y2
-    }
+    # CHANNEL AND PINS
+    rail_buses -4.0 {rail gnd vdd vref sense fb}
 }
 
 quit -noprompt
