@@ -75,9 +75,10 @@ proc build {cell body} {
 
 
 # GATE RAIL
-# Bent rppd and the large cap_cmim plates come from the kit's KLayout PCells, because
-# Magic's generators draw no bends and stop at 30 um plates. They are read in as
-# fixed cells, so the deck sees the PCell's l, b and ps.
+# The resistors and the large cap_cmim plates come from the kit's KLayout PCells,
+# because Magic's generators draw no bends and stop at 30 um plates. They are read
+# in as fixed cells, so the deck sees the PCell's l, b and ps. Resistors are turned
+# to run along x, and the script prints each one's box and Metal1 terminals.
 set rail_kit_cells {
 import os, sys
 root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
@@ -87,21 +88,32 @@ import sg13g2_pycell_lib
 
 layout = pya.Layout()
 layout.dbu = 0.001
-parts = {
-    "rppd_ptat": ("rppd", {"w": "1u", "l": "279.5u", "b": 1}),
-    "rppd_load_low": ("rppd", {"w": "1u", "l": "122u", "b": 15}),
-    "cmim_40": ("cmim", {"w": "40u", "l": "40u"}),
-    "cmim_50": ("cmim", {"w": "50u", "l": "50u"}),
-    "cmim_70": ("cmim", {"w": "70u", "l": "70u"}),
+resistors = {
+    "r_ptat": (1, 279.5, 1), "r_load_low": (1, 122, 15), "r_sum": (1, 68, 0), "r_load_high": (2, 122, 0),
+    "r_tail": (1, 200, 0), "r_lift": (1, 19, 0), "r_base": (1, 320, 0),
+    "r_bias": (1, 136, 0), "r_filter": (1, 190, 0), "r_zero": (1, 91, 0), "r_top": (2, 3.33, 0), "r_bottom": (2, 40, 0),
 }
+parts = {f"rppd_{name}": ("rppd", {"w": f"{w}u", "l": f"{l}u", "b": b}) for name, (w, l, b) in resistors.items()}
+parts |= {f"cmim_{side}": ("cmim", {"w": f"{side}u", "l": f"{side}u"}) for side in (40, 50, 70)}
+metal1 = layout.layer(8, 0)
 for name, (device, values) in parts.items():
     variant = layout.create_cell(device, "SG13_dev", values)
     cell = layout.create_cell(name)
     cell.copy_tree(variant)
     layout.delete_cell(variant.cell_index())
+    if device == "rppd":
+        cell.transform(pya.Trans(pya.Trans.R270))
+        pads = pya.Region(cell.begin_shapes_rec(metal1)).merged()
+        boxes = sorted((box.left, box.bottom, box.right, box.top) for box in (pad.bbox() for pad in pads.each()))
+        box = cell.bbox()
+        numbers = [box.left, box.bottom, box.right, box.top] + [value for pad in boxes for value in pad]
+        print(name, " ".join(f"{value / 1000:.3f}" for value in numbers))
 layout.write("rail_kit_cells.gds")
 }
-exec python3 - << $rail_kit_cells
+array set rail_kit {}
+foreach line [split [exec python3 - << $rail_kit_cells] "\n"] {
+    set rail_kit([lindex $line 0]) [lrange $line 1 end]
+}
 gds read rail_kit_cells.gds
 
 # one M3 bus per net, 0.5 um high on a 1 um pitch unless given wider. Each bus is
@@ -111,6 +123,7 @@ proc rail_channel {nets {wide {}}} {
     global rail_bus rail_span rail_bus_top
     array unset rail_bus
     array unset rail_span
+    set ::rail_m2 {}
     set y 0.0
     foreach net $nets {
         set height 0.5
@@ -155,9 +168,11 @@ proc rail_buses {x pins} {
 
 # Metal2 from y down to the net's bus, with Via2 there
 proc rail_drop {net x1 x2 y} {
+    global rail_m2
     lassign [rail_bus_y $net] y1 y2
     rail_use $net $x1 $x2
-    rect metal2 $x1 $y1 $x2 $y
+    lappend rail_m2 [list $x1 $x2]
+    rect metal2 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
     if {$x2 - $x1 < 0.4} {
         set middle [expr {($x1 + $x2) / 2.0}]
         set x1 [expr {$middle - 0.2}]
@@ -170,7 +185,7 @@ proc rail_drop {net x1 x2 y} {
 proc rail_spine {net x1 x2 y} {
     lassign [rail_bus_y $net] y1 y2
     rail_use $net $x1 $x2
-    rect metal4 $x1 $y1 $x2 $y
+    rect metal4 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
     rect via3 $x1 $y1 $x2 [expr {min($y2, $y1 + 0.5)}]
 }
 
@@ -273,30 +288,70 @@ proc rail_pair {kind name x y w l pattern source drains gates} {
     return [rail_fingers $kind $name $x $y $w $l $strips $fingers]
 }
 
-# Magic rppd with its lower-left at (x, y), the top terminal brought down beside it
-proc rail_resistor {name x y w l bottom top} {
-    rppd $name $x $y $w $l
-    rail_drop $bottom [expr {$x + 0.07}] [expr {$x + $w - 0.07}] [expr {$y + 0.375}]
-    set ypad [expr {$y + $l + 0.485}]
-    rect metal2 [expr {$x + 0.07}] $ypad [expr {$x + $w + 1.4}] [expr {$ypad + 0.37}]
-    rail_drop $top [expr {$x + $w + 0.9}] [expr {$x + $w + 1.4}] [expr {$ypad + 0.37}]
-    return [expr {$x + $w + 4.0}]
+# whether a Metal2 riser over x1..x2 keeps clear of every drop so far
+proc rail_clear {x1 x2} {
+    global rail_m2
+    foreach span $rail_m2 {
+        lassign $span low high
+        if {$x1 < $high + 0.35 && $x2 > $low - 0.35} {return 0}
+    }
+    return 1
 }
 
-# PCell rppd with both terminals at its foot; pads lists the terminals' Metal1 x
-# spans from the cell origin
-proc rail_bent {cell name x y pads nets} {
-    box $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-    select clear
-    foreach {x1 x2} $pads net $nets {
-        set x1 [expr {$x + $x1}]
-        set x2 [expr {$x + $x2}]
-        rect metal1 $x1 [expr {$y - 1.3}] $x2 [expr {$y - 0.2}]
-        rect via1 [expr {$x1 + 0.1}] [expr {$y - 1.2}] [expr {$x2 - 0.1}] [expr {$y - 0.8}]
-        rail_drop $net [expr {$x1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y - 0.8}]
+# Resistors below the channel, one a row from ytop down, each row's left end 3 um
+# right of the one above. rows holds resistor and nets. Terminals rise to the
+# channel on Metal2, placed last so that each riser can be moved out along its
+# Metal1 until it clears the drops from above. Longer resistors go nearer the
+# channel, so the risers pass over bodies, never terminals.
+proc rail_resistors {x0 ytop rows} {
+    global rail_kit
+    set y $ytop
+    set x $x0
+    foreach {name nets} $rows {
+        lassign $rail_kit(rppd_$name) bx1 by1 bx2 by2
+        set pads [lrange $rail_kit(rppd_$name) 4 end]
+        set y [expr {$y - ($by2 - $by1)}]
+        set dx [expr {$x - $bx1}]
+        set dy [expr {$y - $by1}]
+        box $dx $dy $dx $dy
+        getcell rppd_$name child 0 0 parent $dx $dy
+        identify $name
+        select clear
+
+        set middle [expr {$dx + ($bx1 + $bx2) / 2.0}]
+        set order {}
+        foreach {px1 py1 px2 py2} $pads net $nets {
+            lappend order [list [expr {$py1 + $dy}] [expr {$px1 + $dx}] [expr {$px2 + $dx}] [expr {$py2 + $dy}] $net]
+        }
+        set used {left 0 right 0}
+        foreach pad [lsort -real -index 0 $order] {
+            lassign $pad py1 px1 px2 py2 net
+            set side [expr {($px1 + $px2) / 2.0 < $middle ? "left" : "right"}]
+            set reach [expr {[dict get $used $side] > 0 ? [dict get $used $side] + 1.4 : 0.6}]
+            while 1 {
+                if {$side eq "left"} {
+                    set vx1 [expr {$px1 - $reach - 0.5}]
+                    set vx2 [expr {$px1 - $reach}]
+                } else {
+                    set vx1 [expr {$px2 + $reach}]
+                    set vx2 [expr {$px2 + $reach + 0.5}]
+                }
+                if {[rail_clear $vx1 $vx2]} break
+                set reach [expr {$reach + 0.25}]
+            }
+            if {$side eq "left"} {
+                rect metal1 [expr {$vx1 - 0.1}] $py1 $px2 $py2
+            } else {
+                rect metal1 $px1 $py1 [expr {$vx2 + 0.1}] $py2
+            }
+            dict set used $side $reach
+            rect via1 $vx1 [expr {$py1 + 0.1}] $vx2 [expr {$py2 - 0.1}]
+            rail_drop $net $vx1 $vx2 [expr {$py1 + 0.1}]
+        }
+        set y [expr {$y - 2.5}]
+        set x [expr {$x + 3.0}]
     }
+    return $y
 }
 
 # MIM plate with its MIM lower-left at (x, y): the top plate's strap and the bottom
@@ -436,24 +491,18 @@ build bandgap {
     set x [rail_pair pmos m_load [expr {$x + 3.0}] $ydevice 8 1 AB vdd {amp_diode amp_out} {amp_diode amp_diode}]
     set x [rail_fingers pmos m_out [expr {$x + 3.0}] $ydevice 16 1 {vdd vref vdd vref vdd} {amp_out amp_out amp_out amp_out}]
     set x [rail_fingers pmos m_kick_pullup [expr {$x + 3.0}] $ydevice 0.5 20 {vdd kick} {gnd}]
-    set xres [expr {max($x + 4.0, 150.0)}]
-
-    # RESISTORS
-    set x $xres
-    set x [rail_resistor r_sum $x $ydevice 1 68 emit gnd]
-    set x [rail_resistor r_load_high $x $ydevice 2 122 coll_high vdd]
-    set x [rail_resistor r_tail $x $ydevice 1 200 tail gnd]
-    set x [rail_resistor r_lift $x $ydevice 1 19 base vref]
-    set x [rail_resistor r_base $x $ydevice 1 320 base gnd]
-    rail_bent rppd_ptat r_ptat [expr {$x + 1.0}] [expr {$ydevice + 1.5}] {0.02 0.98 1.2 2.16} {emit_low emit}
-    set x [expr {$x + 6.0}]
-    rail_bent rppd_load_low r_load_low [expr {$x + 1.0}] [expr {$ydevice + 1.5}] {0.02 0.98 17.72 18.68} {coll_low vdd}
-    set x [expr {$x + 24.0}]
 
     # CAPACITORS
     # The MIM's top plate is the first node: vdd for the tracking capacitor, amp_out for the Miller one.
-    set x [rail_plate "" c_track $x [expr {$ydevice + 6.0}] 30 vdd coll_low]
+    set x [rail_plate "" c_track [expr {$x + 3.0}] [expr {$ydevice + 6.0}] 30 vdd coll_low]
     set x [rail_plate cmim_40 c_miller $x [expr {$ydevice + 6.0}] 40 amp_out vref]
+
+    # RESISTORS
+    set rows {
+        r_base {base gnd} r_ptat {emit_low emit} r_tail {tail gnd} r_load_low {coll_low vdd}
+        r_load_high {coll_high vdd} r_sum {emit gnd} r_lift {base vref}
+    }
+    rail_resistors 2.0 -3.0 $rows
 
     # CHANNEL AND PINS
     rail_buses -4.0 {gnd vdd vref}
@@ -502,17 +551,16 @@ build gate_rail {
     set strips [concat [lrepeat 4 vdd pass_gate] [lrepeat 20 vdd rail] vdd]
     set x [rail_fingers pmos m_pass [expr {$x + 3.0}] $ydevice 5 0.45 $strips [lrepeat 48 pass_gate]]
 
-    # RESISTORS
-    set x [expr {$x + 2.0}]
-    set x [rail_resistor r_bias $x $ydevice 1 136 bias_emit gnd]
-    set x [rail_resistor r_filter $x $ydevice 1 190 vref vref_filtered]
-    set x [rail_resistor r_zero $x $ydevice 1 91 amp_out zero]
-    set x [rail_resistor r_top $x $ydevice 2 3.33 rail sense]
-    set x [rail_resistor r_bottom $x $ydevice 2 40 sense gnd]
-
     # FILTER AND ZERO CAPACITORS
-    set x [rail_plate cmim_40 c_filter [expr {$x + 1.0}] [expr {$ydevice + 6.0}] 40 vref_filtered gnd]
+    set x [rail_plate cmim_40 c_filter [expr {$x + 3.0}] [expr {$ydevice + 6.0}] 40 vref_filtered gnd]
     set x [rail_plate cmim_50 c_zero $x [expr {$ydevice + 6.0}] 50 zero gnd]
+
+    # RESISTORS
+    set rows {
+        r_filter {vref vref_filtered} r_bias {bias_emit gnd} r_zero {amp_out zero}
+        r_bottom {sense gnd} r_top {rail sense}
+    }
+    set ybank [expr {[rail_resistors 2.0 -3.0 $rows] - 4.0}]
 
     # DECOUPLING BANK
     # Five columns of four plates. Bottom plates abut into one Metal5 sheet on gnd,
@@ -521,7 +569,7 @@ build gate_rail {
     for {set c 0} {$c < 5} {incr c} {
         for {set r 0} {$r < 4} {incr r} {
             set xb [expr {$c * $pitch}]
-            set yb [expr {-80.6 - $r * $pitch}]
+            set yb [expr {$ybank - 70.6 - $r * $pitch}]
             rail_plate_only cmim_70 bank_${c}_$r $xb $yb
             if {$c < 4} {
                 rect metal6 [expr {$xb + 60.0}] [expr {$yb + 30.0}] [expr {$xb + $pitch + 10.0}] [expr {$yb + 40.0}]
@@ -534,12 +582,12 @@ build gate_rail {
         # rail strap up to the rail bus and gnd tab up to the gnd bus
         set xb [expr {$c * $pitch}]
         lassign [rail_bus_y rail] y1 y2
-        rect metal6 [expr {$xb + 28.0}] -11.5 [expr {$xb + 62.0}] [expr {$y2 - 0.1}]
-        rail_stack [expr {$xb + 30.0}] [expr {$y1 + 0.2}] [expr {$xb + 60.0}] [expr {$y2 - 0.2}] 3 5
-        rail_use rail [expr {$xb + 30.0}] [expr {$xb + 60.0}]
-        rect via5 [expr {$xb + 30.0}] [expr {$y1 + 0.2}] [expr {$xb + 60.0}] [expr {$y2 - 0.2}]
+        rect metal6 [expr {$xb + 31.0}] [expr {$ybank - 1.5}] [expr {$xb + 59.0}] [expr {$y2 - 0.1}]
+        rail_stack [expr {$xb + 32.0}] [expr {$y1 + 0.2}] [expr {$xb + 58.0}] [expr {$y2 - 0.2}] 3 5
+        rail_use rail [expr {$xb + 32.0}] [expr {$xb + 58.0}]
+        rect via5 [expr {$xb + 32.0}] [expr {$y1 + 0.2}] [expr {$xb + 58.0}] [expr {$y2 - 0.2}]
         lassign [rail_bus_y gnd] y1 y2
-        rect metal5 [expr {$xb + 10.0}] -10.2 [expr {$xb + 18.0}] $y2
+        rect metal5 [expr {$xb + 10.0}] [expr {$ybank - 0.2}] [expr {$xb + 18.0}] $y2
         rail_stack [expr {$xb + 10.0}] $y1 [expr {$xb + 18.0}] $y2 3 5
         rail_use gnd [expr {$xb + 10.0}] [expr {$xb + 18.0}]
     }
