@@ -116,9 +116,9 @@ foreach line [split [exec python3 - << $rail_kit_cells] "\n"] {
 }
 gds read rail_kit_cells.gds
 
-# one M3 bus per net, 0.5 um high on a 1 um pitch unless given wider. Each bus is
-# drawn by rail_buses only over the span that its drops use, to keep the long
-# buses from coupling.
+# One Metal3 bus per net, 0.5 um high on a 1 um pitch unless given wider. Each bus
+# is drawn by rail_buses only over the span that its drops use, which keeps the
+# long buses from coupling.
 proc rail_channel {nets {wide {}}} {
     global rail_bus rail_span rail_bus_top
     array unset rail_bus
@@ -166,7 +166,7 @@ proc rail_buses {x pins} {
     }
 }
 
-# Metal2 from y down to the net's bus, with Via2 there
+# Metal2 from y to the net's bus, with Via2 there
 proc rail_drop {net x1 x2 y} {
     global rail_m2
     lassign [rail_bus_y $net] y1 y2
@@ -181,7 +181,7 @@ proc rail_drop {net x1 x2 y} {
     rect via2 $x1 $y1 $x2 [expr {min($y2, $y1 + 0.5)}]
 }
 
-# Metal4 from y down to the net's bus, with Via3 there
+# Metal4 from y to the net's bus, with Via3 there
 proc rail_spine {net x1 x2 y} {
     lassign [rail_bus_y $net] y1 y2
     rail_use $net $x1 $x2
@@ -288,6 +288,14 @@ proc rail_pair {kind name x y w l pattern source drains gates} {
     return [rail_fingers $kind $name $x $y $w $l $strips $fingers]
 }
 
+# cell read from rail_kit_cells.gds, its origin at (x, y)
+proc rail_place {cell name x y} {
+    box $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
 # whether a Metal2 riser over x1..x2 keeps clear of every drop so far
 proc rail_clear {x1 x2} {
     global rail_m2
@@ -313,10 +321,7 @@ proc rail_resistors {x0 ytop rows} {
         set y [expr {$y - ($by2 - $by1)}]
         set dx [expr {$x - $bx1}]
         set dy [expr {$y - $by1}]
-        box $dx $dy $dx $dy
-        getcell rppd_$name child 0 0 parent $dx $dy
-        identify $name
-        select clear
+        rail_place rppd_$name $name $dx $dy
 
         set middle [expr {$dx + ($bx1 + $bx2) / 2.0}]
         set order {}
@@ -362,10 +367,7 @@ proc rail_plate {cell name x y side top bottom} {
         magic::gencell sg13g2::cap_cmim $name w $side l $side
         select clear
     } else {
-        box $x $y $x $y
-        getcell $cell child 0 0 parent $x $y
-        identify $name
-        select clear
+        rail_place $cell $name $x $y
     }
 
     # bottom plate tab
@@ -380,13 +382,6 @@ proc rail_plate {cell name x y side top bottom} {
     rect via5 [expr {$xs + 0.5}] [expr {$y - 5.1}] [expr {$xs + 2.5}] [expr {$y - 3.3}]
     rail_drop $top [expr {$xs + 0.5}] [expr {$xs + 2.5}] [expr {$y - 3.3}]
     return [expr {$x + $side + 3.0}]
-}
-
-proc rail_plate_only {cell name x y} {
-    box $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-    select clear
 }
 
 # Kit HBT array: rows of units with their collectors and emitters on Metal3 tracks
@@ -472,6 +467,27 @@ proc rail_hbt_array {x0 y0 rows} {
     rail_drop gnd [expr {$x0 - 2.9}] [expr {$x0 - 2.5}] [expr {$ytap + 0.6}]
 }
 
+# Kit HBT with its base, emitter and collector dropped to the channel
+proc rail_hbt {name x y coll base emit} {
+    npn $name $x $y
+    rail_drop $emit [expr {$x - 0.925}] [expr {$x - 0.4}] $y
+
+    rect metal1 [expr {$x + 0.5}] [expr {$y - 1.26}] [expr {$x + 1.9}] [expr {$y - 1.02}]
+    rect metal1 [expr {$x + 1.3}] [expr {$y - 1.7}] [expr {$x + 1.9}] [expr {$y - 1.02}]
+    rect via1 [expr {$x + 1.4}] [expr {$y - 1.6}] [expr {$x + 1.8}] [expr {$y - 1.2}]
+    rail_drop $base [expr {$x + 1.4}] [expr {$x + 1.8}] [expr {$y - 1.2}]
+
+    rect metal1 [expr {$x + 0.5}] [expr {$y + 1.01}] [expr {$x + 3.0}] [expr {$y + 1.25}]
+    rect metal1 [expr {$x + 2.6}] [expr {$y - 2.0}] [expr {$x + 3.0}] [expr {$y + 1.25}]
+    rect via1 [expr {$x + 2.6}] [expr {$y - 1.9}] [expr {$x + 3.0}] [expr {$y - 1.5}]
+    rail_drop $coll [expr {$x + 2.6}] [expr {$x + 3.0}] [expr {$y - 1.5}]
+
+    rail_ptap [expr {$x - 3.0}] [expr {$y - 5.5}] [expr {$x + 3.5}] [expr {$y - 4.7}]
+    rect via1 [expr {$x - 2.9}] [expr {$y - 5.3}] [expr {$x - 2.5}] [expr {$y - 4.9}]
+    rail_drop gnd [expr {$x - 2.9}] [expr {$x - 2.5}] [expr {$y - 4.9}]
+    return [expr {$x + 6.0}]
+}
+
 build bandgap {
     rail_channel {gnd vdd vref base emit emit_low coll_high coll_low tail amp_diode amp_out kick} {gnd 1.0 vdd 1.0}
     set ydevice [expr {$rail_bus_top + 8.0}]
@@ -493,7 +509,6 @@ build bandgap {
     set x [rail_fingers pmos m_kick_pullup [expr {$x + 3.0}] $ydevice 0.5 20 {vdd kick} {gnd}]
 
     # CAPACITORS
-    # The MIM's top plate is the first node: vdd for the tracking capacitor, amp_out for the Miller one.
     set x [rail_plate "" c_track [expr {$x + 3.0}] [expr {$ydevice + 6.0}] 30 vdd coll_low]
     set x [rail_plate cmim_40 c_miller $x [expr {$ydevice + 6.0}] 40 amp_out vref]
 
@@ -506,28 +521,6 @@ build bandgap {
 
     # CHANNEL AND PINS
     rail_buses -4.0 {gnd vdd vref}
-}
-
-
-# Kit HBT with its base, emitter and collector dropped to the channel
-proc rail_hbt {name x y coll base emit} {
-    npn $name $x $y
-    rail_drop $emit [expr {$x - 0.925}] [expr {$x - 0.4}] $y
-
-    rect metal1 [expr {$x + 0.5}] [expr {$y - 1.26}] [expr {$x + 1.9}] [expr {$y - 1.02}]
-    rect metal1 [expr {$x + 1.3}] [expr {$y - 1.7}] [expr {$x + 1.9}] [expr {$y - 1.02}]
-    rect via1 [expr {$x + 1.4}] [expr {$y - 1.6}] [expr {$x + 1.8}] [expr {$y - 1.2}]
-    rail_drop $base [expr {$x + 1.4}] [expr {$x + 1.8}] [expr {$y - 1.2}]
-
-    rect metal1 [expr {$x + 0.5}] [expr {$y + 1.01}] [expr {$x + 3.0}] [expr {$y + 1.25}]
-    rect metal1 [expr {$x + 2.6}] [expr {$y - 2.0}] [expr {$x + 3.0}] [expr {$y + 1.25}]
-    rect via1 [expr {$x + 2.6}] [expr {$y - 1.9}] [expr {$x + 3.0}] [expr {$y - 1.5}]
-    rail_drop $coll [expr {$x + 2.6}] [expr {$x + 3.0}] [expr {$y - 1.5}]
-
-    rail_ptap [expr {$x - 3.0}] [expr {$y - 5.5}] [expr {$x + 3.5}] [expr {$y - 4.7}]
-    rect via1 [expr {$x - 2.9}] [expr {$y - 5.3}] [expr {$x - 2.5}] [expr {$y - 4.9}]
-    rail_drop gnd [expr {$x - 2.9}] [expr {$x - 2.5}] [expr {$y - 4.9}]
-    return [expr {$x + 6.0}]
 }
 
 build gate_rail {
@@ -570,7 +563,7 @@ build gate_rail {
         for {set r 0} {$r < 4} {incr r} {
             set xb [expr {$c * $pitch}]
             set yb [expr {$ybank - 70.6 - $r * $pitch}]
-            rail_plate_only cmim_70 bank_${c}_$r $xb $yb
+            rail_place cmim_70 bank_${c}_$r $xb $yb
             if {$c < 4} {
                 rect metal6 [expr {$xb + 60.0}] [expr {$yb + 30.0}] [expr {$xb + $pitch + 10.0}] [expr {$yb + 40.0}]
             }
