@@ -10,13 +10,16 @@ unit:
 	python3 -m pytest -q tests
 
 # Magic draws the cores and the phase shifter's leaves into build/layout, then the
-# resistors get the layers it leaves off
+# resistors get the layers it leaves off. The leaves' extractions get their MOS fingers
+# merged into build/merged, which the configurations simulate.
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/vga_cores.tcl </dev/null > magic.log 2>&1
 	cd build/layout && $(MAGIC) ../../layout/shifter.tcl </dev/null > shifter.log 2>&1
-	for cell in $(CORES) $(SHIFTER); do test ! -f build/layout/$$cell.gds || python3 layout/resistor_blocks.py build/layout/$$cell.gds; done
+	for cell in $(CORES) $(SHIFTER); do python3 layout/resistor_blocks.py build/layout/$$cell.gds; done
+	mkdir -p build/merged
+	for cell in $(SHIFTER); do signoff extract layout/extract.toml $$cell > build/layout/extract_$$cell.log && python3 layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice; done
 
 # Yosys maps the state latch onto the kit's cells, and the converter writes it as a subcircuit
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -30,6 +33,7 @@ build/logic/state_latch.sp: rtl/state_latch.sv synth/state_latch.tcl synth/json_
 
 signoff:
 	signoff run signoff/vga.toml
+	signoff run signoff/shifter.toml
 	signoff run signoff/rx_chain.toml
 
 # 32-code steering transient at tt through the state latch, printing each code's phase and gain
