@@ -173,3 +173,13 @@ Bleed for the V-to-I cascode
 ----------------------------
 
 The thick-oxide cascode over the V-to-I NMOS needs a small current at vctrl 0, or its source floats up and the thin-oxide device sees the supply again. A bleed from a Widlar source spread the tuning current at vctrl 0 from 0.25 mA (ss_cold) to 0.63 mA (ff_hot), outside the dc_tune_low row, because its resistor and its ratio to iref drift with the corner. A 6:1 NMOS mirror fed from a finger on pgate tracks iref instead. At L = 0.5 um that mirror gave 42% too much bleed, because its output sits near 0.83 V and its diode near 0.37 V, and L = 4 um brought it within a few percent. A 1 um wide diode then put the feeding PMOS at 1.17 V drain to source at ff_cold, 34 mV under its rating, and a 0.5 um diode brought it to 1.02 V.
+
+Drawn bits far off their steps
+------------------------------
+
+The five bits were drawn with DRC and LVS clean, and with their extraction the phase shifter alone read 16.7 to 21.3 deg rms (``signoff run signoff/shifter.toml``), against 1.03 deg on the schematic. At tt the 180 deg bit stepped 32 deg short and the 45 deg bit 30 deg long. Removing capacitors from the extracted 180 deg bit in scratch runs put most of it on the switches' drain-to-source capacitance: the kit's comb of 1 um fingers couples its Metal1 strips by about 0.2 fF per um of width (8.8 fF on a bare 41-finger cell), so each 82 um switch carries about 17 fF across it when off, 45% above its device capacitance. On the low-pass bits 3.6 to 5.2 fF sit across the bypass switch, which is off in the shifted state. The layout cannot remove this without other switches, so the bits' coils and capacitors must be re-centred against the extracted wrappers. Until then the chain runs on the schematic bits and the shifter row is pending.
+
+Extracted MOS combs simulated finger by finger
+----------------------------------------------
+
+Magic extracts every finger of a drawn comb as its own device, 742 MOS in the bits where the schematic has 14, and keeps the shorted dummy HBTs around the bandgap core (60 HBTs against 32). With those netlists ``steer_short`` took 567 s at tt against 106 s, and finger-by-finger devices carry more gate capacitance than the kit's multi-finger device (about 1.1 deg more error on the 45 deg bit). ``layout/merge_fingers.py`` now merges the fingers of each device into one instance with ``ng`` and the summed junction areas, as LVS merges them, leaves out devices with every terminal on one net, and keeps every capacitor. On those netlists ``steer_short`` took 167 s with every leaf extracted.

@@ -64,7 +64,22 @@ The largest thin-oxide pair is the gate of the VGA bias's V-to-I NMOS against it
 
 `signoff run signoff/vga.toml`, in the same clean-clone run, checks the drawn cores alone and ends SIGNOFF PASS: zero DRC errors and an LVS match for all four, and, with the cores extracted, a tuning range of the VGA alone between 50 ohm ports of 12.42 dB at ss_cold, its worst corner, against 6 dB (14.78 dB at tt). The cores take 1149 (vga_input), 2363 (vga_tune), 1357 (vga_output) and 4988 um2 (vga_bias); the V-to-I's cascode and bleed fit in the bias core's spare area.
 
-![The drawn cores: vga_input, vga_tune, vga_output and vga_bias](doc/layout.png)
+The phase shifter's leaves are drawn by `layout/shifter.tcl` and checked by `signoff run signoff/shifter.toml`: zero DRC errors and an LVS match for all eight. The driver, the bandgap and the gate rail run extracted in every chain row. The bits do not yet: with their extraction the phase shifter alone reads 16.7 to 21.3 deg rms against 8 (`signoff/pending`, row `shifter:spec:shifter_rms_phase`), and the chain keeps the schematic bits until they are re-centred (`doc/failures.rst`, "Drawn bits far off their steps").
+
+| leaf | area (um2) |
+|---|---|
+| bit180 | 2075 |
+| bit90 | 1974 |
+| bit45 | 609 |
+| bit22p5 | 444 |
+| bit11p25 | 713 |
+| switch_driver, each of five | 97 |
+| bandgap | 37840 |
+| gate_rail | 143540 |
+
+The areas are the lvs figures of that run. The drawn leaves take 188,000 um2, most of it the gate rail's 147 pF bank. The nineteen coils are not drawn, and `python3 layout/coil_area.py netlist/bit_wires.sp` estimates 112,000 um2 for them as single square turns with a 10 um keep-out, so the phase shifter comes to about 0.30 mm2 before its feed lines.
+
+![The drawn cells: the VGA cores, then the bits, the switch driver, the bandgap and the gate rail](doc/layout.png)
 
 The project's own rows hold the VGA's operating point and its cascode (design review R2, R9, R10, R15). These figures are from the same run, with the cores extracted:
 
