@@ -147,3 +147,8 @@ The built first release was read as a designer would read it, and the plan's sec
      - serious
      - The load-ground fault fails ``steer_short_typical``, a 12 ns run through the latch over codes 28 to 31 and back to 0 (``bench/steer_short.sp``), whose last step toggles every bit.
      - ``[[fault]]`` load_ground reads 0 steps on ``steer_short_typical`` and is caught. A clean-clone ``.ci/run`` of f169c67 took 33.7 min on 8 cores, led by the steering transient (16.0 min at ff_hot) and a cap-unit fault that reran the 96-point chain at every corner (13 min). Three changes brought it under 30 min. The logic supply row reads ``chain_mid``, the 32 mid-gain points that its figure needs, and the cap-unit fault is judged there. The bandgap's core is now 16 units against 16, which took 40 HBTs out of every run and halved the Newton iterations of a chain operating point at tt (886 to 441 on one scratch point). The whole ``.ci/run`` on a clean clone of 78f1aed took 21.5 min (1288 s), exit 0 with both configurations SIGNOFF PASS, the rows 890 s and the faults 360 s, and on one of 727e6cf, with the same figures, 20.5 min. The longest one-thread runs were the steering transient (11.2 min at ff_hot, 10.9 min at tt), the chain (2.4 min at ss_cold), stability (2.3 min at ss_cold) and the short steering run (1.8 min).
+   * - R25
+     - Extraction hides the inductance of the bits' drawn straps.
+     - serious
+     - Not fixed yet. Each drawn strap in a bit's signal path has a partial-inductance estimate from its drawn length and width: 13.6 pH at each port of the 180 deg bit (its pin strap and the on switch's comb), 11.4 pH in series with its low-pass capacitor, and 0.9 to 4.6 pH on the small bits. They go into the bits' wrappers with the re-centring against the extraction, because without it they move the schematic chain.
+     - Open in ``signoff/pending`` as ``bit_strap_estimates``, with the values. The shifter bench prints each bit's error against code 0 (``signoff run signoff/shifter.toml``); on the extracted bits without the estimates it gives 180 -32.3, 90 -8.7, 45 +30.1, 22.5 +8.4 and 11.25 +8.1 deg at tt. The run with the estimates doubled waits for the re-centring.
