@@ -183,3 +183,8 @@ Extracted MOS combs simulated finger by finger
 ----------------------------------------------
 
 Magic extracts every finger of a drawn comb as its own device, 742 MOS in the bits where the schematic has 14, and keeps the shorted dummy HBTs around the bandgap core (60 HBTs against 32). With those netlists ``steer_short`` took 567 s at tt against 106 s, and finger-by-finger devices carry more gate capacitance than the kit's multi-finger device (about 1.1 deg more error on the 45 deg bit). ``layout/merge_fingers.py`` now merges the fingers of each device into one instance with ``ng`` and the summed junction areas, as LVS merges them, leaves out devices with every terminal on one net, and keeps every capacitor. On those netlists ``steer_short`` took 167 s with every leaf extracted.
+
+Gate rail loop short of margin on its extraction
+------------------------------------------------
+
+With the drawn bandgap and gate rail extracted in the chain (clean-clone ``.ci/run`` of 70f4815), the rail loop's phase margin fell to 43.9 deg at ff_cold against 45, while the rail's level, settling and droop rows held. The extracted rail carries 439 fF of wiring and the amplifier's nodes pick up more, which moves the loop's second pole down. The same run's steering transient took 940 s at ff_hot against 642 s, and ``.ci/run`` took 29.3 min. The chain keeps the schematic bandgap and gate rail until the compensation is set against the extraction.
