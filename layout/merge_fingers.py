@@ -8,7 +8,7 @@ from collections import OrderedDict
 # of one device are merged back into one instance with ng, as LVS merges them, and devices
 # with every terminal on one net are left out. Every capacitor is kept.
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_(?:lv|hv)_(?:nmos|pmos)) (.*)$")
-HBT = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (npn13g2\S*) (.*)$", re.IGNORECASE)
+HBT = re.compile(r"^X\S+ (\S+) (\S+) (\S+) \S+ npn13g2", re.IGNORECASE)
 AREAS = ("ad", "as", "pd", "ps")
 
 
@@ -27,7 +27,7 @@ def merge(lines):
     for line in lines:
         mos = MOS.match(line)
         hbt = HBT.match(line)
-        if hbt and len({hbt.group(2), hbt.group(3), hbt.group(4)}) == 1:
+        if hbt and len(set(hbt.groups())) == 1:
             continue
         if not mos:
             kept.append(line)
@@ -40,7 +40,9 @@ def merge(lines):
             raise SystemExit(f"{name}: already has ng or m")
         key = (model, gate, bulk, frozenset((drain, source)), values["l"], values["w"])
         if key not in devices:
-            devices[key] = {"name": name, "drain": drain, "source": source, "count": 0, **{a: 0.0 for a in AREAS}}
+            others = {k: v for k, v in values.items() if k not in AREAS + ("w", "l")}
+            devices[key] = {"name": name, "drain": drain, "source": source, "others": others, "count": 0,
+                            **{a: 0.0 for a in AREAS}}
             kept.append(key)
         device = devices[key]
         if drain != device["drain"]:
@@ -49,7 +51,6 @@ def merge(lines):
         device["count"] += 1
         for area in AREAS:
             device[area] += value(values[area])
-        device["rest"] = {k: v for k, v in values.items() if k not in AREAS + ("w",)}
 
     out = []
     for item in kept:
@@ -59,7 +60,7 @@ def merge(lines):
         model, gate, bulk, _, length, width = item
         device = devices[item]
         total = value(width) * device["count"]
-        extra = " ".join(f"{k}={v}" for k, v in device["rest"].items() if k != "l")
+        extra = " ".join(f"{k}={v}" for k, v in device["others"].items())
         out.append(
             f"{device['name']} {device['drain']} {gate} {device['source']} {bulk} {model} "
             f"ad={device['ad']:.4g} pd={device['pd']:.4g} as={device['as']:.4g} ps={device['ps']:.4g} "
