@@ -64,7 +64,7 @@ The largest thin-oxide pair is the gate of the VGA bias's V-to-I NMOS against it
 
 `signoff run signoff/vga.toml`, in the same clean-clone run, checks the drawn cores alone and ends SIGNOFF PASS: zero DRC errors and an LVS match for all four, and, with the cores extracted, a tuning range of the VGA alone between 50 ohm ports of 12.42 dB at ss_cold, its worst corner, against 6 dB (14.78 dB at tt). The cores take 1149 (vga_input), 2363 (vga_tune), 1357 (vga_output) and 4988 um2 (vga_bias); the V-to-I's cascode and bleed fit in the bias core's spare area.
 
-The phase shifter's leaves are drawn by `layout/shifter.tcl` and checked by `signoff run signoff/shifter.toml`: zero DRC errors and an LVS match for all eight. The switch driver runs extracted in every chain row. The bandgap and the gate rail stay schematic in the chain, because extracted they left the rail loop 43.9 deg of margin at ff_cold against 45 (`signoff/pending`, `rail_extracted_in_chain`). The bits do not run extracted yet either: with their extraction the phase shifter alone reads 16.7 to 21.3 deg rms against 8 (`signoff/pending`, row `shifter:spec:shifter_rms_phase`), and the chain keeps the schematic bits until they are re-centred (`doc/failures.rst`, "Drawn bits far off their steps").
+The phase shifter's leaves are drawn by `layout/shifter.tcl` and checked by `signoff run signoff/shifter.toml`, here in the clean-clone `.ci/run` of 8fbffa3: zero DRC errors and an LVS match for all eight. The switch driver runs extracted in every chain row. The bandgap and the gate rail stay schematic in the chain, because extracted they left the rail loop 43.9 deg of margin at ff_cold against 45 (clean-clone `.ci/run` of 70f4815) (`signoff/pending`, `rail_extracted_in_chain`). The bits do not run extracted yet either: with their extraction (the 8fbffa3 run) the phase shifter alone reads 16.7 to 21.3 deg rms against 8 (`signoff/pending`, row `shifter:spec:shifter_rms_phase`), and the chain keeps the schematic bits until they are re-centred (`doc/failures.rst`, "Drawn bits far off their steps").
 
 | leaf | area (um2) |
 |---|---|
@@ -77,7 +77,7 @@ The phase shifter's leaves are drawn by `layout/shifter.tcl` and checked by `sig
 | bandgap | 37840 |
 | gate_rail | 143540 |
 
-The areas are the lvs figures of that run. The drawn leaves take 188,000 um2, most of it the gate rail's 147 pF bank. The nineteen coils are not drawn, and `python3 layout/coil_area.py netlist/bit_wires.sp` estimates 112,000 um2 for them as single square turns with a 10 um keep-out, so the phase shifter comes to about 0.30 mm2 before its feed lines.
+The areas are the lvs figures of the 8fbffa3 run, from the drawn layouts. The drawn leaves take 188,000 um2, most of it the gate rail's 147 pF bank. The nineteen coils are not drawn, and `python3 layout/coil_area.py netlist/bit_wires.sp` estimates 112,000 um2 for them as single square turns with a 10 um keep-out, so the phase shifter comes to about 0.30 mm2 before its feed lines.
 
 ![The drawn cells: the VGA cores, then the bits, the switch driver, the bandgap and the gate rail](doc/layout.png)
 
