@@ -36,7 +36,7 @@ signoff:
 	signoff run signoff/shifter.toml
 	signoff run signoff/rx_chain.toml
 
-# 32-code steering transient at tt through the state latch, printing each code's phase and gain
+# 32-code steering ramp at tt through the state latch, in four segments run at once, printing each code's phase and gain
 steer: latch
 	signoff sim signoff/rx_chain.toml steer --corner tt
 

@@ -123,15 +123,16 @@ def power_figures(arguments):
     figure("supply_mw", watts * 1e3)
 
 
-def steer(arguments):
+def read_steering(path, arguments, slots, origin=0.0, padded=True):
+    """One steering record measured, with its rail, gains against the source and gate gaps at each window's close."""
     # With --rail-column the column after the output is the gate rail itself, and every
     # gate is judged against that rail sample by sample.
-    _, rows = wrdata.read_columns(arguments.file, min_columns=4 if arguments.rail_column else 3)
+    _, rows = wrdata.read_columns(path, min_columns=4 if arguments.rail_column else 3)
     time = rows[:, 0]
     if arguments.rail_column:
         rail, gates = rows[:, 2], rows[:, 3:].T
         if not numpy.all(rail > 0):
-            raise ValueError(f"{arguments.file}: the rail column is not positive throughout")
+            raise ValueError(f"{path}: the rail column is not positive throughout")
     else:
         rail, gates = arguments.rail, rows[:, 2:].T
     result = steering.measure_steering(
@@ -140,23 +141,35 @@ def steer(arguments):
         gates,
         frequency=arguments.frequency,
         slot=arguments.slot,
-        slots=arguments.slots,
+        slots=slots,
         cycles=arguments.cycles,
         rail=rail,
         guard=arguments.guard,
         load_delay=arguments.load_delay,
+        origin=origin,
+        padded=padded,
     )
     # A source of amplitude V behind 50 ohm puts V/2 on a matched port, so S21 is the output over V/2.
     gains = result.amplitude_db - 20 * numpy.log10(arguments.source / 2)
     # gate levels at the close of each window, once their edges have died away
     closes = result.window_start + arguments.cycles / arguments.frequency
     tops, gaps = steering.gate_gaps(time, gates, rail, closes)
-    for index, (lag, gain, settled, start) in enumerate(zip(result.lag_deg, gains, result.settled, result.window_start)):
-        print(
-            f"slot {index}: lag {round(lag, 2) % 360:.2f} deg, gain {gain:.2f} dB, "
-            f"gates settled at {settled * 1e9:.3f} ns, window from {start * 1e9:.3f} ns, "
-            f"rail {tops[index]:.4f} V, gates within {gaps[index] * 1e3:.1f} mV of their rails"
-        )
+    return result, rail, gains, tops, gaps
+
+
+def slot_line(label, lag, gain, settled, start, top, gap):
+    return (
+        f"{label}: lag {round(lag, 2) % 360:.2f} deg, gain {gain:.2f} dB, "
+        f"gates settled at {settled * 1e9:.3f} ns, window from {start * 1e9:.3f} ns, "
+        f"rail {top:.4f} V, gates within {gap * 1e3:.1f} mV of their rails"
+    )
+
+
+def steer(arguments):
+    result, rail, gains, tops, gaps = read_steering(arguments.file, arguments, arguments.slots)
+    for index in range(arguments.slots):
+        print(slot_line(f"slot {index}", result.lag_deg[index], gains[index], result.settled[index],
+                        result.window_start[index], tops[index], gaps[index]))
 
     # LATEST SETTLING AGAINST THE WINDOWS
     offsets = result.settled - arguments.slot * numpy.arange(arguments.slots)
@@ -174,6 +187,53 @@ def steer(arguments):
     if arguments.rail_column:
         figure("rail_min_v", float(numpy.min(rail)))
         figure("gate_gap_mv", float(gaps.max()) * 1e3)
+
+
+def steer_segments(arguments):
+    directory = pathlib.Path(arguments.directory)
+    codes = steering.ramp_segments(arguments.segments)
+    measured = [
+        read_steering(directory / f"segment{number}" / "steer.txt", arguments, len(segment), origin=arguments.origin, padded=False)
+        for number, segment in enumerate(codes)
+    ]
+
+    # STEPS AGAINST THE WHOLE RAMP
+    # Each code's level is judged against the mean of the whole ramp, as in one record, so a
+    # code shared by two segments counts once there.
+    levels = numpy.concatenate([result.amplitude_db[1 if number else 0:] for number, (result, *_) in enumerate(measured)])
+    mean_level = levels.mean()
+    joined = []
+    offset = 0.0  # lag of the segment's first code from code 0
+    for number, (segment, (result, rail, gains, tops, gaps)) in enumerate(zip(codes, measured)):
+        in_order = steering.steps_in_order(result.lag_deg, result.amplitude_db, mean_level)
+        for index, code in enumerate(segment):
+            print(slot_line(f"segment {number}, code {code}", result.lag_deg[index] + offset, gains[index],
+                            result.settled[index], result.window_start[index], tops[index], gaps[index]))
+        print(
+            f"segment {number}: steps {segment[0]} to {segment[1]} up to {segment[-2]} to {segment[-1]}, "
+            f"{numpy.count_nonzero(in_order)} of {len(in_order)} in order"
+        )
+        offset += result.lag_deg[-1]
+        joined.append((segment, in_order))
+
+    # LATEST SETTLING AGAINST THE WINDOWS
+    begins = arguments.origin + arguments.slot * numpy.arange(len(codes[0]))
+    offsets = numpy.array([result.settled - begins for result, *_ in measured])
+    number, index = numpy.unravel_index(numpy.argmax(offsets), offsets.shape)
+    opens = measured[number][0].window_start[index] - begins[index]
+    print(
+        f"latest settling in segment {number} at code {codes[number][index]}, {offsets[number, index] * 1e9:.3f} ns "
+        f"into the slot, with its window opening {opens * 1e9:.3f} ns into the slot"
+    )
+
+    results = [result for result, *_ in measured]
+    figure("states_in_order", steering.join_segments(joined))
+    figure("settle_latest_ns", max(result.settle_latest for result in results) * 1e9)
+    figure("window_start_earliest_ns", min(result.window_start_earliest for result in results) * 1e9)
+    figure("window_margin_ns", min(result.window_margin for result in results) * 1e9)
+    if arguments.rail_column:
+        figure("rail_min_v", float(min(numpy.min(rail) for _, rail, *_ in measured)))
+        figure("gate_gap_mv", float(max(gaps.max() for *_, gaps in measured)) * 1e3)
 
 
 def noise_figures(arguments):
@@ -203,6 +263,18 @@ def rating_figures(arguments):
 
 
 # COMMAND LINE
+
+
+def steering_arguments(command):
+    command.add_argument("--frequency", type=float, required=True)
+    command.add_argument("--slot", type=float, required=True)
+    command.add_argument("--cycles", type=int, required=True)
+    rails = command.add_mutually_exclusive_group(required=True)
+    rails.add_argument("--rail", type=float, help="gate rail in V")
+    rails.add_argument("--rail-column", action="store_true", help="the column after the output is the gate rail")
+    command.add_argument("--guard", type=float, required=True)
+    command.add_argument("--load-delay", type=float, default=0.0, help="load edge after each code change, in s")
+    command.add_argument("--source", type=float, required=True, help="RF source amplitude in V, behind 50 ohm")
 
 
 def parser():
@@ -238,17 +310,16 @@ def parser():
 
     command = commands.add_parser("steer")
     command.add_argument("file")
-    command.add_argument("--frequency", type=float, required=True)
-    command.add_argument("--slot", type=float, required=True)
     command.add_argument("--slots", type=int, required=True)
-    command.add_argument("--cycles", type=int, required=True)
-    rails = command.add_mutually_exclusive_group(required=True)
-    rails.add_argument("--rail", type=float, help="gate rail in V")
-    rails.add_argument("--rail-column", action="store_true", help="the column after the output is the gate rail")
-    command.add_argument("--guard", type=float, required=True)
-    command.add_argument("--load-delay", type=float, default=0.0, help="load edge after each code change, in s")
-    command.add_argument("--source", type=float, required=True, help="RF source amplitude in V, behind 50 ohm")
+    steering_arguments(command)
     command.set_defaults(run=steer)
+
+    command = commands.add_parser("steer_segments")
+    command.add_argument("directory", help="folder holding segment0/steer.txt and the segments after it")
+    command.add_argument("--segments", type=int, required=True)
+    command.add_argument("--origin", type=float, default=0.0, help="start of each segment's first code slot, in s")
+    steering_arguments(command)
+    command.set_defaults(run=steer_segments)
 
     command = commands.add_parser("ratings")
     command.add_argument("directory")

@@ -188,3 +188,10 @@ Gate rail loop short of margin on its extraction
 ------------------------------------------------
 
 With the drawn bandgap and gate rail extracted in the chain (clean-clone ``.ci/run`` of 70f4815), the rail loop's phase margin fell to 43.9 deg at ff_cold against 45, while the rail's level, settling and droop rows held. The extracted rail carries 439 fF of wiring and the amplifier's nodes pick up more, which moves the loop's second pole down. The same run's steering transient took 940 s at ff_hot against 642 s, and ``.ci/run`` took 29.3 min. The chain keeps the schematic bandgap and gate rail until the compensation is set against the extraction.
+
+The cause was the error amplifier's output node. Removing the extracted wiring from one node at a time in scratch runs of the ``rail_loop`` deck at ff_cold and 1 mA put 10 of the lost degrees on amp_out's 40 fF (17.7 fF of it to tail, from the input pair's interleaved strips), which sits behind the 24 kohm zero resistor and sets the second pole, and 3.6 deg on tail's 64 fF. The bandgap's extraction moved the margin by under 0.01 deg. A zero resistor of 19 kohm gave 51 deg but left the crossing at 20.9 MHz, and an 8 um driver failed the crossing. The input pair is now 40 um instead of 80 um, with the tail at 100 uA to keep its gm. On the extracted bandgap and rail the margin is at least 52.0 deg (ff_cold) and the crossing at least 22.3 MHz (ss_hot), with every other rail row met (``signoff sim signoff/rx_chain.toml rail_loop`` and ``rail_dc rail_start rail_step`` at the five corners), and the chain runs on both.
+
+Low-pass bits centred alone that broke the chain again
+------------------------------------------------------
+
+With their strap estimates in the wrappers, the three low-pass T bits were re-centred alone on their extraction between 50 ohm ports at the five corners, each within about 1 deg at tt. The chain on them then read 6.56 deg at tt (``signoff sim signoff/rx_chain.toml chain --corner tt``, the 180 and 90 deg bits schematic), the 45 deg bit stepping 9.3 deg long and the 22.5 deg bit 5.0 deg long, as in the schematic's first release. The bits match only to -11.6 dB (45 deg bit) to -15.7 dB, and they load one another. A cascade of the five bits' S-parameters in the chain's order between 50 ohm ports, in scratch runs, gave 6.33 deg for the same chain, so it stands in for the chain well enough to centre on. The three bits' coils were re-centred on that cascade at the five corners, after their capacitors had been re-sized alone (bypass and shunt sides 6.70 and 4.70 um on the 22.5 deg bit, 5.60 and 5.40 um on the 45 deg bit, 11.80 and 2.10 um on the 11.25 deg bit).

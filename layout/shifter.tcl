@@ -94,7 +94,11 @@ proc hilo_stack {x1 y1 x2 y2 low high} {
 # at low, the others up to the bus that starts at high, each landing on the
 # bus's Metal3 through its own Via2. Each strip keeps its Via1 and Metal2 at the
 # end toward its own bus, which takes about half of the drain to source wiring
-# capacitance off the comb.
+# capacitance off the comb. The diffusion contacts cover only 20% of each finger
+# (one contact, centred), so facing Metal1 of drain and source overlaps by 0.3 um
+# instead of the full finger. That takes the coupling of an 82 um switch from 14
+# to 5 fF. Note that the capacitance-only extraction does not see the added
+# resistance of the single contact.
 proc hilo_comb {name x y fingers gates_below low high} {
     set width [expr {$fingers * 0.51 + 0.3}]
     if {$::hilo_flip} {
@@ -102,12 +106,12 @@ proc hilo_comb {name x y fingers gates_below low high} {
     }
     box $x $y $x $y
     if {$gates_below} {
-        magic::gencell sg13g2::sg13_lv_nmos $name w 1 l 0.13 nf $fingers topc 0 botc 1 guard 0 viagate 0 viadrn +30 viasrc -30
+        magic::gencell sg13g2::sg13_lv_nmos $name w 1 l 0.13 nf $fingers topc 0 botc 1 guard 0 viagate 0 viadrn +30 viasrc -30 diffcov 20
         set strip_low [expr {$y + 0.4}]
         set strip_high [expr {$y + 1.34}]
         set gate [expr {$y + 0.07}]
     } else {
-        magic::gencell sg13g2::sg13_lv_nmos $name w 1 l 0.13 nf $fingers topc 1 botc 0 guard 0 viagate 0 viadrn +30 viasrc -30
+        magic::gencell sg13g2::sg13_lv_nmos $name w 1 l 0.13 nf $fingers topc 1 botc 0 guard 0 viagate 0 viadrn +30 viasrc -30 diffcov 20
         set strip_low [expr {$y + 0.21}]
         set strip_high [expr {$y + 1.15}]
         set gate [expr {$y + 1.32}]
@@ -151,9 +155,14 @@ proc hilo_half {side fingers rg_l} {
     }
 
     # RF PORT BANDS
-    hilo_stack 0 3.5 $end 5.5 3 5
-    hilo_stack 0 12.5 $end 15.5 3 5
-    hilo_stack 0 22.5 $end 24.5 3 5
+    # Along the comb the bands and inner buses are Metal3 only, since their Metal4
+    # and Metal5 faces added 3 fF of coupling across each switch.
+    hilo_stack 0 3.5 4.0 5.5 3 5
+    hilo_stack 0 12.5 4.0 15.5 3 5
+    hilo_stack 0 22.5 4.0 24.5 3 5
+    hilo_rect metal3 4.0 3.5 $end 5.5
+    hilo_rect metal3 4.0 12.5 $end 15.5
+    hilo_rect metal3 4.0 22.5 $end 24.5
     hilo_stack 0 3.5 2.2 24.5 3 5
     set a [hilo_x 0]
     set b [hilo_x 1.0]
@@ -162,12 +171,14 @@ proc hilo_half {side fingers rg_l} {
     # HIGH-PASS SWITCH
     hilo_comb x${hp}_a $xl 5.8 $first 1 5.5 7.5
     hilo_comb x${hp}_b $xl 10.8 $second 0 10.5 12.5
-    hilo_stack [expr {$xl - 0.3}] 7.5 [expr {$end + 2.6}] 10.5 3 5
+    hilo_rect metal3 [expr {$xl - 0.3}] 7.5 [expr {$end + 2.6}] 10.5
+    hilo_stack $end 7.5 [expr {$end + 2.6}] 10.5 3 5
 
     # LOW-PASS SWITCH
     hilo_comb x${lp}_a $xl 15.8 $first 1 15.5 17.5
     hilo_comb x${lp}_b $xl 20.8 $second 0 20.5 22.5
-    hilo_stack [expr {$xl - 0.3}] 17.5 [expr {$end + 2.6}] 20.5 3 5
+    hilo_rect metal3 [expr {$xl - 0.3}] 17.5 [expr {$end + 2.6}] 20.5
+    hilo_stack $end 17.5 [expr {$end + 2.6}] 20.5 3 5
     hilo_stack [expr {$end + 0.6}] 20.5 [expr {$end + 2.6}] $top 3 5
     set a [hilo_x [expr {$end + 0.6}]]
     set b [hilo_x [expr {$end + 2.6}]]
@@ -281,11 +292,11 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
 }
 
 build bit180 {
-    hilo_core {41 41} 0.62 6.06 5.78
+    hilo_core {41 41} 0.62 8.30 6.40
 }
 
 build bit90 {
-    hilo_core {33 32} 0.8 8.15 5.41
+    hilo_core {33 32} 0.8 8.70 4.30
 }
 
 
@@ -426,15 +437,15 @@ proc lowpass_core {bypass_side bypass_fingers bypass_gate shunt_side shunt_finge
 }
 
 build bit22p5 {
-    lowpass_core 6.46 15 {0.5 1.09} 4.66 21 {0.5 0.74}
+    lowpass_core 6.70 15 {0.5 1.09} 4.70 21 {0.5 0.74}
 }
 
 build bit45 {
-    lowpass_core 5.15 22 {0.5 0.7} 5.33 35 {1 1}
+    lowpass_core 5.60 22 {0.5 0.7} 5.40 35 {1 1}
 }
 
 build bit11p25 {
-    lowpass_core 9.11 20 {0.5 0.78} 2.49 41 {1 0.84}
+    lowpass_core 11.80 20 {0.5 0.78} 2.10 41 {1 0.84}
 }
 
 
@@ -958,12 +969,12 @@ build gate_rail {
     # AMPLIFIER BIAS
     set x [rail_hbt q_bias 6.0 [expr {$ydevice + 3.0}] bias_coll vref bias_emit]
     set x [rail_pair pmos m_bias [expr {$x + 3.0}] $ydevice 4 1 AB vdd {bias_coll bias_gate} {bias_coll bias_coll}]
-    set strips {gnd tail gnd tail gnd tail gnd tail gnd bias_gate}
-    set x [rail_fingers nmos m_tail [expr {$x + 3.0}] $ydevice 4 2 $strips [lrepeat 9 bias_gate]]
+    set strips [concat [lrepeat 5 gnd tail] gnd bias_gate]
+    set x [rail_fingers nmos m_tail [expr {$x + 3.0}] $ydevice 4 2 $strips [lrepeat 11 bias_gate]]
 
     # ERROR AMPLIFIER
     # A is the feedback side, B the reference side
-    set x [rail_pair nmos m_in [expr {$x + 3.0}] $ydevice 10 0.5 ABBAABBA tail {amp_out amp_diode} {fb vref_filtered}]
+    set x [rail_pair nmos m_in [expr {$x + 3.0}] $ydevice 10 0.5 ABBA tail {amp_out amp_diode} {fb vref_filtered}]
     set x [rail_pair pmos m_load [expr {$x + 3.0}] $ydevice 4 0.5 AB vdd {amp_diode amp_out} {amp_diode amp_diode}]
 
     # GATE DRIVER AND PASS DEVICE

@@ -7,14 +7,14 @@
 * BYPASS
 * The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
 * reference state lag with it, so the step holds over the cap corners.
-Xbypass_cap bypass bypass_switch cap_cmim w=9.11u l=9.11u $ about 126 fF
+Xbypass_cap bypass bypass_switch cap_cmim w=11.80u l=11.80u $ about 211 fF
 * Ron about 35 ohm at 1.2 V
 Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=20u l=0.13u ng=20
 * 2.9 kohm, gate time constant about 150 ps
 Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=0.78u b=0
 
 * SHUNT
-Xshunt_cap mid shunt cap_cmim w=2.49u l=2.49u $ about 10 fF
+Xshunt_cap mid shunt cap_cmim w=2.10u l=2.10u $ about 7 fF
 * Ron about 17 ohm at 1.2 V
 Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=41u l=0.13u ng=41
 * 1.4 kohm, gate time constant about 150 ps

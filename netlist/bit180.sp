@@ -8,15 +8,15 @@
 * Ron about 8.5 ohm at 1.2 V
 Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=82u l=0.13u ng=82
 Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=82u l=0.13u ng=82
-* 133 pH and about 51 fF give about 90 deg of lag with the switch capacitance
-Xlp_cap lp_mid gnd cap_cmim w=5.78u l=5.78u
+* 134 pH and about 62 fF give about 90 deg of lag with the switch capacitance
+Xlp_cap lp_mid gnd cap_cmim w=6.4u l=6.4u
 
 * HIGH-PASS PATH
 Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=82u l=0.13u ng=82
 Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=82u l=0.13u ng=82
-* about 56 fF and 130 pH give about 90 deg of lead
-Xhp_cap_in hp_in hp_mid cap_cmim w=6.06u l=6.06u
-Xhp_cap_out hp_mid hp_out cap_cmim w=6.06u l=6.06u
+* about 105 fF and 96 pH give about 90 deg of lead
+Xhp_cap_in hp_in hp_mid cap_cmim w=8.3u l=8.3u
+Xhp_cap_out hp_mid hp_out cap_cmim w=8.3u l=8.3u
 
 * GATE RESISTORS
 * about 0.70 kohm each, gate time constant about 150 ps

@@ -7,14 +7,14 @@
 * BYPASS
 * The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
 * reference state lag with it, so the step holds over the cap corners.
-Xbypass_cap bypass bypass_switch cap_cmim w=6.46u l=6.46u $ about 64 fF
+Xbypass_cap bypass bypass_switch cap_cmim w=6.70u l=6.70u $ about 69 fF
 * Ron about 47 ohm at 1.2 V
 Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=15u l=0.13u ng=15
 * 3.8 kohm, gate time constant about 150 ps
 Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=1.09u b=0
 
 * SHUNT
-Xshunt_cap mid shunt cap_cmim w=4.66u l=4.66u $ about 33 fF
+Xshunt_cap mid shunt cap_cmim w=4.70u l=4.70u $ about 34 fF
 * Ron about 33 ohm at 1.2 V
 Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=21u l=0.13u ng=21
 * 2.7 kohm, gate time constant about 150 ps

@@ -7,14 +7,14 @@
 * BYPASS
 * The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
 * reference state lag with it, so the step holds over the cap corners.
-Xbypass_cap bypass bypass_switch cap_cmim w=5.15u l=5.15u $ about 41 fF
+Xbypass_cap bypass bypass_switch cap_cmim w=5.60u l=5.60u $ about 48 fF
 * Ron about 32 ohm at 1.2 V
 Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=22u l=0.13u ng=22
 * 2.6 kohm, gate time constant about 150 ps
 Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=0.7u b=0
 
 * SHUNT
-Xshunt_cap mid shunt cap_cmim w=5.33u l=5.33u $ about 43 fF
+Xshunt_cap mid shunt cap_cmim w=5.40u l=5.40u $ about 45 fF
 * Ron about 20 ohm at 1.2 V
 Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=35u l=0.13u ng=35
 * 1.6 kohm, gate time constant about 150 ps

@@ -8,15 +8,15 @@
 * Ron about 10.8 ohm at 1.2 V
 Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=65u l=0.13u ng=65
 Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=65u l=0.13u ng=65
-* 49 pH and about 45 fF give about 45 deg of lag with the switch capacitance
-Xlp_cap lp_mid gnd cap_cmim w=5.41u l=5.41u
+* 69 pH and about 28 fF give about 45 deg of lag with the switch capacitance
+Xlp_cap lp_mid gnd cap_cmim w=4.3u l=4.3u
 
 * HIGH-PASS PATH
 Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=65u l=0.13u ng=65
 Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=65u l=0.13u ng=65
-* about 101 fF and 177 pH give about 45 deg of lead
-Xhp_cap_in hp_in hp_mid cap_cmim w=8.15u l=8.15u
-Xhp_cap_out hp_mid hp_out cap_cmim w=8.15u l=8.15u
+* about 115 fF and 188 pH give about 45 deg of lead
+Xhp_cap_in hp_in hp_mid cap_cmim w=8.7u l=8.7u
+Xhp_cap_out hp_mid hp_out cap_cmim w=8.7u l=8.7u
 
 * GATE RESISTORS
 * about 0.88 kohm each, gate time constant about 150 ps

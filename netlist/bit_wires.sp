@@ -1,15 +1,26 @@
 * Each bit's drawn core with its coils and its estimated port wire loads.
 * The coils are lumped models (coil.sp), because extraction gives no inductance.
+* Extraction gives the drawn straps none either, so each strap in a signal path has
+* its partial inductance as a straight bar (Grover) here, in series with the coils,
+* with its length by width. Q 7 is a pessimistic guess, as the straps are short and wide.
 
 .subckt bit180_wired in out ctl ctl_n gnd
-Xbit in out ctl ctl_n lp_in lp_mid lp_out hp_mid gnd bit180
+Xbit core_in core_out ctl ctl_n core_lp_in core_lp_mid core_lp_out core_hp_mid gnd bit180
+
+* STRAPS
+Xstrap_in in core_in coil l=11.7p q=7 cp=0 $ port bands 14.6 um by 2 and 3 um, inner bus 13.2 by 3 um
+Xstrap_out core_out out coil l=11.7p q=7 cp=0 $ same at the output
+Xstrap_lp_in core_lp_in lp_in coil l=2.6p q=7 cp=0 $ riser 5.6 by 2 um
+Xstrap_lp_out lp_out core_lp_out coil l=2.6p q=7 cp=0 $ riser 5.6 by 2 um
+Xstrap_lp_return lp_mid core_lp_mid coil l=13.2p q=7 cp=0 $ capacitor's Metal1 ground return 16.4 by 1 um
+Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=7 cp=0 $ hp_mid strip 8.5 by 2.54 um
 
 * COILS
-Xport_in in gnd coil l=94p q=15 cp=2f $ resonates the off path's switch capacitance at the port and returns it to ground
-Xport_out out gnd coil l=94p q=15 cp=2f $ same at the output
-Xlp_arm_in lp_in lp_mid coil l=133p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=133p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=130p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead
+Xport_in in gnd coil l=85p q=15 cp=2f $ resonates the off path's switch capacitance at the port and returns it to ground
+Xport_out out gnd coil l=85p q=15 cp=2f $ same at the output
+Xlp_arm_in lp_in lp_mid coil l=134p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
+Xlp_arm_out lp_mid lp_out coil l=134p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=96p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead
 
 * WIRE LOADS
 Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
@@ -17,12 +28,17 @@ Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 .ends bit180_wired
 
 .subckt bit22p5_wired in out ctl ctl_n gnd
-Xbit mid bypass out ctl ctl_n gnd bit22p5
+Xbit core_mid core_bypass out ctl ctl_n gnd bit22p5
 
 * COILS
-Xarm_in in mid coil l=59p q=15 cp=1f $ the switch parasitics absorbed
-Xarm_out mid out coil l=59p q=15 cp=1f
-Xbypass_coil in bypass coil l=231p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+* centred on the extracted core, with the straps below, in the chain's order of bits
+Xarm_in in mid coil l=50p q=15 cp=1f
+Xarm_out mid out coil l=50p q=15 cp=1f
+Xbypass_coil in bypass coil l=223p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+
+* STRAPS
+Xstrap_mid mid core_mid coil l=0.8p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 11.0 um
+Xstrap_bypass bypass core_bypass coil l=2.9p q=7 cp=0 $ bypass cap through the comb, 4.5 by 8.0 um, then the out strap, 4.0 by 1.65 um
 
 * WIRE LOADS
 Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
@@ -30,12 +46,17 @@ Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 .ends bit22p5_wired
 
 .subckt bit45_wired in out ctl ctl_n gnd
-Xbit mid bypass out ctl ctl_n gnd bit45
+Xbit core_mid core_bypass out ctl ctl_n gnd bit45
 
 * COILS
-Xarm_in in mid coil l=93p q=15 cp=1f $ the switch parasitics absorbed
-Xarm_out mid out coil l=93p q=15 cp=1f
-Xbypass_coil in bypass coil l=248p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+* centred on the extracted core, with the straps below, in the chain's order of bits
+Xarm_in in mid coil l=72p q=15 cp=1f
+Xarm_out mid out coil l=72p q=15 cp=1f
+Xbypass_coil in bypass coil l=200p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+
+* STRAPS
+Xstrap_mid mid core_mid coil l=0.9p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 18.2 um
+Xstrap_bypass bypass core_bypass coil l=3.9p q=7 cp=0 $ bypass cap through the comb, 4.5 by 11.5 um, then the out strap, 5.8 by 1.65 um
 
 * WIRE LOADS
 Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
@@ -43,12 +64,17 @@ Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 .ends bit45_wired
 
 .subckt bit11p25_wired in out ctl ctl_n gnd
-Xbit mid bypass out ctl ctl_n gnd bit11p25
+Xbit core_mid core_bypass out ctl ctl_n gnd bit11p25
 
 * COILS
-Xarm_in in mid coil l=47p q=15 cp=1f $ the switch parasitics absorbed
-Xarm_out mid out coil l=47p q=15 cp=1f
-Xbypass_coil in bypass coil l=191p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+* centred on the extracted core, with the straps below, in the chain's order of bits
+Xarm_in in mid coil l=30p q=15 cp=1f
+Xarm_out mid out coil l=30p q=15 cp=1f
+Xbypass_coil in bypass coil l=161p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+
+* STRAPS
+Xstrap_mid mid core_mid coil l=1.0p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 21.2 um
+Xstrap_bypass bypass core_bypass coil l=3.6p q=7 cp=0 $ bypass cap through the comb, 4.5 by 10.5 um, then the out strap, 5.2 by 1.65 um
 
 * WIRE LOADS
 Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
@@ -56,14 +82,22 @@ Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 .ends bit11p25_wired
 
 .subckt bit90_wired in out ctl ctl_n gnd
-Xbit in out ctl ctl_n lp_in lp_mid lp_out hp_mid gnd bit90
+Xbit core_in core_out ctl ctl_n core_lp_in core_lp_mid core_lp_out core_hp_mid gnd bit90
+
+* STRAPS
+Xstrap_in in core_in coil l=9.4p q=7 cp=0 $ port bands 12.6 um by 2 and 3 um, inner bus 11.2 by 3 um
+Xstrap_out core_out out coil l=9.4p q=7 cp=0 $ same at the output
+Xstrap_lp_in core_lp_in lp_in coil l=2.2p q=7 cp=0 $ riser 5.0 by 2 um
+Xstrap_lp_out lp_out core_lp_out coil l=2.2p q=7 cp=0 $ riser 5.0 by 2 um
+Xstrap_lp_return lp_mid core_lp_mid coil l=14.8p q=7 cp=0 $ capacitor's Metal1 ground return 18.0 by 1 um
+Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=7 cp=0 $ hp_mid strip 8.5 by 2.54 um
 
 * COILS
-Xport_in in gnd coil l=107p q=15 cp=2f $ resonates the off path's switch capacitance at the port and returns it to ground
-Xport_out out gnd coil l=107p q=15 cp=2f $ same at the output
-Xlp_arm_in lp_in lp_mid coil l=49p q=15 cp=2f $ with the core's capacitor and switch capacitance, 45 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=49p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=177p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
+Xport_in in gnd coil l=76p q=15 cp=2f $ resonates the off path's switch capacitance at the port and returns it to ground
+Xport_out out gnd coil l=76p q=15 cp=2f $ same at the output
+Xlp_arm_in lp_in lp_mid coil l=69p q=15 cp=2f $ with the core's capacitor and switch capacitance, 45 deg of lag
+Xlp_arm_out lp_mid lp_out coil l=69p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=188p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
 
 * WIRE LOADS
 Xwire_in in gnd cparasitic c=5f $ 50 um of feed line

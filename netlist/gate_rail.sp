@@ -13,7 +13,8 @@ Xr_bias bias_emit gnd gnd rppd w=1u l=136u b=0 $ 36 kohm, 10 uA at 27 C
 Xm_bias_diode bias_coll bias_coll vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 Xm_bias_copy bias_gate bias_coll vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 Xm_tail_diode bias_gate bias_gate gnd gnd sg13_hv_nmos w=4u l=2u ng=1
-Xm_tail tail bias_gate gnd gnd sg13_hv_nmos w=32u l=2u ng=8 $ eight times, about 80 uA
+* Ten times the diode, about 100 uA, so the narrower pair below keeps its gm and the crossing
+Xm_tail tail bias_gate gnd gnd sg13_hv_nmos w=40u l=2u ng=10
 
 * REFERENCE FILTER
 * The input pair's tail swing reaches vref through the reference-side gate and rang
@@ -22,8 +23,11 @@ Xr_filter vref vref_filtered gnd rppd w=1u l=190u b=0 $ 50 kohm
 Xc_filter vref_filtered gnd cap_cmim w=40u l=40u $ 2.4 pF
 
 * ERROR AMPLIFIER
-Xm_in_fb amp_out fb tail gnd sg13_hv_nmos w=80u l=0.5u ng=8
-Xm_in_ref amp_diode vref_filtered tail gnd sg13_hv_nmos w=80u l=0.5u ng=8
+* 40 um rather than 80 um. Behind the 24 kohm zero resistor, amp_out sets the loop's second
+* pole, and the pair's drain strips and their coupling to tail moved it down on the
+* extraction. The smaller pair spreads the rail a little more over mismatch.
+Xm_in_fb amp_out fb tail gnd sg13_hv_nmos w=40u l=0.5u ng=4
+Xm_in_ref amp_diode vref_filtered tail gnd sg13_hv_nmos w=40u l=0.5u ng=4
 Xm_load_diode amp_diode amp_diode vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
 Xm_load_out amp_out amp_diode vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
 

@@ -17,15 +17,16 @@ CODES = list(range(32)) + [0, 0]
 
 
 def record(lags=None, levels_db=None, taus=None, delay=DELAY, codes=CODES):
-    """Time, RF output and five gates for codes 0..31, 0, 0, one slot each."""
+    """Time, RF output and five gates for codes 0..31, 0, 0 unless told, one slot each."""
+    slots = len(codes)
     lags = 11.25 * numpy.array(codes) if lags is None else numpy.asarray(lags)
-    levels_db = numpy.full(SLOTS, -6.0) if levels_db is None else numpy.asarray(levels_db)
-    taus = numpy.full(SLOTS, TAU) if taus is None else numpy.asarray(taus)
-    time = numpy.arange(0, SLOTS * SLOT, STEP)
+    levels_db = numpy.full(slots, -6.0) if levels_db is None else numpy.asarray(levels_db)
+    taus = numpy.full(slots, TAU) if taus is None else numpy.asarray(taus)
+    time = numpy.arange(0, slots * SLOT, STEP)
 
     bits = numpy.array([[(code >> bit) & 1 for bit in range(5)] for code in codes]) * RAIL
     gates = numpy.tile(bits[0][:, None], (1, len(time)))
-    for index in range(1, SLOTS):
+    for index in range(1, slots):
         edge = index * SLOT + delay
         after = time >= edge
         start = gates[:, numpy.searchsorted(time, edge) - 1]
@@ -33,7 +34,7 @@ def record(lags=None, levels_db=None, taus=None, delay=DELAY, codes=CODES):
         gates[:, after] = bits[index][:, None] + (start - bits[index])[:, None] * decay
 
     # the output follows each gate edge by 30 ps
-    slot_of = numpy.clip(numpy.floor((time - delay - 30e-12) / SLOT).astype(int), 0, SLOTS - 1)
+    slot_of = numpy.clip(numpy.floor((time - delay - 30e-12) / SLOT).astype(int), 0, slots - 1)
     amplitude = 10 ** (levels_db[slot_of] / 20)
     phase = -numpy.radians(25.0 + lags[slot_of])
     output = amplitude * numpy.cos(2 * numpy.pi * FREQUENCY * time + phase)
@@ -291,3 +292,139 @@ def test_steer_command_rail_column_must_be_positive(tmp_path, capsys):
 
 def write_record_with_rail(path, time, output, rail, gates):
     write_record(path, time, output, numpy.vstack([rail, gates]))
+
+
+# SEGMENTS OF THE RAMP
+
+
+def passing(codes):
+    return codes, numpy.ones(len(codes) - 1, dtype=bool)
+
+
+def test_ramp_segments_cover_every_step_once():
+    segments = steering.ramp_segments(4)
+    assert segments[0] == list(range(9))
+    assert segments[-1] == list(range(24, 32)) + [0]
+    assert steering.join_segments([passing(codes) for codes in segments]) == 32
+
+
+def test_join_counts_the_steps_in_order_of_every_segment():
+    segments = [passing(codes) for codes in steering.ramp_segments(4)]
+    segments[2][1][5] = False
+    segments[3][1][-1] = False
+    assert steering.join_segments(segments) == 30
+
+
+def test_join_fails_a_missed_step():
+    segments = [passing(codes) for codes in steering.ramp_segments(4)]
+    segments[3] = passing(list(range(24, 32)))
+    with pytest.raises(ValueError, match="step 31 to 0 is not covered"):
+        steering.join_segments(segments)
+
+
+def test_join_fails_a_doubled_step():
+    segments = [passing(codes) for codes in steering.ramp_segments(4)]
+    segments.append(passing([0, 1]))
+    with pytest.raises(ValueError, match="step 0 to 1 is covered 2 times"):
+        steering.join_segments(segments)
+
+
+def test_join_fails_a_gap_between_segments():
+    segments = [passing(codes) for codes in steering.ramp_segments(4)]
+    segments[2] = passing(list(range(17, 25)))
+    with pytest.raises(ValueError, match="segment 2 starts at code 17, not at code 16"):
+        steering.join_segments(segments)
+
+
+def test_join_fails_a_step_off_the_ramp():
+    segments = [passing(codes) for codes in steering.ramp_segments(4)]
+    segments[1] = passing([8, 10, 9, 10, 11, 12, 13, 14, 15, 16])
+    with pytest.raises(ValueError, match="step 8 to 10 is not on the ramp"):
+        steering.join_segments(segments)
+
+
+def test_join_fails_results_that_do_not_match_the_codes():
+    segments = [passing(codes) for codes in steering.ramp_segments(4)]
+    segments[0] = (segments[0][0], segments[0][1][:-1])
+    with pytest.raises(ValueError, match="segment 0: 7 step results for 9 codes"):
+        steering.join_segments(segments)
+
+
+# SEGMENT RECORDS
+
+def segment_record(codes, lags=None):
+    """A segment's record: a reset slot at code 0, its codes, and an end just after the last code's window."""
+    held = [0] + list(codes) + [codes[-1]]
+    lags = 11.25 * numpy.array(held) if lags is None else numpy.concatenate(([0.0], lags, [lags[-1]]))
+    time, output, gates = record(lags=lags, codes=held)
+    keep = time < len(codes) * SLOT + DELAY + GUARD + CYCLES / FREQUENCY + 20e-12
+    return time[keep], output[keep], gates[:, keep]
+
+
+def measure_segment(time, output, gates, count):
+    return steering.measure_steering(time, output, gates, FREQUENCY, SLOT, count, CYCLES, RAIL, GUARD,
+                                     origin=SLOT, padded=False)
+
+
+def test_segment_counts_every_step_without_a_pad():
+    codes = list(range(24, 32)) + [0]
+    result = measure_segment(*segment_record(codes), len(codes))
+    assert result.states_in_order == 8
+    assert result.in_order.tolist() == [True] * 8
+    difference = wrap_deg(result.lag_deg - 11.25 * (numpy.array(codes) - 24))
+    assert numpy.all(numpy.abs(difference) < 0.05)
+    assert result.window_start[0] == pytest.approx(SLOT + DELAY + TAU * (numpy.log(100) - numpy.log(1 / 0.99)), abs=2 * STEP)
+
+
+def test_segment_marks_the_step_out_of_order():
+    codes = list(range(8, 17))
+    lags = 11.25 * numpy.array(codes, dtype=float)
+    lags[4] = lags[2] - 5
+    result = measure_segment(*segment_record(codes, lags=lags), len(codes))
+    assert result.in_order.tolist() == [True, True, True, False, False, True, True, True]
+
+
+def write_segments(directory, records):
+    for number, (time, output, gates) in enumerate(records):
+        folder = directory / f"segment{number}"
+        folder.mkdir()
+        rail = numpy.full(time.shape, RAIL)
+        write_record_with_rail(folder / "steer.txt", time, output, rail, gates)
+
+
+def segment_arguments(directory):
+    return ["steer_segments", str(directory), "--segments", "4", "--frequency", "60e9", "--slot", "0.5e-9",
+            "--cycles", "10", "--rail-column", "--guard", "0.1e-9", "--source", "1.0", "--origin", "0.5e-9"]
+
+
+def test_steer_segments_command(tmp_path, capsys):
+    write_segments(tmp_path, [segment_record(codes) for codes in steering.ramp_segments(4)])
+    assert figures.main(segment_arguments(tmp_path)) == 0
+    out = capsys.readouterr().out
+    printed = figure_lines(out)
+    assert printed["states_in_order"] == 32
+    assert printed["rail_min_v"] == pytest.approx(RAIL)
+    assert "segment 3: steps 24 to 25 up to 31 to 0, 8 of 8 in order" in out
+    lags = [float(line.split("lag ")[1].split(" deg")[0]) for line in out.splitlines() if line.startswith("segment 2, code")]
+    assert numpy.allclose(lags, 11.25 * numpy.arange(16, 25), atol=0.05)
+
+
+def test_steer_segments_command_counts_a_failed_step_once(tmp_path, capsys):
+    records = [segment_record(codes) for codes in steering.ramp_segments(4)]
+    codes = list(range(16, 25))
+    lags = 11.25 * numpy.array(codes, dtype=float)
+    lags[3] = lags[2] - 5
+    records[2] = segment_record(codes, lags=lags)
+    write_segments(tmp_path, records)
+    assert figures.main(segment_arguments(tmp_path)) == 0
+    out = capsys.readouterr().out
+    assert figure_lines(out)["states_in_order"] == 30
+    assert "segment 2: steps 16 to 17 up to 23 to 24, 6 of 8 in order" in out
+
+
+def test_steer_segments_command_missing_segment_fails(tmp_path, capsys):
+    write_segments(tmp_path, [segment_record(codes) for codes in steering.ramp_segments(4)[:3]])
+    assert figures.main(segment_arguments(tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert "segment3" in captured.err
+    assert " = " not in captured.out

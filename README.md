@@ -126,7 +126,7 @@ make band       # the tuning current span sweep behind the dc rows' tuning bound
 make crossings  # each block's shortest bench at the crossings, the logic supply cases and steering, rewriting doc/crossings.rst (outside CI)
 ```
 
-`make steer` prints the figures on the terminal and each slot's lag and gain in `build/signoff/rx_chain.sim.steer/spec/steer/tt/post.log`. A steering run takes about 11 minutes a corner, because the latch's flip-flops, the drivers, the bandgap and the regulator are simulated on transistors at a 0.5 ps step. The `bits` and `vga` benches characterise the bits and the VGA alone. No locked row reads them, so `signoff run` leaves them out, and they are run with `signoff sim signoff/rx_chain.toml bits --corner tt` (or `vga`). The `model` bench leaves the blocks' Touchstone files in its run folder, for a system model to cascade with `dahlia.model`.
+`make steer` prints the figures on the terminal and each slot's lag and gain in `build/signoff/rx_chain.sim.steer/spec/steer/tt/post.log`. A steering run takes about 4 to 5 minutes a corner on four threads, as four segments of the ramp, because the latch's flip-flops, the drivers, the bandgap and the regulator are simulated on transistors at a 0.5 ps step (doc/steering.rst). The `bits` and `vga` benches characterise the bits and the VGA alone. No locked row reads them, so `signoff run` leaves them out, and they are run with `signoff sim signoff/rx_chain.toml bits --corner tt` (or `vga`). The `model` bench leaves the blocks' Touchstone files in its run folder, for a system model to cascade with `dahlia.model`.
 
 ## Layout of the repository
 
