@@ -150,5 +150,5 @@ The built first release was read as a designer would read it, and the plan's sec
    * - R25
      - Extraction hides the inductance of the bits' drawn straps.
      - serious
-     - Not fixed yet. Each drawn strap in a bit's signal path has a partial-inductance estimate from its drawn length and width: 13.6 pH at each port of the 180 deg bit (its pin strap and the on switch's comb), 11.4 pH in series with its low-pass capacitor, and 0.9 to 4.6 pH on the small bits. They go into the bits' wrappers with the re-centring against the extraction, because without it they move the schematic chain.
-     - Open in ``signoff/pending`` as ``bit_strap_estimates``, with the values. The shifter bench prints each bit's error against code 0 (``signoff run signoff/shifter.toml``); on the extracted bits without the estimates it gives 180 -32.3, 90 -8.7, 45 +30.1, 22.5 +8.4 and 11.25 +8.1 deg at tt. The run with the estimates doubled waits for the re-centring.
+     - Fixed. Each drawn strap in a bit's signal path is a series coil in the bit's wrapper (``netlist/bit_wires.sp``), with its partial inductance as a straight bar and its length by width beside it: 11.7 pH at each port of the 180 deg bit (port bands and inner bus), 13.2 pH in series with its low-pass capacitor, 2.6 and 4.3 pH at its inner pins, 9.4, 14.8, 2.2 and 4.3 pH on the 90 deg bit, and 0.8 to 3.9 pH on the small bits. Every bit's coils are centred with them in place.
+     - ``signoff sim signoff/shifter.toml shifter`` at the five corners, every leaf extracted: 1.38 to 3.53 deg rms (ff_hot) against 8, and 1.89 to 3.74 deg with every estimate doubled in a copy of the wrappers. The chain at tt with every estimate doubled (a copy of ``bit_wires.sp``, ``signoff sim signoff/rx_chain.toml chain --corner tt --samples 0``) reads 1.89 deg rms phase error against 1.60 deg, and its input return loss falls from -10.24 to -7.46 dB against -7 dB, so the 180 deg bit's port straps are the estimate that the chain's input match depends on.

@@ -195,3 +195,14 @@ Low-pass bits centred alone that broke the chain again
 ------------------------------------------------------
 
 With their strap estimates in the wrappers, the three low-pass T bits were re-centred alone on their extraction between 50 ohm ports at the five corners, each within about 1 deg at tt. The chain on them then read 6.56 deg at tt (``signoff sim signoff/rx_chain.toml chain --corner tt``, the 180 and 90 deg bits schematic), the 45 deg bit stepping 9.3 deg long and the 22.5 deg bit 5.0 deg long, as in the schematic's first release. The bits match only to -11.6 dB (45 deg bit) to -15.7 dB, and they load one another. A cascade of the five bits' S-parameters in the chain's order between 50 ohm ports, in scratch runs, gave 6.33 deg for the same chain, so it stands in for the chain well enough to centre on. The three bits' coils were re-centred on that cascade at the five corners, after their capacitors had been re-sized alone (bypass and shunt sides 6.70 and 4.70 um on the 22.5 deg bit, 5.60 and 5.40 um on the 45 deg bit, 11.80 and 2.10 um on the 11.25 deg bit).
+
+Series switches that leaked through their combs
+-----------------------------------------------
+
+With coils and capacitors re-centred alone on the extraction, the 180 deg bit still lost 9.4 dB in the reference state and 5.8 dB shifted, against 3.7 dB on the schematic, and the 90 deg bit 4.3 and 5.4 dB. Each off series switch carried 17.2 fF of comb coupling (13.8 fF on the 90 deg bit), and at 60 GHz the off path's leak opposes the on path. Scaling those capacitors in scratch runs showed that halving them brings the 180 deg bit to 4.8 and 4.2 dB. Three changes were tried on the extracted core, re-centred each time at tt:
+
+- Metal3 alone for the port bands and inner buses along the comb took the coupling to 14.3 fF, so most of it sits in the comb.
+- Shunt switches of 16 and 30 um to ground the off path's inner nodes (series-shunt arms) gave 6.0 and 6.3 dB in the reference state, because the shunt's Ron sits in series with the off switch's capacitance at each port and its off capacitance loads the on path. They were not drawn.
+- Diffusion contacts over 35% and then 20% of each finger (one centred contact) left 6.8 and 5.1 fF, because facing drain and source Metal1 then overlap by 0.3 um instead of the whole finger. At 20% the 180 deg bit loses 4.2 to 4.7 dB and the 90 deg bit 4.0 to 5.4 dB over the five corners, alone and re-centred.
+
+The hilo combs keep the 20% contacts and the Metal3 bands. The single contact adds resistance that the capacitance-only extraction leaves out. At the extraction deck's 17 ohm a diffusion contact (22 ohm at its high corner), 41 strips a side put about 0.4 ohm at each side of an 82 um switch, against 8.5 ohm of Ron, and this is not in the netlists.

@@ -3,6 +3,8 @@
 * Extraction gives the drawn straps none either, so each strap in a signal path has
 * its partial inductance as a straight bar (Grover) here, in series with the coils,
 * with its length by width. Q 7 is a pessimistic guess, as the straps are short and wide.
+* The coils are centred on the extracted cores with the straps in place, as a cascade of
+* the five bits in the chain's order, at the five corners.
 
 .subckt bit180_wired in out ctl ctl_n gnd
 Xbit core_in core_out ctl ctl_n core_lp_in core_lp_mid core_lp_out core_hp_mid gnd bit180
@@ -16,11 +18,11 @@ Xstrap_lp_return lp_mid core_lp_mid coil l=13.2p q=7 cp=0 $ capacitor's Metal1 g
 Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=7 cp=0 $ hp_mid strip 8.5 by 2.54 um
 
 * COILS
-Xport_in in gnd coil l=85p q=15 cp=2f $ resonates the off path's switch capacitance at the port and returns it to ground
-Xport_out out gnd coil l=85p q=15 cp=2f $ same at the output
-Xlp_arm_in lp_in lp_mid coil l=134p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=134p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=96p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead
+Xport_in in gnd coil l=79p q=15 cp=2f $ resonates the off path's switch capacitance at the port and returns it to ground
+Xport_out out gnd coil l=79p q=15 cp=2f $ same at the output
+Xlp_arm_in lp_in lp_mid coil l=131p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
+Xlp_arm_out lp_mid lp_out coil l=131p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=95p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead
 
 * WIRE LOADS
 Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
@@ -31,10 +33,9 @@ Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 Xbit core_mid core_bypass out ctl ctl_n gnd bit22p5
 
 * COILS
-* centred on the extracted core, with the straps below, in the chain's order of bits
 Xarm_in in mid coil l=50p q=15 cp=1f
 Xarm_out mid out coil l=50p q=15 cp=1f
-Xbypass_coil in bypass coil l=223p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+Xbypass_coil in bypass coil l=239p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
 
 * STRAPS
 Xstrap_mid mid core_mid coil l=0.8p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 11.0 um
@@ -49,10 +50,9 @@ Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 Xbit core_mid core_bypass out ctl ctl_n gnd bit45
 
 * COILS
-* centred on the extracted core, with the straps below, in the chain's order of bits
-Xarm_in in mid coil l=72p q=15 cp=1f
-Xarm_out mid out coil l=72p q=15 cp=1f
-Xbypass_coil in bypass coil l=200p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+Xarm_in in mid coil l=77p q=15 cp=1f
+Xarm_out mid out coil l=77p q=15 cp=1f
+Xbypass_coil in bypass coil l=188p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
 
 * STRAPS
 Xstrap_mid mid core_mid coil l=0.9p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 18.2 um
@@ -67,10 +67,9 @@ Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 Xbit core_mid core_bypass out ctl ctl_n gnd bit11p25
 
 * COILS
-* centred on the extracted core, with the straps below, in the chain's order of bits
-Xarm_in in mid coil l=30p q=15 cp=1f
-Xarm_out mid out coil l=30p q=15 cp=1f
-Xbypass_coil in bypass coil l=161p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+Xarm_in in mid coil l=34p q=15 cp=1f
+Xarm_out mid out coil l=34p q=15 cp=1f
+Xbypass_coil in bypass coil l=119p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
 
 * STRAPS
 Xstrap_mid mid core_mid coil l=1.0p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 21.2 um
@@ -95,9 +94,9 @@ Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=7 cp=0 $ hp_mid strip 8.5 by 2.54
 * COILS
 Xport_in in gnd coil l=76p q=15 cp=2f $ resonates the off path's switch capacitance at the port and returns it to ground
 Xport_out out gnd coil l=76p q=15 cp=2f $ same at the output
-Xlp_arm_in lp_in lp_mid coil l=69p q=15 cp=2f $ with the core's capacitor and switch capacitance, 45 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=69p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=188p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
+Xlp_arm_in lp_in lp_mid coil l=67p q=15 cp=2f $ with the core's capacitor and switch capacitance, 45 deg of lag
+Xlp_arm_out lp_mid lp_out coil l=67p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=179p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
 
 * WIRE LOADS
 Xwire_in in gnd cparasitic c=5f $ 50 um of feed line

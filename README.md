@@ -18,7 +18,7 @@ Code k asks for a phase lag of k x 11.25 deg (code[0] is the 11.25 deg bit, code
 
 ## Results
 
-The switch drivers sit on a 1.2 V gate rail (`netlist/gate_rail.sp`, an hv NMOS error amplifier and a 200 um hv PMOS pass device with a 147 pF cap_cmim bank) regulated from vdd against a Brokaw bandgap (`netlist/bandgap.sp`), so the switch gates no longer follow the logic supply, and the five bits were re-centred on that rail against the chain at every corner. The amplifier's three cores and their bias are drawn (`layout/vga_cores.tcl`), and every chain row runs on their extracted netlists, with the drawn emitter buses estimated as coils in series with Lg, Le and Le2 at the level above. The phase shifter, the gate rail, the coils and the levels above them are still schematic. The state latch is synthesised from `rtl/state_latch.sv` onto the kit's transistor-level standard cells for the steering transient.
+The switch drivers sit on a 1.2 V gate rail (`netlist/gate_rail.sp`, an hv NMOS error amplifier and a 200 um hv PMOS pass device with a 147 pF cap_cmim bank) regulated from vdd against a Brokaw bandgap (`netlist/bandgap.sp`), so the switch gates no longer follow the logic supply, and the five bits were re-centred on that rail against the chain at every corner. The amplifier's three cores and their bias are drawn (`layout/vga_cores.tcl`), and every chain row runs on their extracted netlists, with the drawn emitter buses estimated as coils in series with Lg, Le and Le2 at the level above. The phase shifter's leaves are drawn too, and the chain runs on their extraction. The coils are lumped models, and the levels above the leaves are schematic. The state latch is synthesised from `rtl/state_latch.sv` onto the kit's transistor-level standard cells for the steering transient.
 
 The figures of the gate-rail release come from the whole `signoff run signoff/rx_chain.toml` in `.ci/run` on a clean clone (commit 78f1aed, and again at 727e6cf with the same figures), at the five corners (ss_cold, ss_hot, tt, ff_cold, ff_hot) and the ten mismatch samples. The first release's figures were made at commit a3fad5f by `signoff run signoff/rx_chain.toml --only spec`. Every locked row is met at every corner in both.
 
@@ -64,20 +64,20 @@ The largest thin-oxide pair is the gate of the VGA bias's V-to-I NMOS against it
 
 `signoff run signoff/vga.toml`, in the same clean-clone run, checks the drawn cores alone and ends SIGNOFF PASS: zero DRC errors and an LVS match for all four, and, with the cores extracted, a tuning range of the VGA alone between 50 ohm ports of 12.42 dB at ss_cold, its worst corner, against 6 dB (14.78 dB at tt). The cores take 1149 (vga_input), 2363 (vga_tune), 1357 (vga_output) and 4988 um2 (vga_bias); the V-to-I's cascode and bleed fit in the bias core's spare area.
 
-The phase shifter's leaves are drawn by `layout/shifter.tcl` and checked by `signoff run signoff/shifter.toml`, here in the clean-clone `.ci/run` of 8fbffa3: zero DRC errors and an LVS match for all eight. The switch driver runs extracted in every chain row. The bandgap and the gate rail stay schematic in the chain, because extracted they left the rail loop 43.9 deg of margin at ff_cold against 45 (clean-clone `.ci/run` of 70f4815) (`signoff/pending`, `rail_extracted_in_chain`). The bits do not run extracted yet either: with their extraction (the 8fbffa3 run) the phase shifter alone reads 16.7 to 21.3 deg rms against 8 (`signoff/pending`, row `shifter:spec:shifter_rms_phase`), and the chain keeps the schematic bits until they are re-centred (`doc/failures.rst`, "Drawn bits far off their steps").
+The phase shifter's leaves are drawn by `layout/shifter.tcl` and checked by `signoff run signoff/shifter.toml`: zero DRC errors and an LVS match for all eight, and the phase shifter alone between 50 ohm ports, every leaf extracted, reads 1.38 deg rms at tt and 3.53 deg at ff_hot, its worst corner, against 8 deg (SIGNOFF PASS). Every chain row runs on the extracted bits, drivers, bandgap and gate rail as well as the amplifier cores. The drawn straps in the bits' signal paths are estimated as coils in the wrappers (`netlist/bit_wires.sp`, design review R25), and the coils were centred with them as a cascade of the five bits in the chain's order (`doc/failures.rst`).
 
 | leaf | area (um2) |
 |---|---|
-| bit180 | 2075 |
-| bit90 | 1974 |
-| bit45 | 609 |
-| bit22p5 | 444 |
-| bit11p25 | 713 |
+| bit180 | 2237 |
+| bit90 | 2002 |
+| bit45 | 623 |
+| bit22p5 | 450 |
+| bit11p25 | 780 |
 | switch_driver, each of five | 97 |
 | bandgap | 37840 |
 | gate_rail | 143540 |
 
-The areas are the lvs figures of the 8fbffa3 run, from the drawn layouts. The drawn leaves take 188,000 um2, most of it the gate rail's 147 pF bank. The nineteen coils are not drawn, and `python3 layout/coil_area.py netlist/bit_wires.sp` estimates 112,000 um2 for them as single square turns with a 10 um keep-out, so the phase shifter comes to about 0.30 mm2 before its feed lines.
+The areas are the lvs figures of `signoff run signoff/shifter.toml`, from the drawn layouts. The drawn leaves take 188,000 um2, most of it the gate rail's 147 pF bank. The nineteen coils are not drawn, and `python3 layout/coil_area.py netlist/bit_wires.sp` estimates 97,000 um2 for them as single square turns with a 10 um keep-out, so the phase shifter comes to about 0.29 mm2 before its feed lines.
 
 ![The drawn cells: the VGA cores, then the bits, the switch driver, the bandgap and the gate rail](doc/layout.png)
 
