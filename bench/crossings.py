@@ -100,7 +100,7 @@ def supply_case(name, corner, settings, bench):
     folders = sorted((out / "spec" / bench).glob(f"{corner}_*"))
     if status != 0 or len(folders) != 1:
         return " ".join(command), None
-    text = "".join((folders[0] / log).read_text() for log in ("run.log", "post.log")
+    text = "".join((folders[0] / log).read_text() for log in ("run.log", "post.log", "command.log")
                    if (folders[0] / log).exists())
     return " ".join(command), figures_in(text)
 
