@@ -17,9 +17,9 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/vga_cores.tcl </dev/null > magic.log 2>&1
 	cd build/layout && $(MAGIC) ../../layout/shifter.tcl </dev/null > shifter.log 2>&1
-	for cell in $(CORES) $(SHIFTER); do python3 layout/resistor_blocks.py build/layout/$$cell.gds; done
+	for cell in $(CORES) $(SHIFTER); do python3 layout/resistor_blocks.py build/layout/$$cell.gds || exit 1; done
 	mkdir -p build/merged
-	for cell in $(SHIFTER); do signoff extract layout/extract.toml $$cell > build/layout/extract_$$cell.log && python3 layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice; done
+	for cell in $(SHIFTER); do signoff extract layout/extract.toml $$cell > build/layout/extract_$$cell.log && python3 layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # Yosys maps the state latch onto the kit's cells, and the converter writes it as a subcircuit
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

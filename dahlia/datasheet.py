@@ -71,8 +71,10 @@ def netlist_mark(run, row, where, drawn):
     extracted = {}
     for line in cells.read_text().splitlines():
         if line.startswith("* ") and not line.startswith("* The cells of"):
+            # A cell extracted by Magic, or from the project's own extraction, has a line
+            # that says so, and the latter is followed by a bare line of its name.
             name, _, how = line[2:].partition(",")
-            extracted[name.strip()] = "extracted by Magic" in how
+            extracted[name.strip()] = extracted.get(name.strip(), False) or "extracted by" in how
     held = [extracted[name] for name in sorted(drawn) if name in extracted]
     if held and all(held):
         return "E"

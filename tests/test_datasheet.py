@@ -37,6 +37,8 @@ def test_netlist_mark_needs_every_drawn_cell_extracted(tmp_path):
     assert datasheet.netlist_mark(tmp_path, row, "tt", drawn) == "P"
     cells.write_text("* The cells of bench chain\n* vga_input\n* bit45\n")
     assert datasheet.netlist_mark(tmp_path, row, "tt", drawn) == "S"
+    cells.write_text("* The cells of bench chain\n* vga_input, extracted by Magic\n* bit45, extracted by the project\n* bit45\n")
+    assert datasheet.netlist_mark(tmp_path, row, "tt", drawn) == "E"
 
 
 def test_drawn_cells(tmp_path):

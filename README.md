@@ -20,43 +20,45 @@ Code k asks for a phase lag of k x 11.25 deg (code[0] is the 11.25 deg bit, code
 
 The switch drivers sit on a 1.2 V gate rail (`netlist/gate_rail.sp`, an hv NMOS error amplifier and a 200 um hv PMOS pass device with a 147 pF cap_cmim bank) regulated from vdd against a Brokaw bandgap (`netlist/bandgap.sp`), so the switch gates no longer follow the logic supply, and the five bits were re-centred on that rail against the chain at every corner. The amplifier's three cores and their bias are drawn (`layout/vga_cores.tcl`), and every chain row runs on their extracted netlists, with the drawn emitter buses estimated as coils in series with Lg, Le and Le2 at the level above. The phase shifter's leaves are drawn too, and the chain runs on their extraction. The coils are lumped models, and the levels above the leaves are schematic. The state latch is synthesised from `rtl/state_latch.sv` onto the kit's transistor-level standard cells for the steering transient.
 
-The figures of the gate-rail release come from the whole `signoff run signoff/rx_chain.toml` in `.ci/run` on a clean clone (commit 78f1aed, and again at 727e6cf with the same figures), at the five corners (ss_cold, ss_hot, tt, ff_cold, ff_hot) and the ten mismatch samples. The first release's figures were made at commit a3fad5f by `signoff run signoff/rx_chain.toml --only spec`. Every locked row is met at every corner in both.
+The figures of this release come from the whole `signoff run signoff/rx_chain.toml` in `.ci/run` on a clean clone of 3341ebf, at the five corners (ss_cold, ss_hot, tt, ff_cold, ff_hot) and the ten mismatch samples, with every drawn leaf extracted: the amplifier cores, the five bits, the switch drivers, the bandgap and the gate rail. The columns before the shifter was drawn are the gate-rail release (clean-clone `.ci/run` of 78f1aed, and again at 727e6cf with the same figures), with the amplifier cores alone extracted. Every locked row is met at every corner in both.
 
-| figure | bench | specification | tt, first release | worst corner, first release | tt | worst corner |
+| figure | bench | specification | tt, before | worst corner, before | tt, drawn shifter | worst corner, drawn shifter |
 |---|---|---|---|---|---|---|
 | steering through the latch, steps in order of 32 | steer | 32 | 32 | 32 at every corner | 32 | 32 at every corner |
-| rms phase error, 32 codes, vctrl 0.6 V | chain | at most 8 deg | 1.00 deg | 2.10 deg at ss_hot | 0.86 deg | 1.97 deg at ff_hot |
-| the same with vdd_logic at 1.08 and 1.32 V (the project's row) | chain | at most 8 deg | | 5.62 deg at ss_cold, 1.32 V | 0.86 deg | 1.97 deg at ff_hot, 1.08 V |
-| rms phase error, 10 mismatch samples at tt | chain | at most 8 deg | 1.41 deg (worst sample) | | 1.18 deg (worst sample) | |
-| rms gain error, 32 codes, vctrl 0.6 V | chain | at most 2 dB | 0.53 dB | 0.75 dB at ss_cold | 0.80 dB | 1.14 dB at ff_cold |
-| gain at vctrl 1.2 V, worst code | chain | at least -8 dB | 3.20 dB | -4.96 dB at ss_hot | 1.35 dB | -5.52 dB at ss_hot |
-| input return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -15.37 dB | -12.12 dB at ss_hot | -15.86 dB | -13.17 dB at ss_hot |
-| output return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -12.64 dB | -9.39 dB at ff_cold | -12.56 dB | -9.36 dB at ff_cold |
-| VGA tuning range, code 0, vctrl 0 to 1.2 V | vga_sweep | at least 6 dB | 15.28 dB | 12.84 dB at ss_cold | 14.67 dB | 12.30 dB at ss_cold |
-| chain phase variation over that span | vga_sweep | at most 5 deg | 1.00 deg | 2.69 deg at ff_hot | 1.07 deg | 2.74 deg at ss_cold |
-| supply power at vctrl 1.2 V, gate rail and latch included | power | at most 26 mW | 24.43 mW | (tt only) | 24.84 mW | (tt only) |
-| Rollett K, 1 to 100 GHz, all codes, vctrl 0, 0.6, 1.2 V | stability | at least 1 | 496 | 223 at ff_cold | 588 | 291 at ff_cold |
-| Rollett delta, same sweep | stability | at most 1 | 0.972 | 0.973 at ff_cold | 0.976 | 0.976 at ff_cold |
-| noise figure at vctrl 1.2 V, worst code, referred to 290 K (estimated from `.noise`, stretch) | noise | at most 28 dB | 16.67 dB (referred to the simulation temperature) | (tt only) | 18.42 dB | (tt only) |
-| model against the transistor chain, rms phase at 60 GHz (model) | model | at most 1 deg | 4e-6 deg | (tt only) | 7e-6 deg | (tt only) |
-| model rms phase error across 57 to 64 GHz (model, stretch) | model | at most 10 deg | 6.09 deg | 6.40 deg at ss_cold | 3.97 deg | 7.93 deg at ff_cold |
-| model rms phase error at 60 GHz (model, the project's row) | model | at most 9 deg | 1.00 deg | (tt only) | 0.86 deg | (tt only) |
+| rms phase error, 32 codes, vctrl 0.6 V | chain | at most 8 deg | 0.86 deg | 1.97 deg at ff_hot | 1.60 deg | 3.51 deg at ss_cold |
+| the same with vdd_logic at 1.08 and 1.32 V (the project's row) | chain_mid | at most 8 deg | 0.86 deg | 1.97 deg at ff_hot, 1.08 V | 1.60 deg | 3.51 deg at ss_cold, 1.08 V |
+| rms phase error, 10 mismatch samples at tt | chain | at most 8 deg | 1.18 deg (worst sample) | | 1.80 deg (worst sample) | |
+| rms gain error, 32 codes, vctrl 0.6 V | chain | at most 2 dB | 0.80 dB | 1.14 dB at ff_cold | 0.50 dB | 0.54 dB at ss_cold |
+| gain at vctrl 1.2 V, worst code | chain | at least -8 dB | 1.35 dB | -5.52 dB at ss_hot | 0.78 dB | -6.14 dB at ss_hot |
+| input return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -15.86 dB | -13.17 dB at ss_hot | -10.24 dB | -8.36 dB at ss_hot |
+| output return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -12.56 dB | -9.36 dB at ff_cold | -12.56 dB | -9.36 dB at ff_cold |
+| VGA tuning range, code 0, vctrl 0 to 1.2 V | vga_sweep | at least 6 dB | 14.67 dB | 12.30 dB at ss_cold | 14.66 dB | 12.32 dB at ss_cold |
+| chain phase variation over that span | vga_sweep | at most 5 deg | 1.07 deg | 2.74 deg at ss_cold | 1.72 deg | 3.53 deg at ss_cold |
+| supply power at vctrl 1.2 V, gate rail and latch included | power | at most 26 mW | 24.84 mW | (tt only) | 24.87 mW | (tt only) |
+| Rollett K, 1 to 100 GHz, all codes, vctrl 0, 0.6, 1.2 V | stability | at least 1 | 588 | 291 at ff_cold | 896 | 405 at ff_cold |
+| Rollett delta, same sweep | stability | at most 1 | 0.976 | 0.976 at ff_cold | 0.980 | 0.980 at ff_cold |
+| noise figure at vctrl 1.2 V, worst code, referred to 290 K (estimated from `.noise`, stretch) | noise | at most 28 dB | 18.42 dB | (tt only) | 18.99 dB | (tt only) |
+| model against the transistor chain, rms phase at 60 GHz (model) | model | at most 1 deg | 7e-6 deg | (tt only) | 8e-5 deg | (tt only) |
+| model rms phase error across 57 to 64 GHz (model, stretch) | model | at most 10 deg | 3.97 deg | 7.93 deg at ff_cold | 8.54 deg | 11.57 deg at ss_cold, missed |
+| model rms phase error at 60 GHz (model, the project's row) | model | at most 9 deg | 0.86 deg | (tt only) | 1.60 deg | (tt only) |
 | latch testbench failures, unknowns after reset (Icarus) | logic | 0, 0 | 0, 0 | (run once) | 0, 0 | (run once) |
 | latch routing and DRC violations (OpenROAD flow) | flow | 0 | 0 | (run once) | 0 | (run once) |
 | latch worst slack with a 5% derate, slow and fast Liberty | flow | at least 0 | 0.23 ns slow, 0.39 ns fast | (run once) | 0.23 ns slow, 0.39 ns fast | (run once) |
 
-The gate rail's rows are the project's own, the stability and start-up rows of a feedback amplifier and a self-biased block, from the same run, with the bandgap and the rail simulated from their schematics:
+The drawn bits match worse than the schematic ones, so the input return loss and the band figure lost most, and the stretch row on the band is missed at ss_cold (`signoff/pending`).
+
+The gate rail's rows are the project's own, the stability and start-up rows of a feedback amplifier and a self-biased block, from the same run, with the bandgap and the rail extracted:
 
 | figure | bench | limit | tt | over the corners |
 |---|---|---|---|---|
-| rail with the drivers idle, vdd 1.55 and 1.75 V | rail_dc | 1.176 to 1.224 V | 1.196 to 1.203 V | 1.193 V (ff_hot, 1.55 V) to 1.206 V (ss_hot, 1.75 V) |
-| rail over the ten mismatch samples at tt | rail_dc | 1.176 to 1.224 V | 1.193 to 1.205 V | |
+| rail with the drivers idle, vdd 1.55 and 1.75 V | rail_dc | 1.176 to 1.224 V | 1.196 to 1.203 V | 1.188 V (ff_hot, 1.55 V) to 1.204 V (ss_hot, 1.75 V) |
+| rail over the ten mismatch samples at tt | rail_dc | 1.176 to 1.224 V | 1.191 to 1.207 V | |
 | bandgap output | rail_dc | 1.089 to 1.122 V | 1.105 V | 1.100 (ff_hot) to 1.110 V (ss_hot) |
-| current of the bandgap and the rail, bleed included | rail_dc | at most 500 uA | 403 uA | (tt only) |
-| loop phase margin, worse of no load and 1 mA | rail_loop | at least 45 deg | 58.4 deg | 49.9 deg at ff_cold |
-| loop crossing at the 0.2 mA steering load | rail_loop | at least 20 MHz | 35.1 MHz | 24.3 MHz at ss_hot |
-| settling within 2% after a 1 us vdd ramp through 1 ohm | rail_start | at most 10 us | 1.87 us | 3.14 us at ss_hot |
-| droop, worse of an all-bits toggle and the 32-code ramp | rail_step | at most 12 mV | 6.9 mV | 8.3 mV at ff_hot |
+| current of the bandgap and the rail, bleed included | rail_dc | at most 500 uA | 422 uA | (tt only) |
+| loop phase margin, worse of no load and 1 mA | rail_loop | at least 45 deg | 60.5 deg | 52.0 deg at ff_cold |
+| loop crossing at the 0.2 mA steering load | rail_loop | at least 20 MHz | 33.8 MHz | 22.3 MHz at ss_hot |
+| settling within 2% after a 1 us vdd ramp through 1 ohm | rail_start | at most 10 us | 1.23 us | 2.84 us at ss_hot |
+| droop, worse of an all-bits toggle and the 32-code ramp | rail_step | at most 12 mV | 6.3 mV | 7.5 mV at ff_hot |
 | largest thin-oxide terminal pair in the blocks on vdd, vdd 1.75 V | ratings | at most 1.2 V | 1.20 V | 1.20 V at every corner |
 | largest thick-oxide terminal pair in the blocks on vdd, vdd 1.75 V | ratings | at most 3.3 V | 1.75 V | 1.75 V at every corner |
 
@@ -95,9 +97,9 @@ The project's own rows hold the VGA's operating point and its cascode (design re
 | tuning current at vctrl 1.2 V | dc | 2 to 8 mA | 3.85 mA | 2.48 to 5.94 mA |
 | decay of a kick on the cascode base, vctrl 1.2 V | kick | at most 0.01 | | 3.9e-4 at ff_cold (ff_cold only) |
 
-Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, a unit slip in the 45 deg bit's shunt capacitor fails both the chain's rms phase error at the two ends of the logic supply and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the short steering run (`bench/steer_short.sp`, codes 28 to 31 and back to 0 through the latch) at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`.
+Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, a transposed digit in the 45 deg bit's shunt capacitor side, in its schematic and its layout script, fails both the chain's rms phase error at the two ends of the logic supply and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the short steering run (`bench/steer_short.sp`, codes 28 to 31 and back to 0 through the latch) at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`.
 
-The crossings beyond the corners are in `doc/crossings.rst`, made by `make crossings` with the cores extracted and the gate rail in place: slow and cold on the high supplies, fast and hot on the low supplies, passives against transistors, the chain at every corner with the logic supply at each end, and the steering transient at ss_cold (vdd 1.75 V) and ff_hot (vdd 1.55 V) with the logic supply at each end. Every case ran and met every row that reads it. The chain's rms phase error reaches 2.68 deg at its worst crossing (ss_hot transistors with bcs passives), against 6.13 deg at the passive crossings of the first release, and every steering case reads 32 steps. The chain's phase variation reaches 2.94 deg at its worst crossing (slow and cold on the high supplies).
+The crossings beyond the corners are in `doc/crossings.rst`, made by `make crossings` with every drawn leaf extracted: slow and cold on the high supplies, fast and hot on the low supplies, passives against transistors, the chain at every corner with the logic supply at each end, and the steering transient at ss_cold (vdd 1.75 V) and ff_hot (vdd 1.55 V) with the logic supply at each end. Every case ran and met every row that reads it. The chain's rms phase error reaches 3.71 deg at its worst crossing (ss_hot transistors with bcs passives), where the gain at the maximum setting also falls to -7.97 dB against -8 dB, the thinnest margin of any crossing. Every steering case reads 32 steps, and the chain's phase variation reaches 3.70 deg at its worst crossing (slow and cold on the high supplies).
 
 One test is a listed miss: the bits cascaded without their wire loads should miss the chain's rms phase error by more than 1 deg (design review R7), but land 0.72 deg from it at tt (model against the chain with the first release's bits and the cores extracted, from `make model-cases`), because the loads shift every code's phase nearly alike. It stays in `tests/test_model.py` as an expected failure and in `signoff/pending`.
 
