@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Showing that a fault moves the model needed a judge of our own.
      - moderate
      - A project row on ``model.rms_phase_deg`` at tt, and a second entry of the bit fault.
-     - The ``[[fault]]`` entries bit_cap_unit (``spec:rms_phase_logic_supply``, the chain's rms phase error on the mid-gain bench at both ends of the logic supply; ``spec:rms_phase`` until the gate rail) and bit_cap_unit_model (``spec:model_rms_phase``, a project row at 9 deg) share one patch, and both are caught in ``signoff run signoff/rx_chain.toml``. Under the slip the model's rms phase error was 16.2 deg at tt (one ``signoff sim`` of the model bench on a patched copy, with Lg at 50 pH).
+     - The ``[[fault]]`` entries bit_cap_unit (``spec:rms_phase_logic_supply``, the chain's rms phase error on the mid-gain bench at both ends of the logic supply; ``spec:rms_phase`` until the gate rail) and bit_cap_unit_model (``spec:model_rms_phase``, a project row at 9 deg) share one patch, and both were caught in ``signoff run signoff/rx_chain.toml`` on the schematic bits. On the drawn and extracted 45 deg bit the slip is a 4.5 for 5.4 um side in the schematic and the layout script, and it moves the chain's rms phase error only to 5.70 deg (ff_hot) and the model's to 2.89 deg (tt), so both entries are listed misses in ``signoff/pending``, and the entries bit_control_swap and bit_control_swap_model (the bit's control lines swapped in its wrapper) are caught on the same two rows. Under the slip the model's rms phase error was 16.2 deg at tt (one ``signoff sim`` of the model bench on a patched copy, with Lg at 50 pH).
 
 Gate rail and the first release
 -------------------------------

@@ -206,3 +206,10 @@ With coils and capacitors re-centred alone on the extraction, the 180 deg bit st
 - Diffusion contacts over 35% and then 20% of each finger (one centred contact) left 6.8 and 5.1 fF, because facing drain and source Metal1 then overlap by 0.3 um instead of the whole finger. At 20% the 180 deg bit loses 4.2 to 4.7 dB and the 90 deg bit 4.0 to 5.4 dB over the five corners, alone and re-centred.
 
 The hilo combs keep the 20% contacts and the Metal3 bands. The single contact adds resistance that the capacitance-only extraction leaves out. At the extraction deck's 17 ohm a diffusion contact (22 ohm at its high corner), 41 strips a side put about 0.4 ohm at each side of an 82 um switch, against 8.5 ohm of Ron, and this is not in the netlists.
+
+Cap slip that the drawn bit no longer shows
+-------------------------------------------
+
+The planted slip in the 45 deg bit's shunt capacitor, written in nm in the schematic, could not reach the extracted bit, so it was moved into the schematic and the layout script together as a 4.5 for 5.4 um side. On the drawn bit the chain's mid-gain rms phase error under it reached only 5.70 deg at ff_hot and the model's 2.89 deg at tt (clean-clone ``.ci/run`` of 3341ebf), and no row caught it: with its switch, straps and wiring extracted, the bit's step depends little on that capacitor (about 3 deg for 30% of its value). A slipped decimal point (0.54 um) broke the drawn cell's geometry instead, and its extraction failed, which ``make layout`` had let through because each loop ended on the last cell's status. ``make layout`` now stops on a failed extraction, the capacitor slip stays as a listed miss, and the bit's control lines swapped in its wrapper are the fault that the two rows catch (66.9 deg at tt).
+
+In the next clean-clone ``.ci/run`` (190dcb8), with ``make layout`` stopping on a failed extraction, the same fault's build in signoff's copy of the project failed on an extraction that the run's log does not name, so the fault now ends as a build error rather than a measured miss. Its cause is not yet traced.

@@ -97,7 +97,7 @@ The project's own rows hold the VGA's operating point and its cascode (design re
 | tuning current at vctrl 1.2 V | dc | 2 to 8 mA | 3.85 mA | 2.48 to 5.94 mA |
 | decay of a kick on the cascode base, vctrl 1.2 V | kick | at most 0.01 | | 3.9e-4 at ff_cold (ff_cold only) |
 
-Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, a transposed digit in the 45 deg bit's shunt capacitor side, in its schematic and its layout script, fails both the chain's rms phase error at the two ends of the logic supply and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the short steering run (`bench/steer_short.sp`, codes 28 to 31 and back to 0 through the latch) at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`.
+Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, the 45 deg bit's control lines swapped in its wrapper fail both the chain's rms phase error at the two ends of the logic supply and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the short steering run (`bench/steer_short.sp`, codes 28 to 31 and back to 0 through the latch) at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`. One more is a listed miss in `signoff/pending`: the 45 deg bit's shunt capacitor side written 4.5 for 5.4 um, in its schematic and its layout script, moves the chain's rms phase error only to 5.70 deg at ff_hot, under the 8 deg row, now that the bit is drawn and extracted.
 
 The crossings beyond the corners are in `doc/crossings.rst`, made by `make crossings` with every drawn leaf extracted: slow and cold on the high supplies, fast and hot on the low supplies, passives against transistors, the chain at every corner with the logic supply at each end, and the steering transient at ss_cold (vdd 1.75 V) and ff_hot (vdd 1.55 V) with the logic supply at each end. Every case ran and met every row that reads it. The chain's rms phase error reaches 3.71 deg at its worst crossing (ss_hot transistors with bcs passives), where the gain at the maximum setting also falls to -7.97 dB against -8 dB, the thinnest margin of any crossing. Every steering case reads 32 steps, and the chain's phase variation reaches 3.70 deg at its worst crossing (slow and cold on the high supplies).
 
