@@ -212,4 +212,4 @@ Cap slip that the drawn bit no longer shows
 
 The planted slip in the 45 deg bit's shunt capacitor, written in nm in the schematic, could not reach the extracted bit, so it was moved into the schematic and the layout script together as a 4.5 for 5.4 um side. On the drawn bit the chain's mid-gain rms phase error under it reached only 5.70 deg at ff_hot and the model's 2.89 deg at tt (clean-clone ``.ci/run`` of 3341ebf), and no row caught it: with its switch, straps and wiring extracted, the bit's step depends little on that capacitor (about 3 deg for 30% of its value). A slipped decimal point (0.54 um) broke the drawn cell's geometry instead, and its extraction failed, which ``make layout`` had let through because each loop ended on the last cell's status. ``make layout`` now stops on a failed extraction, the capacitor slip stays as a listed miss, and the bit's control lines swapped in its wrapper are the fault that the two rows catch (66.9 deg at tt).
 
-In the next clean-clone ``.ci/run`` (190dcb8), with ``make layout`` stopping on a failed extraction, the same fault's build in signoff's copy of the project failed on an extraction that the run's log does not name, so the fault now ends as a build error rather than a measured miss. Its cause is not yet traced.
+In the next clean-clone ``.ci/run`` (190dcb8), with ``make layout`` stopping on a failed extraction, the same fault's build in signoff's copy of the project failed, so the fault now ends as a build error rather than a measured miss. ``make layout`` on a clean clone with the patch applied shows why: bit45's extraction fails LVS, with out joined to bypass_switch and shunt, so ``lowpass_core`` draws a short when the shunt capacitor's side shrinks to 4.5 um beside 35 shunt fingers. The script's geometry holds near the sizes it draws today and has not been made to follow every size.
