@@ -1,5 +1,7 @@
 * Chain with its supplies, code pins and gain control, set by .params
 .include $ROOT/netlist/bit_wires.sp
+.include $ROOT/netlist/feed_line.sp
+.include $ROOT/netlist/bit_feeds.sp
 .include $ROOT/netlist/phase_shifter.sp
 .include $ROOT/netlist/vga.sp
 .include $ROOT/netlist/rx_chain.sp

@@ -1,5 +1,7 @@
 model_bit: one bit through its switch driver, between 50 ohm ports, in both states
 .include $ROOT/netlist/bit_wires.sp
+.include $ROOT/netlist/feed_line.sp
+.include $ROOT/netlist/bit_feeds.sp
 
 .param state = 0
 

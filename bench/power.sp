@@ -1,5 +1,7 @@
 power: supply currents at vctrl 1.2 V, code 00000 held in the state latch, ports terminated
 .include $ROOT/netlist/bit_wires.sp
+.include $ROOT/netlist/feed_line.sp
+.include $ROOT/netlist/bit_feeds.sp
 .include $ROOT/netlist/phase_shifter.sp
 .include $ROOT/netlist/vga.sp
 .include $ROOT/netlist/rx_chain.sp

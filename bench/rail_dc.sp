@@ -2,6 +2,8 @@ rail_dc: bandgap and gate rail settled after a vdd ramp, drivers idle at code 00
 .include $ROOT/netlist/bandgap.sp
 .include $ROOT/netlist/gate_rail.sp
 .include $ROOT/netlist/bit_wires.sp
+.include $ROOT/netlist/feed_line.sp
+.include $ROOT/netlist/bit_feeds.sp
 
 * SUPPLY AND RAIL
 * The figures come from the end of a transient that starts at vdd = 0, so they never

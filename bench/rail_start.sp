@@ -2,6 +2,8 @@ rail_start: gate rail settling after a 1 us vdd ramp from 0 through 1 ohm, drive
 .include $ROOT/netlist/bandgap.sp
 .include $ROOT/netlist/gate_rail.sp
 .include $ROOT/netlist/bit_wires.sp
+.include $ROOT/netlist/feed_line.sp
+.include $ROOT/netlist/bit_feeds.sp
 
 * SUPPLY AND RAIL
 * 1 us is the fastest ramp the specification allows. Ramps of 20 and 100 us at ss_cold,

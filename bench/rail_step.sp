@@ -1,5 +1,7 @@
 rail_step: gate rail droop under the five drivers, all-bits toggle and the 32-code ramp
 .include $ROOT/netlist/bit_wires.sp
+.include $ROOT/netlist/feed_line.sp
+.include $ROOT/netlist/bit_feeds.sp
 .include $ROOT/netlist/phase_shifter.sp
 
 .param toggle_v = 1.2

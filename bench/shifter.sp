@@ -1,5 +1,7 @@
 shifter: the phase shifter alone between 50 ohm ports, 32 codes driven through 500 ohm
 .include $ROOT/netlist/bit_wires.sp
+.include $ROOT/netlist/feed_line.sp
+.include $ROOT/netlist/bit_feeds.sp
 .include $ROOT/netlist/phase_shifter.sp
 
 .param code = 0

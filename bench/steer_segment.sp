@@ -1,5 +1,7 @@
 steer_segment: one segment of the code ramp loaded through the state latch after a reset slot, 2 ns a slot, vctrl 0.6 V
 .include $ROOT/netlist/bit_wires.sp
+.include $ROOT/netlist/feed_line.sp
+.include $ROOT/netlist/bit_feeds.sp
 .include $ROOT/netlist/phase_shifter.sp
 .include $ROOT/netlist/vga.sp
 .include $ROOT/netlist/rx_chain.sp

@@ -160,7 +160,7 @@ def simulate(deck, folder, prelude=""):
 
 
 def simulate_bits(directory, suffix):
-    """Every bit in both states, each as the deck's bit_under_test: CELL_wired, or the bare CELL."""
+    """Every bit in both states, each as the deck's bit_under_test: CELL_fed, or CELL_wired without its feed lines."""
     for name, cell, _, _ in BITS:
         prelude = f".subckt bit_under_test in out ctl ctl_n gnd\nXbit in out ctl ctl_n gnd {cell}{suffix}\n.ends bit_under_test\n"
         simulate("bench/model_bit.sp", directory / name, prelude)
@@ -168,14 +168,14 @@ def simulate_bits(directory, suffix):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m dahlia.model")
-    parser.add_argument("--bare", action="store_true", help="also cascade the bits without their wire loads")
+    parser.add_argument("--bare", action="store_true", help="also cascade the bits without their feed lines")
     arguments = parser.parse_args(arguments)
 
     directory = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        simulate_bits(directory / "bits", "_wired")
+        simulate_bits(directory / "bits", "_fed")
         if arguments.bare:
-            simulate_bits(directory / "bare", "")
+            simulate_bits(directory / "bare", "_wired")
         simulate("bench/model_vga.sp", directory / "vga")
         simulate("bench/model_chain.sp", directory / "chain")
     except SimulationFailed as failure:

@@ -1,4 +1,4 @@
-* Each bit's drawn core with its coils and its estimated port wire loads.
+* Each bit's drawn core with its coils.
 * The coils are lumped models (coil.sp), because extraction gives no inductance.
 * Extraction gives the drawn straps none either, so each strap in a signal path has
 * its partial inductance as a straight bar (Grover) here, in series with the coils,
@@ -24,9 +24,6 @@ Xlp_arm_in lp_in lp_mid coil l=131p q=15 cp=2f $ with the core's capacitor and s
 Xlp_arm_out lp_mid lp_out coil l=131p q=15 cp=2f
 Xhp_coil hp_mid gnd coil l=95p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead
 
-* WIRE LOADS
-Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
-Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 .ends bit180_wired
 
 .subckt bit22p5_wired in out ctl ctl_n gnd
@@ -41,9 +38,6 @@ Xbypass_coil in bypass coil l=239p q=15 cp=0.5f $ with the core's bypass capacit
 Xstrap_mid mid core_mid coil l=0.8p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 11.0 um
 Xstrap_bypass bypass core_bypass coil l=2.9p q=7 cp=0 $ bypass cap through the comb, 4.5 by 8.0 um, then the out strap, 4.0 by 1.65 um
 
-* WIRE LOADS
-Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
-Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 .ends bit22p5_wired
 
 .subckt bit45_wired in out ctl ctl_n gnd
@@ -58,9 +52,6 @@ Xbypass_coil in bypass coil l=188p q=15 cp=0.5f $ with the core's bypass capacit
 Xstrap_mid mid core_mid coil l=0.9p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 18.2 um
 Xstrap_bypass bypass core_bypass coil l=3.9p q=7 cp=0 $ bypass cap through the comb, 4.5 by 11.5 um, then the out strap, 5.8 by 1.65 um
 
-* WIRE LOADS
-Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
-Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 .ends bit45_wired
 
 .subckt bit11p25_wired in out ctl ctl_n gnd
@@ -75,9 +66,6 @@ Xbypass_coil in bypass coil l=119p q=15 cp=0.5f $ with the core's bypass capacit
 Xstrap_mid mid core_mid coil l=1.0p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 21.2 um
 Xstrap_bypass bypass core_bypass coil l=3.6p q=7 cp=0 $ bypass cap through the comb, 4.5 by 10.5 um, then the out strap, 5.2 by 1.65 um
 
-* WIRE LOADS
-Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
-Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 .ends bit11p25_wired
 
 .subckt bit90_wired in out ctl ctl_n gnd
@@ -98,7 +86,4 @@ Xlp_arm_in lp_in lp_mid coil l=67p q=15 cp=2f $ with the core's capacitor and sw
 Xlp_arm_out lp_mid lp_out coil l=67p q=15 cp=2f
 Xhp_coil hp_mid gnd coil l=179p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
 
-* WIRE LOADS
-Xwire_in in gnd cparasitic c=5f $ 50 um of feed line
-Xwire_out out gnd cparasitic c=5f $ 50 um of feed line
 .ends bit90_wired
