@@ -22,7 +22,7 @@ WORKERS = 4
 # that a deck never uses.
 BENCHES = ["bits", "vga", "dc", "chain", "vga_sweep", "rail_dc", "rail_loop"]
 LOGIC_SUPPLY = {"bits": True, "vga": False, "dc": False, "chain": True, "chain_mid": True, "vga_sweep": True,
-                "rail_dc": False, "rail_loop": False, "steer": True}
+                "rail_dc": False, "rail_loop": False, "steer": True, "chain_feed": True}
 
 SUPPLY_CASES = [
     ("slow_cold", "ss_cold", {"vdd": "1.75", "vdd_logic": "1.32"},
@@ -38,6 +38,10 @@ LOGIC_BENCHES = ["chain", "chain_mid"]
 LOGIC_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LOGIC_ENDS = ["1.08", "1.32"]
 STEERING_CORNERS = {"ss_cold": "1.75", "ff_hot": "1.55"}  # each with the other end of vdd
+
+# The interconnect row's two cases (every feed line's impedance a quarter high and low, with
+# 10 pH more at each bit port) are judged at tt; here they run at the other corners.
+INTERCONNECT_CORNERS = ["ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 # Each takes the named corner's deck and swaps its resistor and capacitor libraries.
 PASSIVE_CASES = [
@@ -97,7 +101,8 @@ def supply_case(name, corner, settings, bench):
         if key != "vdd_logic" or LOGIC_SUPPLY[bench]:
             command += ["--at", f"{key}={value}"]
     status = run(command, ROOT, OUT / name / f"{bench}.log")
-    folders = sorted((out / "spec" / bench).glob(f"{corner}_*"))
+    folders = sorted(folder for folder in (out / "spec" / bench).glob(f"{corner}*")
+                     if folder.name == corner or folder.name.startswith(corner + "_"))
     if status != 0 or len(folders) != 1:
         return " ".join(command), None
     text = "".join((folders[0] / log).read_text() for log in ("run.log", "post.log", "command.log")
@@ -204,6 +209,10 @@ def main():
             for bench in LOGIC_BENCHES:
                 cases.append((name, about, bench,
                               lambda n=name, c=corner, e=end, b=bench: supply_case(n, c, {"vdd_logic": e}, b)))
+    for corner in INTERCONNECT_CORNERS:
+        name = f"interconnect_{corner}"
+        about = f"{corner} with every feed line's impedance a quarter high and low and 10 pH more at each bit port"
+        cases.append((name, about, "chain_feed", lambda n=name, c=corner: supply_case(n, c, {}, "chain_feed")))
     for name, corner, swaps, about in PASSIVE_CASES:
         for bench in BENCHES:
             cases.append((name, about, bench,
@@ -235,7 +244,8 @@ def main():
         "supply and temperature ranges allow beyond the five corners, and with the passives at the corner "
         "opposite to the transistors. The chain was also run at every corner with the logic supply at "
         "each end of its range, and the steering transient through the latch at ss_cold and ff_hot with "
-        "the logic supply at each end, on the other end of vdd. "
+        "the logic supply at each end, on the other end of vdd, and the interconnect cases at the corners other "
+        "than tt. "
         + (f"The drawn cells ({', '.join(drawn)}) are simulated from their extracted netlists, and every "
            "other block from its schematic. " if drawn else "Every block is simulated from its schematic. ")
         + "A figure that a row of "

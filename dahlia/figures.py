@@ -70,6 +70,21 @@ def chain_mid(arguments):
     mid_gain_figures(s[0, :, band_index(CENTRE), 1, 0])
 
 
+def chain_feed(arguments):
+    """The worse of the two interconnect cases, and the input match of each across the band."""
+    worst = None
+    for case in ("high", "low"):
+        s = read_set(arguments.directory, case + "_{k}.s2p", BAND, vctrl_mv=(600,))[0]
+        rms = errors.rms_phase_error(s[:, band_index(CENTRE), 1, 0])
+        s11 = errors.gain_db(s[..., 0, 0])
+        code, f = numpy.unravel_index(numpy.argmax(s11), s11.shape)
+        print(f"{case}: rms phase error {rms:.2f} deg, input match {s11[code, f]:.2f} dB at {BAND[f] / 1e9:.0f} GHz, code {code}")
+        figure(f"{case}_rms_phase_deg", rms)
+        figure(f"{case}_s11_worst_db", s11[code, f])
+        worst = rms if worst is None else max(worst, rms)
+    figure("rms_phase_deg", worst)
+
+
 # each bit by its code and nominal lag
 SHIFTER_BITS = (("b180", 16, 180.0), ("b90", 8, 90.0), ("b45", 4, 45.0), ("b22p5", 2, 22.5), ("b11p25", 1, 11.25))
 
@@ -288,6 +303,10 @@ def parser():
     command = commands.add_parser("chain_mid")
     command.add_argument("directory")
     command.set_defaults(run=chain_mid)
+
+    command = commands.add_parser("chain_feed")
+    command.add_argument("directory")
+    command.set_defaults(run=chain_feed)
 
     command = commands.add_parser("shifter")
     command.add_argument("directory")
