@@ -11,7 +11,9 @@ unit:
 
 # Magic draws the cores and the phase shifter's leaves into build/layout, then the
 # resistors get the layers it leaves off. The leaves' extractions get their MOS fingers
-# merged into build/merged, which the configurations simulate.
+# merged into build/merged, which the configurations simulate. The floorplan places the
+# drawn bits with their coils' footprints and feed lines, and the feeds' lengths must
+# match netlist/bit_feeds.sp.
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
@@ -20,6 +22,8 @@ layout:
 	for cell in $(CORES) $(SHIFTER); do python3 layout/resistor_blocks.py build/layout/$$cell.gds || exit 1; done
 	mkdir -p build/merged
 	for cell in $(SHIFTER); do signoff extract layout/extract.toml $$cell > build/layout/extract_$$cell.log && python3 layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+	python3 layout/floorplan.py netlist/bit_wires.sp build/layout build/layout/shifter_floorplan.gds
+	python3 layout/feed_lines.py --check netlist/bit_feeds.sp build/layout/shifter_floorplan.gds
 
 # Yosys maps the state latch onto the kit's cells, and the converter writes it as a subcircuit
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -53,9 +57,9 @@ band:
 crossings:
 	python3 bench/crossings.py
 
-# Picture of the drawn cells for the datasheet
+# Picture of the phase shifter's floorplan above the drawn cells, for the datasheet
 picture: layout
-	python3 layout/picture.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png $(CORES:%=build/layout/%.gds) $(SHIFTER:%=build/layout/%.gds)
+	python3 layout/picture.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png --floorplan build/layout/shifter_floorplan.gds $(CORES:%=build/layout/%.gds) $(SHIFTER:%=build/layout/%.gds)
 
 # Results table and curves of doc/datasheet.rst, from the last signoff runs of both configurations and make crossings
 RUN ?= build/signoff

@@ -21,8 +21,12 @@ def square_turn(outer):
     return MU0 * mean * 1.27 / 2 * (math.log(2.07 / fill) + 0.18 * fill + 0.13 * fill**2)
 
 
+def outer_side(inductance):
+    return brentq(lambda side: square_turn(side) - inductance, 2.5 * WIDTH, 1e-3)
+
+
 def footprint(inductance):
-    outer = brentq(lambda side: square_turn(side) - inductance, 2.5 * WIDTH, 1e-3)
+    outer = outer_side(inductance)
     return outer, (outer + 2 * KEEP_OUT) ** 2
 
 
@@ -37,6 +41,20 @@ def coils(wrappers):
         value = re.search(r" coil l=([\d.]+)p q=15", line)
         if bit and value:
             found.setdefault(bit, []).append(float(value.group(1)) * 1e-12)
+    return found
+
+
+def named_coils(wrappers):
+    """Coil values of each bit's wrapper, by bit and by instance name without its X."""
+    found = {}
+    bit = None
+    for line in pathlib.Path(wrappers).read_text().splitlines():
+        start = re.match(r"\.subckt (\w+)_wired", line)
+        if start:
+            bit = start.group(1)
+        coil = re.match(r"X(\w+) .* coil l=([\d.]+)p q=15", line)
+        if bit and coil:
+            found.setdefault(bit, {})[coil.group(1)] = float(coil.group(2)) * 1e-12
     return found
 
 

@@ -5,41 +5,41 @@
 * drawn ones that make layout prints.
 
 .subckt bit180_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=100u width=20u $ from the input pad
-Xend_in feed_in port_in feed_end length=10u width=20u
+Xfeed_in in feed_in gnd feed_line length=59.1u width=20u $ from the input pad
+Xend_in feed_in port_in feed_end length=56.0u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit180_wired
-Xend_out port_out feed_out feed_end length=10u width=20u
-Xfeed_out feed_out out gnd feed_line length=50u width=20u $ half the line to bit22p5
+Xend_out port_out feed_out feed_end length=55.7u width=20u
+Xfeed_out feed_out out gnd feed_line length=29.5u width=20u $ half the line to bit22p5
 .ends bit180_fed
 
 .subckt bit22p5_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=50u width=20u $ half the line from bit180
-Xend_in feed_in port_in feed_end length=10u width=20u
+Xfeed_in in feed_in gnd feed_line length=29.5u width=20u $ half the line from bit180
+Xend_in feed_in port_in feed_end length=55.9u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit22p5_wired
-Xend_out port_out feed_out feed_end length=10u width=20u
-Xfeed_out feed_out out gnd feed_line length=50u width=20u $ half the line to bit45
+Xend_out port_out feed_out feed_end length=50.2u width=20u
+Xfeed_out feed_out out gnd feed_line length=29.5u width=20u $ half the line to bit45
 .ends bit22p5_fed
 
 .subckt bit45_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=50u width=20u $ half the line from bit22p5
-Xend_in feed_in port_in feed_end length=10u width=20u
+Xfeed_in in feed_in gnd feed_line length=29.5u width=20u $ half the line from bit22p5
+Xend_in feed_in port_in feed_end length=61.2u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit45_wired
-Xend_out port_out feed_out feed_end length=10u width=20u
-Xfeed_out feed_out out gnd feed_line length=50u width=20u $ half the line to bit11p25
+Xend_out port_out feed_out feed_end length=54.4u width=20u
+Xfeed_out feed_out out gnd feed_line length=29.5u width=20u $ half the line to bit11p25
 .ends bit45_fed
 
 .subckt bit11p25_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=50u width=20u $ half the line from bit45
-Xend_in feed_in port_in feed_end length=10u width=20u
+Xfeed_in in feed_in gnd feed_line length=29.5u width=20u $ half the line from bit45
+Xend_in feed_in port_in feed_end length=44.8u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit11p25_wired
-Xend_out port_out feed_out feed_end length=10u width=20u
-Xfeed_out feed_out out gnd feed_line length=50u width=20u $ half the line to bit90
+Xend_out port_out feed_out feed_end length=39.0u width=20u
+Xfeed_out feed_out out gnd feed_line length=29.5u width=20u $ half the line to bit90
 .ends bit11p25_fed
 
 .subckt bit90_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=50u width=20u $ half the line from bit11p25
-Xend_in feed_in port_in feed_end length=10u width=20u
+Xfeed_in in feed_in gnd feed_line length=29.5u width=20u $ half the line from bit11p25
+Xend_in feed_in port_in feed_end length=71.9u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit90_wired
-Xend_out port_out feed_out feed_end length=10u width=20u
-Xfeed_out feed_out out gnd feed_line length=100u width=20u $ to the amplifier's input
+Xend_out port_out feed_out feed_end length=71.6u width=20u
+Xfeed_out feed_out out gnd feed_line length=59.1u width=20u $ to the amplifier's input
 .ends bit90_fed

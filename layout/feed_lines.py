@@ -1,0 +1,120 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+TOP_METAL2 = (134, 0)
+TOP_METAL2_TEXT = (134, 25)
+METAL1 = (8, 0)
+HEIGHT = 9.77  # top of Metal1 to the bottom of TopMetal2
+TOLERANCE = 1.0  # um
+LONGEST = 400.0  # um, 20 sections of at most 20 um in feed_line.sp
+
+
+def drawn(gds):
+    """Length, width and label position of each feed and end, and the lines' faults."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("shifter_floorplan")
+    if top is None:
+        raise SystemExit(f"{gds}: no cell named shifter_floorplan")
+    metal = layout.layer(*TOP_METAL2)
+    ground = db.Region(top.shapes(layout.layer(*METAL1))).merged()
+    paths = [shape.dpath for shape in top.shapes(metal).each() if shape.is_path()]
+
+    pieces, faults = {}, []
+    for shape in top.shapes(layout.layer(*TOP_METAL2_TEXT)).each():
+        name = shape.text_string
+        spot = shape.dtext.trans.disp
+        hits = [path for path in paths if path.polygon().inside(spot)]
+        if len(hits) != 1:
+            faults.append(f"{name}: {len(hits)} TopMetal2 paths under its label")
+            continue
+        path = hits[0]
+        points = list(path.each_point())
+        length = sum(points[i].distance(points[i + 1]) for i in range(len(points) - 1))
+        pieces[name] = (length, path.width, spot.x)
+
+        # a feed needs its ground strip and an end has none
+        strip = db.Region(db.DPath(points, path.width + 4 * HEIGHT).polygon().to_itype(layout.dbu))
+        under = db.Region(path.polygon().to_itype(layout.dbu)) & ground
+        if name.startswith("feed_") and not (strip - ground).is_empty():
+            faults.append(f"{name}: Metal1 ground narrower than {path.width + 4 * HEIGHT:.2f} um somewhere along it")
+        if name.startswith("end_") and not under.is_empty():
+            faults.append(f"{name}: lies over Metal1 ground")
+    return pieces, faults
+
+
+def expected(pieces):
+    """Each fed bit's instances as drawn: Xfeed_in, Xend_in, Xend_out, Xfeed_out."""
+    wanted = {}
+    for name, (length, width, _) in pieces.items():
+        feed = re.fullmatch(r"feed_(\w+?)_(\w+)", name)
+        end = re.fullmatch(r"end_(\w+)_(in|out)", name)
+        if feed:
+            source, sink = feed.groups()
+            share = 1.0 if "pad" in (source, sink) or "vga" in (source, sink) else 0.5
+            if source != "pad":
+                wanted[(source, "Xfeed_out")] = (length * share, width, length)
+            if sink != "vga":
+                wanted[(sink, "Xfeed_in")] = (length * share, width, length)
+        elif end:
+            wanted[(end.group(1), f"Xend_{end.group(2)}")] = (length, width, length)
+    return wanted
+
+
+def netlist(deck):
+    """Feed instances of each fed bit in deck, in um."""
+    found = {}
+    bit = None
+    for line in Path(deck).read_text().splitlines():
+        start = re.match(r"\.subckt (\w+)_fed", line)
+        if start:
+            bit = start.group(1)
+        instance = re.match(r"(X\w+) .* (feed_line|feed_end) length=([\d.]+)u width=([\d.]+)u", line)
+        if bit and instance:
+            found[(bit, instance.group(1))] = (float(instance.group(3)), float(instance.group(4)))
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--check", metavar="DECK")
+    args = parser.parse_args()
+
+    pieces, faults = drawn(args.gds)
+    print(f"{'piece':<24} {'length (um)':>11} {'width (um)':>10}")
+    for name, (length, width, _) in sorted(pieces.items(), key=lambda item: item[1][2]):
+        print(f"{name:<24} {length:>11.2f} {width:>10.2f}")
+        if name.startswith("feed_") and length > LONGEST:
+            faults.append(f"{name}: {length:.2f} um is over the lumped line's {LONGEST:.0f} um")
+
+    if args.check:
+        wanted = expected(pieces)
+        have = netlist(args.check)
+        for key in sorted(set(wanted) | set(have)):
+            bit, instance = key
+            if key not in have:
+                faults.append(f"{args.check}: {bit}_fed has no {instance}, drawn {wanted[key][0]:.2f} um")
+                continue
+            if key not in wanted:
+                faults.append(f"{args.check}: {bit}_fed {instance} has no drawn piece")
+                continue
+            length, width = have[key]
+            if abs(length - wanted[key][0]) > TOLERANCE or abs(width - wanted[key][1]) > TOLERANCE:
+                faults.append(
+                    f"{args.check}: {bit}_fed {instance} is {length:g} by {width:g} um, drawn {wanted[key][0]:.2f} by {wanted[key][1]:.2f} um"
+                )
+            if instance.startswith("Xfeed") and length > LONGEST:
+                faults.append(f"{args.check}: {bit}_fed {instance} of {length:g} um is over the lumped line's {LONGEST:.0f} um")
+
+    for fault in faults:
+        print(f"FAIL {fault}", file=sys.stderr)
+    sys.exit(1 if faults else 0)
+
+
+if __name__ == "__main__":
+    main()
