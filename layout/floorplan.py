@@ -156,7 +156,9 @@ def main():
     top.shapes(layout.layer(*METAL1)).insert(ground.merged())
 
     # KEEP-OUTS CLEAR OF EACH OTHER, THE CORES AND THE LINE
-    row = db.DBox(pad.right, -LINE_WIDTH / 2, amplifier.left, LINE_WIDTH / 2)
+    # Compared on the database grid, as abutting edges computed two ways differ by rounding.
+    row = db.DBox(pad.right, -LINE_WIDTH / 2, amplifier.left, LINE_WIDTH / 2).to_itype(layout.dbu)
+    footprints = [(name, box.to_itype(layout.dbu)) for name, box in footprints]
     for index, (name, box) in enumerate(footprints):
         for other, other_box in footprints[index + 1 :]:
             if box.overlaps(other_box):
