@@ -11,6 +11,18 @@ METAL1 = (8, 0)
 HEIGHT = 9.77  # top of Metal1 to the bottom of TopMetal2
 TOLERANCE = 1.0  # um
 LONGEST = 400.0  # um, 20 sections of at most 20 um in feed_line.sp
+LANDING = 1.0  # um, the shortest feed_end in the deck, for a pin on the core's edge
+
+
+def on_spine(points, spot):
+    """Whether spot lies on the path's centre line, as each piece's label does."""
+    for start, end in zip(points, points[1:]):
+        along = end - start
+        share = ((spot - start).x * along.x + (spot - start).y * along.y) / max(along.sq_length(), 1e-12)
+        share = min(max(share, 0.0), 1.0)
+        if (start + along * share).distance(spot) < 1e-3:
+            return True
+    return False
 
 
 def drawn(gds):
@@ -28,9 +40,9 @@ def drawn(gds):
     for shape in top.shapes(layout.layer(*TOP_METAL2_TEXT)).each():
         name = shape.text_string
         spot = shape.dtext.trans.disp
-        hits = [path for path in paths if path.polygon().inside(spot)]
+        hits = [path for path in paths if on_spine(list(path.each_point()), spot)]
         if len(hits) != 1:
-            faults.append(f"{name}: {len(hits)} TopMetal2 paths under its label")
+            faults.append(f"{name}: {len(hits)} TopMetal2 paths along its label")
             continue
         path = hits[0]
         points = list(path.each_point())
@@ -65,6 +77,20 @@ def expected(pieces):
     return wanted
 
 
+def undrawn_ends(pieces):
+    """Zero ends of the feeds that reach their ports at the cores' edges."""
+    ends = {}
+    for name, (length, width, middle) in pieces.items():
+        feed = re.fullmatch(r"feed_(\w+?)_(\w+)", name)
+        if feed:
+            source, sink = feed.groups()
+            if source != "pad" and f"end_{source}_out" not in pieces:
+                ends[f"end_{source}_out"] = (0.0, width, middle - length / 2)
+            if sink != "vga" and f"end_{sink}_in" not in pieces:
+                ends[f"end_{sink}_in"] = (0.0, width, middle + length / 2)
+    return ends
+
+
 def netlist(deck):
     """Feed instances of each fed bit in deck, in um."""
     found = {}
@@ -86,11 +112,20 @@ def main():
     args = parser.parse_args()
 
     pieces, faults = drawn(args.gds)
+    leads = {name: piece for name, piece in pieces.items() if name.startswith("lead_")}
+    pieces = {name: piece for name, piece in pieces.items() if name not in leads}
+    pieces.update(undrawn_ends(pieces))
     print(f"{'piece':<24} {'length (um)':>11} {'width (um)':>10}")
     for name, (length, width, _) in sorted(pieces.items(), key=lambda item: item[1][2]):
         print(f"{name:<24} {length:>11.2f} {width:>10.2f}")
         if name.startswith("feed_") and length > LONGEST:
             faults.append(f"{name}: {length:.2f} um is over the lumped line's {LONGEST:.0f} um")
+
+    # LEADS, INSIDE THE COILS' VALUES
+    print()
+    print(f"{'coil lead':<34} {'length (um)':>11} {'width (um)':>10}")
+    for name, (length, width, _) in sorted(leads.items(), key=lambda item: item[1][2]):
+        print(f"{name:<34} {length:>11.2f} {width:>10.2f}")
 
     if args.check:
         wanted = expected(pieces)
@@ -104,6 +139,8 @@ def main():
                 faults.append(f"{args.check}: {bit}_fed {instance} has no drawn piece")
                 continue
             length, width = have[key]
+            if instance.startswith("Xend") and wanted[key][0] < LANDING:
+                wanted[key] = (LANDING,) + wanted[key][1:]
             if abs(length - wanted[key][0]) > TOLERANCE or abs(width - wanted[key][1]) > TOLERANCE:
                 faults.append(
                     f"{args.check}: {bit}_fed {instance} is {length:g} by {width:g} um, drawn {wanted[key][0]:.2f} by {wanted[key][1]:.2f} um"

@@ -14,10 +14,23 @@ LINE_WIDTH = 20.0  # about 49.5 ohm on TopMetal2 over Metal1
 HEIGHT = 9.77  # top of Metal1 to the bottom of TopMetal2
 GROUND_WIDTH = LINE_WIDTH + 4 * HEIGHT
 PAD_SIDE = 60.0
+LINE_MIN = 20.0  # between cores that the keep-outs would let abut
+LEAD_WIDTH = 6.0  # as the coils' turn
+LEAD_PITCH = LEAD_WIDTH + 2.0
 
-# The ground between two neighbours is kept as long as it is wide, so that no line
-# between bits shrinks to a bare end where two keep-outs meet.
-GROUND_MIN = GROUND_WIDTH
+# Signal pins each coil joins, "in" of a low-pass bit being its coils' junction on the feed
+TWO_ARM_LEADS = {
+    "port_in": ["in"],
+    "port_out": ["out"],
+    "lp_arm_in": ["lp_in", "lp_mid"],
+    "lp_arm_out": ["lp_mid", "lp_out"],
+    "hp_coil": ["hp_mid"],
+}
+LOW_PASS_LEADS = {
+    "arm_in": ["in", "mid"],
+    "arm_out": ["mid", "out"],
+    "bypass_coil": ["in", "bypass"],
+}
 
 # LAYERS
 TOP_METAL2 = (134, 0)
@@ -46,8 +59,8 @@ def box_at(left, bottom, side):
 def two_arm_coils(values, core, pin):
     """Keep-outs of a bit with port coils and low- and high-pass arms, by coil."""
     side = {name: outer_side(value) * 1e6 + 2 * KEEP_OUT * 1e6 for name, value in values.items()}
-    top = max(core.top, LINE_WIDTH / 2)
-    bottom = min(core.bottom, -LINE_WIDTH / 2)
+    top = max(core.top, GROUND_WIDTH / 2)
+    bottom = min(core.bottom, -GROUND_WIDTH / 2)
     mid = pin["lp_mid"].x
     hp = pin["hp_mid"].x - side["hp_coil"] / 2
     return {
@@ -62,14 +75,44 @@ def two_arm_coils(values, core, pin):
 def low_pass_coils(values, core, pin):
     """Keep-outs of a bit whose arms meet at mid and whose bypass coil leaves from in."""
     side = {name: outer_side(value) * 1e6 + 2 * KEEP_OUT * 1e6 for name, value in values.items()}
-    top = max(core.top, LINE_WIDTH / 2)
-    bottom = min(core.bottom, -LINE_WIDTH / 2)
+    top = max(core.top, GROUND_WIDTH / 2)
+    bottom = min(core.bottom, -GROUND_WIDTH / 2)
     mid = pin["mid"].x
     return {
         "bypass_coil": box_at(pin["bypass"].x - side["bypass_coil"] / 2, top, side["bypass_coil"]),
         "arm_in": box_at(mid - side["arm_in"], bottom - side["arm_in"], side["arm_in"]),
         "arm_out": box_at(mid, bottom - side["arm_out"], side["arm_out"]),
     }
+
+
+def leads(cell, layout, bit, coil, keep, targets):
+    """TopMetal2 leads from a coil's outline across the ground strip to its pins, labelled."""
+    outline = keep.enlarged(-KEEP_OUT * 1e6, -KEEP_OUT * 1e6)
+    above = outline.bottom > 0
+    edge = outline.bottom if above else outline.top
+    turn = edge - KEEP_OUT * 1e6 / 2 if above else edge + KEEP_OUT * 1e6 / 2
+    low, high = outline.left + LEAD_WIDTH / 2, outline.right - LEAD_WIDTH / 2
+    # along the keep-out's margin, two of one coil leaving it a pitch apart
+    targets = sorted(targets, key=lambda item: item[1].x)
+    starts = [min(max(point.x, low), high) for _, point in targets]
+    if len(starts) == 2 and starts[1] - starts[0] < LEAD_PITCH:
+        centre = min(max((starts[0] + starts[1]) / 2, low + LEAD_PITCH / 2), high - LEAD_PITCH / 2)
+        starts = [centre - LEAD_PITCH / 2, centre + LEAD_PITCH / 2]
+
+    # Two leads turning the same way would cross, so the outer one turns a pitch nearer the row.
+    rows = [turn, turn]
+    toward = -LEAD_PITCH if above else LEAD_PITCH
+    if len(targets) == 2 and all(point.x > start for (_, point), start in zip(targets, starts)):
+        rows[0] += toward
+    if len(targets) == 2 and all(point.x < start for (_, point), start in zip(targets, starts)):
+        rows[1] += toward
+
+    for (pin, point), start, level in zip(targets, starts, rows):
+        corners = [db.DPoint(start, edge), db.DPoint(start, level), db.DPoint(point.x, level), point]
+        corners = [corner for index, corner in enumerate(corners) if index == 0 or corner != corners[index - 1]]
+        name = f"lead_{bit}_{coil}_{pin}"
+        cell.shapes(layout.layer(*TOP_METAL2)).insert(db.DPath(corners, LEAD_WIDTH))
+        cell.shapes(layout.layer(*TOP_METAL2_TEXT)).insert(db.DText(name, start, (edge + turn) / 2))
 
 
 def line(cell, layout, name, start, end):
@@ -104,49 +147,62 @@ def main():
         port_y = pin["in"].y if bit in TWO_ARM else pin["out"].y
         core = core_cell.dbbox().moved(db.DVector(0, -port_y))
         pin = {name: point - db.DVector(0, port_y) for name, point in pin.items()}
+        # The mid and bypass pins sit a lead's width inside the core's edge, so the input
+        # junction is a pitch short of them and the out lead lands a pitch past mid.
+        landing = dict(pin)
+        if bit not in TWO_ARM:
+            landing["in"] = db.DPoint(min(pin["mid"].x, pin["bypass"].x) - LEAD_PITCH, 0)
+            landing["out"] = db.DPoint(max(pin["out"].x, pin["mid"].x + LEAD_PITCH), 0)
         coils = {name: value * args.coil_scale for name, value in values[bit].items()}
         keep = (two_arm_coils if bit in TWO_ARM else low_pass_coils)(coils, core, pin)
-        port_in = core.left
-        port_out = core.right if bit in TWO_ARM else pin["out"].x
-        placed.append((bit, core_cell, port_y, core, keep, port_in, port_out))
+        placed.append((bit, core_cell, port_y, core, keep, pin, landing))
 
     # ROW FROM LEFT TO RIGHT
-    band = db.DBox(-1e6, -GROUND_WIDTH / 2, 1e6, GROUND_WIDTH / 2)
     pad = db.DBox(0, -PAD_SIDE / 2, PAD_SIDE, PAD_SIDE / 2)
     top.shapes(layout.layer(*OUTLINE)).insert(pad)
     top.shapes(layout.layer(*TEXT)).insert(db.DText("pad", pad.center().x, pad.center().y))
     previous, previous_edge = "pad", pad.right
-    footprints = []
-    for bit, core_cell, port_y, core, keep, port_in, port_out in placed:
-        boxes = [core] + list(keep.values())
-        blocking = [box for box in boxes if box.overlaps(band) or box.touches(band)]
-        shift = previous_edge + GROUND_MIN - min(box.left for box in blocking)
+    footprints = [("pad", pad)]
+    for bit, core_cell, port_y, core, keep, pin, landing in placed:
+        # as close as the keep-outs allow, with a line between the cores
+        shift = previous_edge + LINE_MIN - core.left
+        for box in [core] + list(keep.values()):
+            for _, other in footprints:
+                if box.bottom < other.top and other.bottom < box.top:
+                    shift = max(shift, other.right - box.left)
         move = db.DVector(shift, 0)
+
         top.insert(db.DCellInstArray(core_cell.cell_index(), db.DTrans(db.DVector(shift, -port_y))))
         for name, box in keep.items():
             outer = box.enlarged(-KEEP_OUT * 1e6, -KEEP_OUT * 1e6).moved(move)
             top.shapes(layout.layer(*KEEP)).insert(box.moved(move))
             top.shapes(layout.layer(*COIL)).insert(outer)
             top.shapes(layout.layer(*COIL_TEXT)).insert(db.DText(name, outer.center().x, outer.center().y))
-        highest = max(box.top for box in boxes)
+            joined = (TWO_ARM_LEADS if bit in TWO_ARM else LOW_PASS_LEADS)[name]
+            targets = [(target, landing[target] + move) for target in joined]
+            leads(top, layout, bit, name, box.moved(move), targets)
+        highest = max(box.top for box in keep.values())
         top.shapes(layout.layer(*TEXT)).insert(db.DText(bit, core.center().x + shift, highest + 8))
         footprints.extend((f"{bit} {name}", box.moved(move)) for name, box in keep.items())
         footprints.append((f"{bit} core", core.moved(move)))
-        left = min(box.left for box in blocking) + shift
-        right = max(box.right for box in blocking) + shift
+        left, right = core.left + shift, core.right + shift
 
-        # feed from the neighbour, then the ungrounded end up to the port
-        line(top, layout, f"feed_{previous}_{bit}", previous_edge, left)
+        # grounded feed up to the core or across the input junction's leads, then the ends to the ports
+        if bit in TWO_ARM:
+            line(top, layout, f"feed_{previous}_{bit}", previous_edge, left)
+            line(top, layout, f"end_{bit}_in", left, pin["in"].x + shift)
+        else:
+            line(top, layout, f"feed_{previous}_{bit}", previous_edge, landing["in"].x + shift + LEAD_WIDTH / 2)
         ground.insert(db.DBox(previous_edge, -GROUND_WIDTH / 2, left, GROUND_WIDTH / 2).to_itype(layout.dbu))
-        line(top, layout, f"end_{bit}_in", left, port_in + shift)
-        line(top, layout, f"end_{bit}_out", port_out + shift, right)
+        line(top, layout, f"end_{bit}_out", pin["out"].x + shift, right)
         previous, previous_edge = bit, right
 
     # AMPLIFIER INPUT
     vga = db.Layout()
     vga.read(str(Path(args.cells) / "vga_input.gds"))
     size = vga.top_cell().dbbox()
-    start = previous_edge + GROUND_MIN
+    # The amplifier's other cores sit beyond its input, so no coil reaches past it.
+    start = max([previous_edge + LINE_MIN] + [box.right for _, box in footprints])
     amplifier = db.DBox(start, -size.height() / 2, start + size.width(), size.height() / 2)
     top.shapes(layout.layer(*OUTLINE)).insert(amplifier)
     top.shapes(layout.layer(*TEXT)).insert(db.DText("vga", amplifier.center().x, amplifier.center().y))
@@ -155,16 +211,16 @@ def main():
 
     top.shapes(layout.layer(*METAL1)).insert(ground.merged())
 
-    # KEEP-OUTS CLEAR OF EACH OTHER, THE CORES AND THE LINE
+    # KEEP-OUTS CLEAR OF EACH OTHER, THE CORES AND THE GROUND STRIP
     # Compared on the database grid, as abutting edges computed two ways differ by rounding.
-    row = db.DBox(pad.right, -LINE_WIDTH / 2, amplifier.left, LINE_WIDTH / 2).to_itype(layout.dbu)
+    strip = db.DBox(pad.right, -GROUND_WIDTH / 2, amplifier.left, GROUND_WIDTH / 2).to_itype(layout.dbu)
     footprints = [(name, box.to_itype(layout.dbu)) for name, box in footprints]
     for index, (name, box) in enumerate(footprints):
         for other, other_box in footprints[index + 1 :]:
             if box.overlaps(other_box):
                 raise SystemExit(f"{name} overlaps {other}")
-        if not name.endswith("core") and box.overlaps(row):
-            raise SystemExit(f"{name} overlaps the signal row")
+        if not name.endswith("core") and name != "pad" and box.overlaps(strip):
+            raise SystemExit(f"{name} overlaps the ground strip")
 
     layout.write(args.output)
     box = top.dbbox()

@@ -1,45 +1,47 @@
 * Each wrapped bit with its share of the floorplan's feed lines: half of each line to a
 * neighbouring bit, the whole line from the input pad (bit180) and the whole line to the
-* amplifier (bit90), and the ungrounded end of each line at the bit's ports. The chain and
-* the model cascade these, so they see the same interconnect. Lengths and widths are the
-* drawn ones that make layout prints.
+* amplifier (bit90), and the ungrounded end of each line at the bit's ports. The ground
+* runs up to each core, so an end is only the stretch across the core to its pin. An end
+* under 1 um, or none where a low-pass bit's coils meet on the grounded line, is kept as a
+* 1 um pin landing. The chain and the model cascade these, so they see the same
+* interconnect. Lengths and widths are the drawn ones that make layout prints.
 
 .subckt bit180_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=59.1u width=20u $ from the input pad
-Xend_in feed_in port_in feed_end length=56.0u width=20u
+Xfeed_in in feed_in gnd feed_line length=56.0u width=20u $ from the input pad
+Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit180_wired
-Xend_out port_out feed_out feed_end length=55.7u width=20u
-Xfeed_out feed_out out gnd feed_line length=29.5u width=20u $ half the line to bit22p5
+Xend_out port_out feed_out feed_end length=1u width=20u
+Xfeed_out feed_out out gnd feed_line length=51.4u width=20u $ half the line to bit22p5
 .ends bit180_fed
 
 .subckt bit22p5_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=29.5u width=20u $ half the line from bit180
-Xend_in feed_in port_in feed_end length=55.9u width=20u
+Xfeed_in in feed_in gnd feed_line length=51.4u width=20u $ half the line from bit180
+Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit22p5_wired
-Xend_out port_out feed_out feed_end length=50.2u width=20u
-Xfeed_out feed_out out gnd feed_line length=29.5u width=20u $ half the line to bit45
+Xend_out port_out feed_out feed_end length=11.3u width=20u
+Xfeed_out feed_out out gnd feed_line length=46.9u width=20u $ half the line to bit45
 .ends bit22p5_fed
 
 .subckt bit45_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=29.5u width=20u $ half the line from bit22p5
-Xend_in feed_in port_in feed_end length=61.2u width=20u
+Xfeed_in in feed_in gnd feed_line length=46.9u width=20u $ half the line from bit22p5
+Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit45_wired
-Xend_out port_out feed_out feed_end length=54.4u width=20u
-Xfeed_out feed_out out gnd feed_line length=29.5u width=20u $ half the line to bit11p25
+Xend_out port_out feed_out feed_end length=15.3u width=20u
+Xfeed_out feed_out out gnd feed_line length=39.9u width=20u $ half the line to bit11p25
 .ends bit45_fed
 
 .subckt bit11p25_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=29.5u width=20u $ half the line from bit45
-Xend_in feed_in port_in feed_end length=44.8u width=20u
+Xfeed_in in feed_in gnd feed_line length=39.9u width=20u $ half the line from bit45
+Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit11p25_wired
-Xend_out port_out feed_out feed_end length=39.0u width=20u
-Xfeed_out feed_out out gnd feed_line length=29.5u width=20u $ half the line to bit90
+Xend_out port_out feed_out feed_end length=19.4u width=20u
+Xfeed_out feed_out out gnd feed_line length=45.7u width=20u $ half the line to bit90
 .ends bit11p25_fed
 
 .subckt bit90_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=29.5u width=20u $ half the line from bit11p25
-Xend_in feed_in port_in feed_end length=71.9u width=20u
+Xfeed_in in feed_in gnd feed_line length=45.7u width=20u $ half the line from bit11p25
+Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit90_wired
-Xend_out port_out feed_out feed_end length=71.6u width=20u
-Xfeed_out feed_out out gnd feed_line length=59.1u width=20u $ to the amplifier's input
+Xend_out port_out feed_out feed_end length=1u width=20u
+Xfeed_out feed_out out gnd feed_line length=71.6u width=20u $ to the amplifier's input
 .ends bit90_fed
