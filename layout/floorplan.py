@@ -16,7 +16,8 @@ GROUND_WIDTH = LINE_WIDTH + 4 * HEIGHT
 PAD_SIDE = 60.0
 LINE_MIN = 20.0  # between cores that the keep-outs would let abut
 LEAD_WIDTH = 6.0  # as the coils' turn
-LEAD_PITCH = LEAD_WIDTH + 2.0
+LEAD_SPACE = 2.0  # TopMetal2 spacing
+LEAD_PITCH = LEAD_WIDTH + LEAD_SPACE
 
 # Signal pins each coil joins, "in" of a low-pass bit being its coils' junction on the feed
 TWO_ARM_LEADS = {
@@ -86,7 +87,7 @@ def low_pass_coils(values, core, pin):
 
 
 def leads(cell, layout, bit, coil, keep, targets):
-    """TopMetal2 leads from a coil's outline across the ground strip to its pins, labelled."""
+    """TopMetal2 leads from a coil's outline across the ground strip to its pins, labelled, by pin."""
     outline = keep.enlarged(-KEEP_OUT * 1e6, -KEEP_OUT * 1e6)
     above = outline.bottom > 0
     edge = outline.bottom if above else outline.top
@@ -107,12 +108,16 @@ def leads(cell, layout, bit, coil, keep, targets):
     if len(targets) == 2 and all(point.x < start for (_, point), start in zip(targets, starts)):
         rows[1] += toward
 
+    drawn = []
     for (pin, point), start, level in zip(targets, starts, rows):
         corners = [db.DPoint(start, edge), db.DPoint(start, level), db.DPoint(point.x, level), point]
         corners = [corner for index, corner in enumerate(corners) if index == 0 or corner != corners[index - 1]]
         name = f"lead_{bit}_{coil}_{pin}"
-        cell.shapes(layout.layer(*TOP_METAL2)).insert(db.DPath(corners, LEAD_WIDTH))
+        path = db.DPath(corners, LEAD_WIDTH)
+        cell.shapes(layout.layer(*TOP_METAL2)).insert(path)
         cell.shapes(layout.layer(*TOP_METAL2_TEXT)).insert(db.DText(name, start, (edge + turn) / 2))
+        drawn.append((name, pin, db.Region(path.polygon().to_itype(layout.dbu))))
+    return drawn
 
 
 def line(cell, layout, name, start, end):
@@ -173,6 +178,7 @@ def main():
         move = db.DVector(shift, 0)
 
         top.insert(db.DCellInstArray(core_cell.cell_index(), db.DTrans(db.DVector(shift, -port_y))))
+        bit_leads = []
         for name, box in keep.items():
             outer = box.enlarged(-KEEP_OUT * 1e6, -KEEP_OUT * 1e6).moved(move)
             top.shapes(layout.layer(*KEEP)).insert(box.moved(move))
@@ -180,7 +186,12 @@ def main():
             top.shapes(layout.layer(*COIL_TEXT)).insert(db.DText(name, outer.center().x, outer.center().y))
             joined = (TWO_ARM_LEADS if bit in TWO_ARM else LOW_PASS_LEADS)[name]
             targets = [(target, landing[target] + move) for target in joined]
-            leads(top, layout, bit, name, box.moved(move), targets)
+            bit_leads.extend(leads(top, layout, bit, name, box.moved(move), targets))
+        reach = round(LEAD_SPACE / layout.dbu) - 1
+        for index, (name, joined, shape) in enumerate(bit_leads):
+            for other, other_joined, other_shape in bit_leads[index + 1 :]:
+                if joined != other_joined and not (shape.sized(reach) & other_shape).is_empty():
+                    raise SystemExit(f"{name} is within {LEAD_SPACE:g} um of {other}")
         highest = max(box.top for box in keep.values())
         top.shapes(layout.layer(*TEXT)).insert(db.DText(bit, core.center().x + shift, highest + 8))
         footprints.extend((f"{bit} {name}", box.moved(move)) for name, box in keep.items())
