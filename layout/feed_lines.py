@@ -78,7 +78,7 @@ def expected(pieces):
 
 
 def undrawn_ends(pieces):
-    """Zero ends of the feeds that reach their ports at the cores' edges."""
+    """Zero ends of the feeds whose ports lie at a core's edge or on the grounded line."""
     ends = {}
     for name, (length, width, middle) in pieces.items():
         feed = re.fullmatch(r"feed_(\w+?)_(\w+)", name)
