@@ -437,15 +437,15 @@ proc lowpass_core {bypass_side bypass_fingers bypass_gate shunt_side shunt_finge
 }
 
 build bit22p5 {
-    lowpass_core 6.70 15 {0.5 1.09} 4.70 21 {0.5 0.74}
+    lowpass_core 9.63 11 {0.5 1.54} 4.89 52 {1 0.6}
 }
 
 build bit45 {
-    lowpass_core 5.60 22 {0.5 0.7} 5.40 35 {1 1}
+    lowpass_core 9.40 27 {0.5 0.54} 5.35 60 {1 0.55}
 }
 
 build bit11p25 {
-    lowpass_core 11.80 20 {0.5 0.78} 2.10 41 {1 0.84}
+    lowpass_core 12.30 13 {0.5 1.28} 3.05 17 {0.5 0.94}
 }
 
 

@@ -2,23 +2,29 @@
 * switch bridge the arms in the reference state, and the shunt capacitor is switched to
 * ground in the shifted state. The coils stay outside the core (bit_wires.sp): the arms
 * from the input to mid and from mid to out, and the bypass coil from the input to bypass.
+* The step follows the switches' Ron. A higher Ron weakens the bypass, so the reference
+* state lags more, and weakens the shunt branch, so the shifted state lags less. Both move
+* the step the same way, so no balance of the two switch widths cancels them, and the
+* widths are set for match and loss against the comb's drain to source coupling. The Ron
+* bench (bench/bit_ron.sp, 3% gate steps about 1.2 V at tt) reads -0.026 deg per percent of
+* Ron on this schematic and -0.030 on the extraction, against -0.021 on the previous sizes.
 .subckt bit11p25 mid bypass out ctl ctl_n gnd
 
 * BYPASS
 * The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
 * reference state lag with it, so the step holds over the cap corners.
-Xbypass_cap bypass bypass_switch cap_cmim w=11.80u l=11.80u $ about 211 fF
-* Ron about 35 ohm at 1.2 V
-Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=20u l=0.13u ng=20
-* 2.9 kohm, gate time constant about 150 ps
-Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=0.78u b=0
+Xbypass_cap bypass bypass_switch cap_cmim w=12.30u l=12.30u $ about 231 fF
+* Ron about 54 ohm at 1.2 V
+Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=13u l=0.13u ng=13
+* 4.4 kohm, gate time constant about 150 ps
+Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=1.28u b=0
 
 * SHUNT
-Xshunt_cap mid shunt cap_cmim w=2.10u l=2.10u $ about 7 fF
-* Ron about 17 ohm at 1.2 V
-Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=41u l=0.13u ng=41
-* 1.4 kohm, gate time constant about 150 ps
-Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=0.84u b=0
+Xshunt_cap mid shunt cap_cmim w=3.05u l=3.05u $ about 14 fF
+* Ron about 41 ohm at 1.2 V
+Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=17u l=0.13u ng=17
+* 3.4 kohm, gate time constant about 150 ps
+Xshunt_rg ctl gate_shunt gnd rhigh w=0.5u l=0.94u b=0
 
 * DC RETURNS
 * about 16 kohm, far above the 50 ohm ports

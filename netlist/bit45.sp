@@ -2,23 +2,29 @@
 * switch bridge the arms in the reference state, and the shunt capacitor is switched to
 * ground in the shifted state. The coils stay outside the core (bit_wires.sp): the arms
 * from the input to mid and from mid to out, and the bypass coil from the input to bypass.
+* The step follows the switches' Ron. A higher Ron weakens the bypass, so the reference
+* state lags more, and weakens the shunt branch, so the shifted state lags less. Both move
+* the step the same way, so no balance of the two switch widths cancels them, and the
+* widths are set for match and loss against the comb's drain to source coupling. The Ron
+* bench (bench/bit_ron.sp, 3% gate steps about 1.2 V at tt) reads -0.056 deg per percent of
+* Ron on this schematic and -0.058 on the extraction, against -0.106 on the previous sizes.
 .subckt bit45 mid bypass out ctl ctl_n gnd
 
 * BYPASS
 * The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
 * reference state lag with it, so the step holds over the cap corners.
-Xbypass_cap bypass bypass_switch cap_cmim w=5.60u l=5.60u $ about 48 fF
-* Ron about 32 ohm at 1.2 V
-Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=22u l=0.13u ng=22
-* 2.6 kohm, gate time constant about 150 ps
-Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=0.7u b=0
+Xbypass_cap bypass bypass_switch cap_cmim w=9.40u l=9.40u $ about 135 fF
+* Ron about 26 ohm at 1.2 V
+Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=27u l=0.13u ng=27
+* 2.1 kohm, gate time constant about 150 ps
+Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=0.54u b=0
 
 * SHUNT
-Xshunt_cap mid shunt cap_cmim w=5.40u l=5.40u $ about 45 fF
-* Ron about 20 ohm at 1.2 V
-Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=35u l=0.13u ng=35
-* 1.6 kohm, gate time constant about 150 ps
-Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=1u b=0
+Xshunt_cap mid shunt cap_cmim w=5.35u l=5.35u $ about 44 fF
+* Ron about 12 ohm at 1.2 V
+Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=60u l=0.13u ng=60
+* 0.97 kohm, gate time constant about 150 ps
+Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=0.55u b=0
 
 * DC RETURNS
 * about 16 kohm, far above the 50 ohm ports

@@ -30,13 +30,16 @@ Xhp_coil hp_mid gnd coil l=95p q=15 cp=2f $ with the core's series capacitors, 9
 Xbit core_mid core_bypass out ctl ctl_n gnd bit22p5
 
 * COILS
-Xarm_in in mid coil l=50p q=15 cp=1f
-Xarm_out mid out coil l=50p q=15 cp=1f
-Xbypass_coil in bypass coil l=239p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+Xarm_in in mid coil l=65.5p q=15 cp=1f
+Xarm_out mid out coil l=49.6p q=15 cp=1f
+Xbypass_coil in bypass coil l=204p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
 
 * STRAPS
-Xstrap_mid mid core_mid coil l=0.8p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 11.0 um
-Xstrap_bypass bypass core_bypass coil l=2.9p q=7 cp=0 $ bypass cap through the comb, 4.5 by 8.0 um, then the out strap, 4.0 by 1.65 um
+* Strap Q from sheet resistance at 60 GHz. Metal5 at 0.088 ohm/sq over 3.75/26.8 sq is 12.3 mohm,
+* so Q = 2 pi 60 GHz 0.8 pH / 12.3 mohm = 24.5. The bypass strap adds the out strap on Metal1
+* to Metal5 in parallel (18.3 mohm/sq) over 2.95/1.65 sq: 67.0 + 32.8 = 99.8 mohm, Q = 1.093/0.0998 = 11.0.
+Xstrap_mid mid core_mid coil l=0.8p q=24.5 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 26.8 um
+Xstrap_bypass bypass core_bypass coil l=2.9p q=11.0 cp=0 $ bypass cap through the comb, 4.5 by 5.9 um, then the out strap, 2.95 by 1.65 um
 
 .ends bit22p5_wired
 
@@ -44,13 +47,16 @@ Xstrap_bypass bypass core_bypass coil l=2.9p q=7 cp=0 $ bypass cap through the c
 Xbit core_mid core_bypass out ctl ctl_n gnd bit45
 
 * COILS
-Xarm_in in mid coil l=77p q=15 cp=1f
-Xarm_out mid out coil l=77p q=15 cp=1f
-Xbypass_coil in bypass coil l=188p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+Xarm_in in mid coil l=73.5p q=15 cp=1f
+Xarm_out mid out coil l=73.4p q=15 cp=1f
+Xbypass_coil in bypass coil l=124p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
 
 * STRAPS
-Xstrap_mid mid core_mid coil l=0.9p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 18.2 um
-Xstrap_bypass bypass core_bypass coil l=3.9p q=7 cp=0 $ bypass cap through the comb, 4.5 by 11.5 um, then the out strap, 5.8 by 1.65 um
+* Strap Q from sheet resistance at 60 GHz. Metal5 over 3.75/30.9 sq is 10.7 mohm, Q = 0.339/0.0107 = 31.8.
+* Bypass strap: 4.5/14.1 sq of Metal5 and 7.0/1.65 sq of Metal1 to Metal5, 28.1 + 78.2 = 106 mohm,
+* Q = 1.470/0.106 = 13.8.
+Xstrap_mid mid core_mid coil l=0.9p q=31.8 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 30.9 um
+Xstrap_bypass bypass core_bypass coil l=3.9p q=13.8 cp=0 $ bypass cap through the comb, 4.5 by 14.1 um, then the out strap, 7.0 by 1.65 um
 
 .ends bit45_wired
 
@@ -58,13 +64,16 @@ Xstrap_bypass bypass core_bypass coil l=3.9p q=7 cp=0 $ bypass cap through the c
 Xbit core_mid core_bypass out ctl ctl_n gnd bit11p25
 
 * COILS
-Xarm_in in mid coil l=34p q=15 cp=1f
-Xarm_out mid out coil l=34p q=15 cp=1f
-Xbypass_coil in bypass coil l=119p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+Xarm_in in mid coil l=36.8p q=15 cp=1f
+Xarm_out mid out coil l=35.7p q=15 cp=1f
+Xbypass_coil in bypass coil l=178p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
 
 * STRAPS
-Xstrap_mid mid core_mid coil l=1.0p q=7 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 21.2 um
-Xstrap_bypass bypass core_bypass coil l=3.6p q=7 cp=0 $ bypass cap through the comb, 4.5 by 10.5 um, then the out strap, 5.2 by 1.65 um
+* Strap Q from sheet resistance at 60 GHz. Metal5 over 3.75/9.0 sq is 36.8 mohm, Q = 0.377/0.0368 = 10.2.
+* Bypass strap: 4.5/6.9 sq of Metal5 and 3.5/1.65 sq of Metal1 to Metal5, 57.1 + 38.5 = 95.6 mohm,
+* Q = 1.357/0.0956 = 14.2.
+Xstrap_mid mid core_mid coil l=1.0p q=10.2 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 9.0 um
+Xstrap_bypass bypass core_bypass coil l=3.6p q=14.2 cp=0 $ bypass cap through the comb, 4.5 by 6.9 um, then the out strap, 3.5 by 1.65 um
 
 .ends bit11p25_wired
 
