@@ -347,8 +347,10 @@ proc lowpass_resistor {name column y w l from} {
 # The shunt row starts 2.4 um in, so that the mid return sits under the mid pin
 # and no wire of mid runs along the core.
 proc lowpass_core {bypass_side bypass_fingers bypass_gate shunt_side shunt_fingers shunt_gate} {
-    set cb [expr {$bypass_side + 1.2}]
-    set cs [expr {$shunt_side + 1.2}]
+    # The kit's cap_cmim cell draws no side under 2 um, so the rows above a capacitor
+    # are placed from the side it draws. A smaller side would run its plate into the out strap.
+    set cb [expr {max($bypass_side, 2.0) + 1.2}]
+    set cs [expr {max($shunt_side, 2.0) + 1.2}]
     set lb [expr {0.51 * $bypass_fingers + 0.3}]
     set ls [expr {0.51 * $shunt_fingers + 0.3}]
     set xs 2.4
