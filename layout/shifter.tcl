@@ -223,7 +223,9 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
     set ph [expr {$hp_cap + 1.2}]
     set pl [expr {$lp_cap + 1.2}]
     set xm [expr {$end + 6.8}]
-    set xc [expr {$xm + $ph + 2.84}]
+    # A plate over 10 um keeps 0.6 um from the hp_mid strip (Metal5 wide-line space, M5.f).
+    set gap [expr {$ph > 10.0 ? 3.14 : 2.84}]
+    set xc [expr {$xm + $ph + $gap}]
     set hilo_span [expr {$xc + $ph + ($xm - $end) + $end}]
     set yc [expr {9.0 - $ph / 2}]
     set top [expr {max($yc + $ph + 1.5 + $pl + 3.2, 25.5)}]
@@ -275,7 +277,8 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
     # bottom plate to the rail
     rect metal5 [expr {$xm + 2.8}] $ylp $xlp [expr {$ylp + 1.4}]
     hilo_stack [expr {$xm + 2.9}] [expr {$ylp + 0.2}] [expr {$xm + 3.9}] [expr {$ylp + 1.2}] 1 5
-    rect metal1 [expr {$xm + 2.9}] 0 [expr {$xm + 3.9}] [expr {$ylp + 1.2}]
+    # The return is 3 um wide, because at 1 um its Metal1 came to a Q of 2.8 at 60 GHz.
+    rect metal1 [expr {$xm + 2.9}] 0 [expr {$xm + 5.9}] [expr {$ylp + 1.2}]
 
     # DC return of lp_mid
     set yr [expr {$ylp + 0.155}]
@@ -292,11 +295,11 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
 }
 
 build bit180 {
-    hilo_core {41 41} 0.62 8.30 6.40
+    hilo_core {23 22} 0.62 6.25 5.20
 }
 
 build bit90 {
-    hilo_core {33 32} 0.8 8.70 4.30
+    hilo_core {23 22} 0.8 10.00 4.65
 }
 
 

@@ -5,21 +5,22 @@
 .subckt bit180 in out ctl ctl_n lp_in lp_mid lp_out hp_mid gnd
 
 * LOW-PASS PATH
-* Ron about 8.5 ohm at 1.2 V
-Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=82u l=0.13u ng=82
-Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=82u l=0.13u ng=82
-* 134 pH and about 62 fF give about 90 deg of lag with the switch capacitance
-Xlp_cap lp_mid gnd cap_cmim w=6.4u l=6.4u
+* Ron about 15.5 ohm at 1.2 V. At 82 um the off path's 40 fF resonated with the
+* arm coils near the band and held the match to -13 dB.
+Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
+Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
+* about 41 fF, 90 deg of lag with the arm coils and the switch capacitance
+Xlp_cap lp_mid gnd cap_cmim w=5.2u l=5.2u
 
 * HIGH-PASS PATH
-Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=82u l=0.13u ng=82
-Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=82u l=0.13u ng=82
-* about 105 fF and 96 pH give about 90 deg of lead
-Xhp_cap_in hp_in hp_mid cap_cmim w=8.3u l=8.3u
-Xhp_cap_out hp_mid hp_out cap_cmim w=8.3u l=8.3u
+Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
+Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
+* about 60 fF each, 90 deg of lead with the shunt coil
+Xhp_cap_in hp_in hp_mid cap_cmim w=6.25u l=6.25u
+Xhp_cap_out hp_mid hp_out cap_cmim w=6.25u l=6.25u
 
 * GATE RESISTORS
-* about 0.70 kohm each, gate time constant about 150 ps
+* about 0.70 kohm each, gate time constant about 80 ps
 Xlp_in_rg ctl gate_lp_in gnd rhigh w=1.5u l=0.62u b=0
 Xlp_out_rg ctl gate_lp_out gnd rhigh w=1.5u l=0.62u b=0
 Xhp_in_rg ctl_n gate_hp_in gnd rhigh w=1.5u l=0.62u b=0

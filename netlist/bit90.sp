@@ -5,21 +5,22 @@
 .subckt bit90 in out ctl ctl_n lp_in lp_mid lp_out hp_mid gnd
 
 * LOW-PASS PATH
-* Ron about 10.8 ohm at 1.2 V
-Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=65u l=0.13u ng=65
-Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=65u l=0.13u ng=65
-* 69 pH and about 28 fF give about 45 deg of lag with the switch capacitance
-Xlp_cap lp_mid gnd cap_cmim w=4.3u l=4.3u
+* Ron about 15.5 ohm at 1.2 V. At 65 um the off path's capacitance held the match
+* to -12 dB at the corners.
+Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
+Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
+* about 33 fF, 45 deg of lag with the arm coils and the switch capacitance
+Xlp_cap lp_mid gnd cap_cmim w=4.65u l=4.65u
 
 * HIGH-PASS PATH
-Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=65u l=0.13u ng=65
-Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=65u l=0.13u ng=65
-* about 115 fF and 188 pH give about 45 deg of lead
-Xhp_cap_in hp_in hp_mid cap_cmim w=8.7u l=8.7u
-Xhp_cap_out hp_mid hp_out cap_cmim w=8.7u l=8.7u
+Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
+Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
+* about 152 fF each, 45 deg of lead with the shunt coil
+Xhp_cap_in hp_in hp_mid cap_cmim w=10u l=10u
+Xhp_cap_out hp_mid hp_out cap_cmim w=10u l=10u
 
 * GATE RESISTORS
-* about 0.88 kohm each, gate time constant about 150 ps
+* about 0.88 kohm each, gate time constant about 100 ps
 Xlp_in_rg ctl gate_lp_in gnd rhigh w=1.5u l=0.8u b=0
 Xlp_out_rg ctl gate_lp_out gnd rhigh w=1.5u l=0.8u b=0
 Xhp_in_rg ctl_n gate_hp_in gnd rhigh w=1.5u l=0.8u b=0

@@ -2,7 +2,8 @@
 * The coils are lumped models (coil.sp), because extraction gives no inductance.
 * Extraction gives the drawn straps none either, so each strap in a signal path has
 * its partial inductance as a straight bar (Grover) here, in series with the coils,
-* with its length by width. Q 7 is a pessimistic guess, as the straps are short and wide.
+* with its length by width. Its Q comes from the sheet resistance at 60 GHz (SG13G2 Process
+* Specification, Section 2.13) where a strap's comment gives it, and is 7 elsewhere.
 * The coils are centred on the extracted cores with the straps in place, as a cascade of
 * the five bits in the chain's order, at the five corners.
 
@@ -10,19 +11,20 @@
 Xbit core_in core_out ctl ctl_n core_lp_in core_lp_mid core_lp_out core_hp_mid gnd bit180
 
 * STRAPS
-Xstrap_in in core_in coil l=11.7p q=7 cp=0 $ port bands 14.6 um by 2 and 3 um, inner bus 13.2 by 3 um
-Xstrap_out core_out out coil l=11.7p q=7 cp=0 $ same at the output
-Xstrap_lp_in core_lp_in lp_in coil l=2.6p q=7 cp=0 $ riser 5.6 by 2 um
-Xstrap_lp_out lp_out core_lp_out coil l=2.6p q=7 cp=0 $ riser 5.6 by 2 um
-Xstrap_lp_return lp_mid core_lp_mid coil l=13.2p q=7 cp=0 $ capacitor's Metal1 ground return 16.4 by 1 um
-Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=7 cp=0 $ hp_mid strip 8.5 by 2.54 um
+* Each Q is 2 pi 60 GHz L over the strap's sheet resistance times its squares.
+Xstrap_in in core_in coil l=6.6p q=5.8 cp=0 $ port bands 10.0 um by 2 and 3 um on Metal3, 0.18 ohm, inner bus 8.6 by 3 um, 0.25 ohm
+Xstrap_out core_out out coil l=6.6p q=5.8 cp=0 $ same at the output
+Xstrap_lp_in core_lp_in lp_in coil l=2.2p q=11.3 cp=0 $ riser 5.0 by 2 um on Metal3 to Metal5, 0.073 ohm
+Xstrap_lp_out lp_out core_lp_out coil l=2.2p q=11.3 cp=0 $ same at the output
+Xstrap_lp_return lp_mid core_lp_mid coil l=10.0p q=6.0 cp=0 $ capacitor's Metal1 ground return 17.1 by 3 um, 0.63 ohm
+Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=5.5 cp=0 $ hp_mid strip 8.5 by 2.54 um on Metal5, 0.29 ohm
 
 * COILS
-Xport_in in gnd coil l=79p q=15 cp=2f $ resonates the off path's switch capacitance at the port and returns it to ground
-Xport_out out gnd coil l=79p q=15 cp=2f $ same at the output
-Xlp_arm_in lp_in lp_mid coil l=131p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=131p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=95p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead
+Xport_in in gnd coil l=134p q=15 cp=2f $ resonates the off path's switch capacitance and the port's 9 fF, and sets each state's image impedance
+Xport_out out gnd coil l=137p q=15 cp=2f $ same at the output, against the shorter feed
+Xlp_arm_in lp_in lp_mid coil l=146p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
+Xlp_arm_out lp_mid lp_out coil l=148p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=116p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead
 
 .ends bit180_wired
 
@@ -72,18 +74,19 @@ Xstrap_bypass bypass core_bypass coil l=3.6p q=7 cp=0 $ bypass cap through the c
 Xbit core_in core_out ctl ctl_n core_lp_in core_lp_mid core_lp_out core_hp_mid gnd bit90
 
 * STRAPS
-Xstrap_in in core_in coil l=9.4p q=7 cp=0 $ port bands 12.6 um by 2 and 3 um, inner bus 11.2 by 3 um
-Xstrap_out core_out out coil l=9.4p q=7 cp=0 $ same at the output
-Xstrap_lp_in core_lp_in lp_in coil l=2.2p q=7 cp=0 $ riser 5.0 by 2 um
-Xstrap_lp_out lp_out core_lp_out coil l=2.2p q=7 cp=0 $ riser 5.0 by 2 um
-Xstrap_lp_return lp_mid core_lp_mid coil l=14.8p q=7 cp=0 $ capacitor's Metal1 ground return 18.0 by 1 um
-Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=7 cp=0 $ hp_mid strip 8.5 by 2.54 um
+* Each Q is 2 pi 60 GHz L over the strap's sheet resistance times its squares.
+Xstrap_in in core_in coil l=6.6p q=5.8 cp=0 $ port bands 10.0 um by 2 and 3 um on Metal3, 0.18 ohm, inner bus 8.6 by 3 um, 0.25 ohm
+Xstrap_out core_out out coil l=6.6p q=5.8 cp=0 $ same at the output
+Xstrap_lp_in core_lp_in lp_in coil l=2.2p q=11.3 cp=0 $ riser 5.0 by 2 um on Metal3 to Metal5, 0.073 ohm
+Xstrap_lp_out lp_out core_lp_out coil l=2.2p q=11.3 cp=0 $ same at the output
+Xstrap_lp_return lp_mid core_lp_mid coil l=10.5p q=6.1 cp=0 $ capacitor's Metal1 ground return 17.65 by 3 um, 0.65 ohm
+Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=5.5 cp=0 $ hp_mid strip 8.5 by 2.54 um on Metal5, 0.29 ohm
 
 * COILS
-Xport_in in gnd coil l=76p q=15 cp=2f $ resonates the off path's switch capacitance at the port and returns it to ground
-Xport_out out gnd coil l=76p q=15 cp=2f $ same at the output
-Xlp_arm_in lp_in lp_mid coil l=67p q=15 cp=2f $ with the core's capacitor and switch capacitance, 45 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=67p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=179p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
+Xport_in in gnd coil l=104p q=15 cp=2f $ resonates the off path's switch capacitance and the port's 9 fF, and sets each state's image impedance
+Xport_out out gnd coil l=105p q=15 cp=2f $ same at the output, against the longer feed
+Xlp_arm_in lp_in lp_mid coil l=90p q=15 cp=2f $ with the core's capacitor and switch capacitance, 45 deg of lag
+Xlp_arm_out lp_mid lp_out coil l=93p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=299p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
 
 .ends bit90_wired
