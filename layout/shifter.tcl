@@ -295,7 +295,7 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
 }
 
 build bit180 {
-    hilo_core {23 22} 0.62 6.25 5.20
+    hilo_core {23 22} 0.62 6.20 5.05
 }
 
 build bit90 {

@@ -9,15 +9,15 @@
 * arm coils near the band and held the match to -13 dB.
 Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
 Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
-* about 41 fF, 90 deg of lag with the arm coils and the switch capacitance
-Xlp_cap lp_mid gnd cap_cmim w=5.2u l=5.2u
+* about 39 fF, 90 deg of lag with the arm coils and the switch capacitance
+Xlp_cap lp_mid gnd cap_cmim w=5.05u l=5.05u
 
 * HIGH-PASS PATH
 Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
 Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
-* about 60 fF each, 90 deg of lead with the shunt coil
-Xhp_cap_in hp_in hp_mid cap_cmim w=6.25u l=6.25u
-Xhp_cap_out hp_mid hp_out cap_cmim w=6.25u l=6.25u
+* about 59 fF each, 90 deg of lead with the shunt coil
+Xhp_cap_in hp_in hp_mid cap_cmim w=6.2u l=6.2u
+Xhp_cap_out hp_mid hp_out cap_cmim w=6.2u l=6.2u
 
 * GATE RESISTORS
 * about 0.70 kohm each, gate time constant about 80 ps

@@ -16,15 +16,15 @@ Xstrap_in in core_in coil l=6.6p q=5.8 cp=0 $ port bands 10.0 um by 2 and 3 um o
 Xstrap_out core_out out coil l=6.6p q=5.8 cp=0 $ same at the output
 Xstrap_lp_in core_lp_in lp_in coil l=2.2p q=11.3 cp=0 $ riser 5.0 by 2 um on Metal3 to Metal5, 0.073 ohm
 Xstrap_lp_out lp_out core_lp_out coil l=2.2p q=11.3 cp=0 $ same at the output
-Xstrap_lp_return lp_mid core_lp_mid coil l=10.0p q=6.0 cp=0 $ capacitor's Metal1 ground return 17.1 by 3 um, 0.63 ohm
+Xstrap_lp_return lp_mid core_lp_mid coil l=10.2p q=6.1 cp=0 $ capacitor's Metal1 ground return 17.25 by 3 um, 0.63 ohm
 Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=5.5 cp=0 $ hp_mid strip 8.5 by 2.54 um on Metal5, 0.29 ohm
 
 * COILS
-Xport_in in gnd coil l=134p q=15 cp=2f $ resonates the off path's switch capacitance and the port's 9 fF, and sets each state's image impedance
-Xport_out out gnd coil l=137p q=15 cp=2f $ same at the output, against the shorter feed
-Xlp_arm_in lp_in lp_mid coil l=146p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=148p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=116p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead
+Xport_in in gnd coil l=130p q=15 cp=2f $ resonates the off path's switch capacitance and the port's 9 fF, and sets each state's image impedance
+Xport_out out gnd coil l=131p q=15 cp=2f $ same at the output, against the shorter feed
+Xlp_arm_in lp_in lp_mid coil l=150p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
+Xlp_arm_out lp_mid lp_out coil l=152p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=116.5p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead; its step moves 0.5 deg a pH
 
 .ends bit180_wired
 
