@@ -7,41 +7,41 @@
 * interconnect. Lengths and widths are the drawn ones that make layout prints.
 
 .subckt bit180_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=56.0u width=20u $ from the input pad
+Xfeed_in in feed_in gnd feed_line length=87.8u width=20u $ from the input pad
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit180_wired
 Xend_out port_out feed_out feed_end length=1u width=20u
-Xfeed_out feed_out out gnd feed_line length=51.4u width=20u $ half the line to bit22p5
+Xfeed_out feed_out out gnd feed_line length=70.4u width=20u $ half the line to bit22p5
 .ends bit180_fed
 
 .subckt bit22p5_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=51.4u width=20u $ half the line from bit180
+Xfeed_in in feed_in gnd feed_line length=70.4u width=20u $ half the line from bit180
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit22p5_wired
-Xend_out port_out feed_out feed_end length=11.3u width=20u
-Xfeed_out feed_out out gnd feed_line length=46.9u width=20u $ half the line to bit45
+Xend_out port_out feed_out feed_end length=29.6u width=20u
+Xfeed_out feed_out out gnd feed_line length=38.1u width=20u $ half the line to bit45
 .ends bit22p5_fed
 
 .subckt bit45_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=46.9u width=20u $ half the line from bit22p5
+Xfeed_in in feed_in gnd feed_line length=38.1u width=20u $ half the line from bit22p5
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit45_wired
-Xend_out port_out feed_out feed_end length=15.3u width=20u
-Xfeed_out feed_out out gnd feed_line length=39.9u width=20u $ half the line to bit11p25
+Xend_out port_out feed_out feed_end length=25.5u width=20u
+Xfeed_out feed_out out gnd feed_line length=33.5u width=20u $ half the line to bit11p25
 .ends bit45_fed
 
 .subckt bit11p25_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=39.9u width=20u $ half the line from bit45
+Xfeed_in in feed_in gnd feed_line length=33.5u width=20u $ half the line from bit45
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit11p25_wired
-Xend_out port_out feed_out feed_end length=19.4u width=20u
-Xfeed_out feed_out out gnd feed_line length=45.7u width=20u $ half the line to bit90
+Xend_out port_out feed_out feed_end length=10.2u width=20u
+Xfeed_out feed_out out gnd feed_line length=67.7u width=20u $ half the line to bit90
 .ends bit11p25_fed
 
 .subckt bit90_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=45.7u width=20u $ half the line from bit11p25
+Xfeed_in in feed_in gnd feed_line length=67.7u width=20u $ half the line from bit11p25
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit90_wired
 Xend_out port_out feed_out feed_end length=1u width=20u
-Xfeed_out feed_out out gnd feed_line length=71.6u width=20u $ to the amplifier's input
+Xfeed_out feed_out out gnd feed_line length=102.1u width=20u $ to the amplifier's input
 .ends bit90_fed
