@@ -213,3 +213,23 @@ Cap slip that the drawn bit no longer shows
 The planted slip in the 45 deg bit's shunt capacitor, written in nm in the schematic, could not reach the extracted bit, so it was moved into the schematic and the layout script together as a 4.5 for 5.4 um side. On the drawn bit the chain's mid-gain rms phase error under it reached only 5.70 deg at ff_hot and the model's 2.89 deg at tt (clean-clone ``.ci/run`` of 3341ebf), and no row caught it: with its switch, straps and wiring extracted, the bit's step depends little on that capacitor (about 3 deg for 30% of its value). A slipped decimal point (0.54 um) broke the drawn cell's geometry instead, and its extraction failed, which ``make layout`` had let through because each loop ended on the last cell's status. ``make layout`` now stops on a failed extraction, the capacitor slip stays as a listed miss, and the bit's control lines swapped in its wrapper are the fault that the two rows catch (66.9 deg at tt).
 
 In the next clean-clone ``.ci/run`` (190dcb8), with ``make layout`` stopping on a failed extraction, the same fault's build in signoff's copy of the project failed, so the fault now ends as a build error rather than a measured miss. ``make layout`` on a clean clone with the patch applied shows why: bit45's extraction fails LVS, with out joined to bypass_switch and shunt, so ``lowpass_core`` draws a short when the shunt capacitor's side shrinks to 4.5 um beside 35 shunt fingers. The script's geometry holds near the sizes it draws today and has not been made to follow every size.
+
+Feed lines whose ground stopped at the coils
+--------------------------------------------
+
+The first floorplan stopped each feed line's Metal1 ground at the keep-out of the coils beside the signal row. That left 39 to 72 um of ungrounded line at every bit port, 13 to 34 pH each as straight bars, and the phase shifter alone read 7.59 deg rms at tt (``signoff sim signoff/shifter.toml shifter``) against 3.16 deg with 10 um ends, with its input match at -6.87 dB. The coils now sit beyond the ground strip, above and below the row, so the grounded line runs up to each core and an end is only the stretch across a core to its pin (1 to 30 um). The shifter read 3.25 deg at tt on the same bits. Each coil now reaches its pins through leads of 26 to 62 um, which count as part of the coil's value.
+
+Large bits whose off path resonated
+-----------------------------------
+
+Re-centred alone with their 82 and 65 um switches, the 180 and 90 deg bits matched no better than -9.8 and -13 dB at their worst corners, even with the coils and capacitors tuned for match alone. The off path's switch capacitance (about 40 fF at 82 um) resonated with the low-pass arm coils near 70 GHz, so the off path loaded the port with an impedance that moved fast with frequency and corner. Wider switches (110 and 140 um, and 90 um on the 90 deg bit) gave -11.4, -9.2 and -10.0 dB, unequal paths (40 and 82 um, 50 and 100 um) -10.7 and -10.0 dB, and a 35 um 90 deg bit -13.4 dB from its Ron. Both bits now use 45 um switches. The 180 deg bit matches to -18.7 dB at its worst corner and the 90 deg bit to -13.7 dB, because each 15.5 ohm switch reflects about -17.5 dB and in the 90 deg bit's 45 deg sections the two reflections of a path add on the round trip, where in the 180 deg bit's 90 deg sections they cancel. A wider 3 um Metal1 return for the low-pass capacitor took its Q from 2.8 to 6.1. Bit90's 10 um high-pass plate at 0.3 um from the hp_mid strip broke the Metal5 spacing rule over a long run, so the plate's gap grows to 3.14 um above 10 um of side.
+
+Small bits whose step follows Ron
+---------------------------------
+
+``bench/bit_ron.sp`` steps the drivers' supply to 1.164, 1.2 and 1.236 V through 2 ohm and reads a reference 10 um switch at 66.9, 69.8 and 73.2 ohm. On the schematic at tt the small bits' steps moved by -0.069 (22.5 deg), -0.106 (45 deg) and -0.021 deg (11.25 deg) per percent of Ron, against 0.015. A higher Ron makes the reference state lag more, because the bypass weakens, and the shifted state lag less, because the shunt branch weakens, so both move the step the same way for every balance of the two switches, every capacitor side and every coil swept. Wider switches reached -0.032, -0.051 and -0.013 on the schematic but failed once drawn (below). The re-centred bits read -0.055, -0.058 and -0.030 deg per percent extracted. The slope stays open in ``signoff/pending``.
+
+Schematic sizes that broke when drawn
+-------------------------------------
+
+Small-bit sizes centred on the schematic erred by +13.6 deg (45 deg bit) and +12.7 deg (11.25 deg bit) once extracted, and matched -7.4 and -5.7 dB. The comb couplings that the schematic leaves out (bypass_switch to out, about 0.24 fF a finger, and shunt to ground, about 0.34 fF a finger) scale with the wider switches. The sizes are now searched with those capacitors added and the coils re-centred on the extraction. ``lowpass_core`` also placed the rows above each capacitor from its nominal side, while the kit's cap_cmim cell never draws a side under 2 um, so a small capacitor's Metal5 plate ran into the out strap. The rows are now placed from the side that the cell draws.

@@ -15,6 +15,10 @@ HEIGHT = 9.77  # top of Metal1 to the bottom of TopMetal2
 GROUND_WIDTH = LINE_WIDTH + 4 * HEIGHT
 PAD_SIDE = 60.0
 LINE_MIN = 20.0  # between cores that the keep-outs would let abut
+
+# Line added ahead of each bit beyond what the keep-outs need, in um. These set the phase
+# between neighbouring bits' reflections and are trimmed on the whole cascade.
+TRIM = {"bit180": 0.0, "bit22p5": 0.0, "bit45": 0.0, "bit11p25": 0.0, "bit90": 0.0, "vga": 0.0}
 LEAD_WIDTH = 6.0  # as the coils' turn
 LEAD_SPACE = 2.0  # TopMetal2 spacing
 LEAD_PITCH = LEAD_WIDTH + LEAD_SPACE
@@ -175,6 +179,7 @@ def main():
             for _, other in footprints:
                 if box.bottom < other.top and other.bottom < box.top:
                     shift = max(shift, other.right - box.left)
+        shift += TRIM[bit]
         move = db.DVector(shift, 0)
 
         top.insert(db.DCellInstArray(core_cell.cell_index(), db.DTrans(db.DVector(shift, -port_y))))
@@ -213,7 +218,7 @@ def main():
     vga.read(str(Path(args.cells) / "vga_input.gds"))
     size = vga.top_cell().dbbox()
     # The amplifier's other cores sit beyond its input, so no coil reaches past it.
-    start = max([previous_edge + LINE_MIN] + [box.right for _, box in footprints])
+    start = max([previous_edge + LINE_MIN] + [box.right for _, box in footprints]) + TRIM["vga"]
     amplifier = db.DBox(start, -size.height() / 2, start + size.width(), size.height() / 2)
     top.shapes(layout.layer(*OUTLINE)).insert(amplifier)
     top.shapes(layout.layer(*TEXT)).insert(db.DText("vga", amplifier.center().x, amplifier.center().y))

@@ -446,7 +446,7 @@ build bit22p5 {
 }
 
 build bit45 {
-    lowpass_core 9.40 27 {0.5 0.54} 5.35 60 {1 0.55}
+    lowpass_core 11.42 18 {0.5 0.88} 5.51 53 {1 0.63}
 }
 
 build bit11p25 {

@@ -11,8 +11,9 @@
 .subckt bit22p5 mid bypass out ctl ctl_n gnd
 
 * BYPASS
-* The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
-* reference state lag with it, so the step holds over the cap corners.
+* The bypass capacitor and coil set the reference state's series path. Extracted, the
+* capacitor does not hold the step over the MIM corner: 10% more of it moves the 45 deg
+* bit's step by +0.28 deg, the same way as the shunt capacitor's +1.30 deg.
 Xbypass_cap bypass bypass_switch cap_cmim w=9.63u l=9.63u $ about 142 fF
 * Ron about 64 ohm at 1.2 V
 Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=11u l=0.13u ng=11

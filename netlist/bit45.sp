@@ -11,20 +11,21 @@
 .subckt bit45 mid bypass out ctl ctl_n gnd
 
 * BYPASS
-* The shifted state's lag grows with the MIM corner. The bypass capacitor makes the
-* reference state lag with it, so the step holds over the cap corners.
-Xbypass_cap bypass bypass_switch cap_cmim w=9.40u l=9.40u $ about 135 fF
-* Ron about 26 ohm at 1.2 V
-Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=27u l=0.13u ng=27
-* 2.1 kohm, gate time constant about 150 ps
-Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=0.54u b=0
+* The bypass capacitor and coil set the reference state's series path. Extracted, the
+* capacitor does not hold the step over the MIM corner: 10% more of it moves the 45 deg
+* bit's step by +0.28 deg, the same way as the shunt capacitor's +1.30 deg.
+Xbypass_cap bypass bypass_switch cap_cmim w=11.42u l=11.42u $ about 196 fF
+* Ron about 39 ohm at 1.2 V
+Xbypass bypass_switch gate_bypass out gnd sg13_lv_nmos w=18u l=0.13u ng=18
+* 3.2 kohm, gate time constant about 150 ps
+Xbypass_rg ctl_n gate_bypass gnd rhigh w=0.5u l=0.88u b=0
 
 * SHUNT
-Xshunt_cap mid shunt cap_cmim w=5.35u l=5.35u $ about 44 fF
-* Ron about 12 ohm at 1.2 V
-Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=60u l=0.13u ng=60
-* 0.97 kohm, gate time constant about 150 ps
-Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=0.55u b=0
+Xshunt_cap mid shunt cap_cmim w=5.51u l=5.51u $ about 46 fF
+* Ron about 13 ohm at 1.2 V
+Xshunt shunt gate_shunt gnd gnd sg13_lv_nmos w=53u l=0.13u ng=53
+* 1.1 kohm, gate time constant about 150 ps
+Xshunt_rg ctl gate_shunt gnd rhigh w=1u l=0.63u b=0
 
 * DC RETURNS
 * about 16 kohm, far above the 50 ohm ports

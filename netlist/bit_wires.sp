@@ -49,16 +49,16 @@ Xstrap_bypass bypass core_bypass coil l=2.9p q=11.0 cp=0 $ bypass cap through th
 Xbit core_mid core_bypass out ctl ctl_n gnd bit45
 
 * COILS
-Xarm_in in mid coil l=73.5p q=15 cp=1f
-Xarm_out mid out coil l=73.4p q=15 cp=1f
-Xbypass_coil in bypass coil l=124p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
+Xarm_in in mid coil l=93.9p q=15 cp=1f
+Xarm_out mid out coil l=74.6p q=15 cp=1f
+Xbypass_coil in bypass coil l=127.5p q=15 cp=0.5f $ with the core's bypass capacitor, the reference state's path
 
 * STRAPS
-* Strap Q from sheet resistance at 60 GHz. Metal5 over 3.75/30.9 sq is 10.7 mohm, Q = 0.339/0.0107 = 31.8.
-* Bypass strap: 4.5/14.1 sq of Metal5 and 7.0/1.65 sq of Metal1 to Metal5, 28.1 + 78.2 = 106 mohm,
-* Q = 1.470/0.106 = 13.8.
-Xstrap_mid mid core_mid coil l=0.9p q=31.8 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 30.9 um
-Xstrap_bypass bypass core_bypass coil l=3.9p q=13.8 cp=0 $ bypass cap through the comb, 4.5 by 14.1 um, then the out strap, 7.0 by 1.65 um
+* Strap Q from sheet resistance at 60 GHz. Metal5 over 3.75/27.3 sq is 12.1 mohm, Q = 0.339/0.0121 = 28.0.
+* Bypass strap: 4.5/12.6 sq of Metal5 and 4.7/1.65 sq of Metal1 to Metal5, 31.4 + 52.6 = 84 mohm,
+* Q = 0.905/0.084 = 10.8.
+Xstrap_mid mid core_mid coil l=0.9p q=28.0 cp=0 $ shunt cap to the ground rail through the comb, 3.75 by 27.3 um
+Xstrap_bypass bypass core_bypass coil l=2.4p q=10.8 cp=0 $ bypass cap through the comb, 4.5 by 12.6 um, then the out strap, 4.7 by 1.65 um
 
 .ends bit45_wired
 
