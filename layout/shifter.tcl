@@ -254,6 +254,9 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
 
     # hp_in, from its bus up to the top plate
     rect metal5 [expr {$end + 2.6}] 7.5 [expr {$xm - 0.56}] 10.5
+    # dropped to the core's lower edge for the wrapper's coils at hp_in
+    rect metal5 [expr {$end + 2.6}] 0 [expr {$end + 4.6}] 7.5
+    pin hp_in metal5 [expr {$end + 2.6}] 0 [expr {$end + 4.6}] 1.0
     rect via5 [expr {$xm - 1.88}] 8.12 [expr {$xm - 1.08}] 9.88
     rect metal6 [expr {$xm - 2.3}] 7.7 [expr {$xm + 1.8}] 10.3
 
@@ -266,6 +269,8 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
 
     # hp_out, bottom plate straight into its bus
     rect metal5 [expr {$xc + $ph - 0.5}] 7.5 [expr {$hilo_span - $end - 2.6}] 10.5
+    rect metal5 [expr {$hilo_span - $end - 4.6}] 0 [expr {$hilo_span - $end - 2.6}] 7.5
+    pin hp_out metal5 [expr {$hilo_span - $end - 4.6}] 0 [expr {$hilo_span - $end - 2.6}] 1.0
 
     # LOW-PASS CAPACITOR
     set xlp [expr {$xm + $ph + 1.42 - $pl / 2}]
@@ -295,11 +300,11 @@ proc hilo_core {fingers rg_l hp_cap lp_cap} {
 }
 
 build bit180 {
-    hilo_core {23 22} 0.62 6.20 5.05
+    hilo_core {23 22} 0.62 7.55 5.15
 }
 
 build bit90 {
-    hilo_core {23 22} 0.8 10.00 4.65
+    hilo_core {23 22} 0.8 10.70 3.40
 }
 
 

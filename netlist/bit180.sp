@@ -1,23 +1,24 @@
 * Drawn core of the 180 deg bit, a switched high-pass T / low-pass T with series
 * switches at both ends of each path, the low-pass path selected in the shifted state.
 * The coils stay outside the core (bit_wires.sp): the low-pass arms between lp_in,
-* lp_mid and lp_out, the high-pass shunt coil on hp_mid and the port coils on in and out.
-.subckt bit180 in out ctl ctl_n lp_in lp_mid lp_out hp_mid gnd
+* lp_mid and lp_out, the high-pass shunt coils on hp_mid, hp_in and hp_out and the port
+* coils on in and out.
+.subckt bit180 in out ctl ctl_n lp_in lp_mid lp_out hp_mid hp_in hp_out gnd
 
 * LOW-PASS PATH
 * Ron about 15.5 ohm at 1.2 V. At 82 um the off path's 40 fF resonated with the
 * arm coils near the band and held the match to -13 dB.
 Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
 Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
-* about 39 fF, 90 deg of lag with the arm coils and the switch capacitance
-Xlp_cap lp_mid gnd cap_cmim w=5.05u l=5.05u
+* about 41 fF, 90 deg of lag with the arm coils and the switch capacitance
+Xlp_cap lp_mid gnd cap_cmim w=5.15u l=5.15u
 
 * HIGH-PASS PATH
 Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
 Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
-* about 59 fF each, 90 deg of lead with the shunt coil
-Xhp_cap_in hp_in hp_mid cap_cmim w=6.2u l=6.2u
-Xhp_cap_out hp_mid hp_out cap_cmim w=6.2u l=6.2u
+* about 87 fF each, 90 deg of lead with the shunt coils
+Xhp_cap_in hp_in hp_mid cap_cmim w=7.55u l=7.55u
+Xhp_cap_out hp_mid hp_out cap_cmim w=7.55u l=7.55u
 
 * GATE RESISTORS
 * about 0.70 kohm each, gate time constant about 80 ps

@@ -1,23 +1,24 @@
 * Drawn core of the 90 deg bit, a switched high-pass T / low-pass T with series
 * switches at both ends of each path, the low-pass path selected in the shifted state.
 * The coils stay outside the core (bit_wires.sp): the low-pass arms between lp_in,
-* lp_mid and lp_out, the high-pass shunt coil on hp_mid and the port coils on in and out.
-.subckt bit90 in out ctl ctl_n lp_in lp_mid lp_out hp_mid gnd
+* lp_mid and lp_out, the high-pass shunt coils on hp_mid, hp_in and hp_out, the bridges
+* across the high-pass switches and the port coils on in and out.
+.subckt bit90 in out ctl ctl_n lp_in lp_mid lp_out hp_mid hp_in hp_out gnd
 
 * LOW-PASS PATH
 * Ron about 15.5 ohm at 1.2 V. At 65 um the off path's capacitance held the match
 * to -12 dB at the corners.
 Xlp_in in gate_lp_in lp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
 Xlp_out lp_out gate_lp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
-* about 33 fF, 45 deg of lag with the arm coils and the switch capacitance
-Xlp_cap lp_mid gnd cap_cmim w=4.65u l=4.65u
+* about 18 fF, 45 deg of lag with the arm coils and the switch capacitance
+Xlp_cap lp_mid gnd cap_cmim w=3.4u l=3.4u
 
 * HIGH-PASS PATH
 Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
 Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
-* about 152 fF each, 45 deg of lead with the shunt coil
-Xhp_cap_in hp_in hp_mid cap_cmim w=10u l=10u
-Xhp_cap_out hp_mid hp_out cap_cmim w=10u l=10u
+* about 174 fF each, 45 deg of lead with the shunt coils at hp_in and hp_out
+Xhp_cap_in hp_in hp_mid cap_cmim w=10.7u l=10.7u
+Xhp_cap_out hp_mid hp_out cap_cmim w=10.7u l=10.7u
 
 * GATE RESISTORS
 * about 0.88 kohm each, gate time constant about 100 ps

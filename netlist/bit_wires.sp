@@ -8,7 +8,7 @@
 * the five bits in the chain's order, at the five corners.
 
 .subckt bit180_wired in out ctl ctl_n gnd
-Xbit core_in core_out ctl ctl_n core_lp_in core_lp_mid core_lp_out core_hp_mid gnd bit180
+Xbit core_in core_out ctl ctl_n core_lp_in core_lp_mid core_lp_out core_hp_mid core_hp_in core_hp_out gnd bit180
 
 * STRAPS
 * Each Q is 2 pi 60 GHz L over the strap's sheet resistance times its squares.
@@ -18,13 +18,19 @@ Xstrap_lp_in core_lp_in lp_in coil l=2.2p q=11.3 cp=0 $ riser 5.0 by 2 um on Met
 Xstrap_lp_out lp_out core_lp_out coil l=2.2p q=11.3 cp=0 $ same at the output
 Xstrap_lp_return lp_mid core_lp_mid coil l=10.2p q=6.1 cp=0 $ capacitor's Metal1 ground return 17.25 by 3 um, 0.63 ohm
 Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=5.5 cp=0 $ hp_mid strip 8.5 by 2.54 um on Metal5, 0.29 ohm
+Xstrap_hp_in core_hp_in hp_in coil l=3.4p q=3.9 cp=0 $ hp_in drop 7.5 by 2 um on Metal5, 0.33 ohm
+Xstrap_hp_out hp_out core_hp_out coil l=3.4p q=3.9 cp=0 $ same at the output
 
 * COILS
-Xport_in in gnd coil l=130p q=15 cp=2f $ resonates the off path's switch capacitance and the port's 9 fF, and sets each state's image impedance
-Xport_out out gnd coil l=131p q=15 cp=2f $ same at the output, against the shorter feed
-Xlp_arm_in lp_in lp_mid coil l=150p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=152p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=116.5p q=15 cp=2f $ with the core's series capacitors, 90 deg of lead; its step moves 0.5 deg a pH
+Xport_in in gnd coil l=153p q=15 cp=2f $ resonates the off path's switch capacitance and the port's 9 fF, and sets each state's image impedance
+Xport_out out gnd coil l=154p q=15 cp=2f $ same at the output, against the shorter feed
+Xlp_arm_in lp_in lp_mid coil l=131.5p q=15 cp=2f $ with the core's capacitor and switch capacitance, 90 deg of lag
+Xlp_arm_out lp_mid lp_out coil l=132p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=171p q=15 cp=2f $ with the core's series capacitors and the shunt coils below, 90 deg of lead
+* A shunt coil at each high-pass switch's inner node widens the reference state's match.
+* The worst corner is -21.9 dB with them and was -18.7 dB without.
+Xhp_shunt_in hp_in gnd coil l=199p q=15 cp=2f
+Xhp_shunt_out hp_out gnd coil l=199p q=15 cp=2f
 
 .ends bit180_wired
 
@@ -80,7 +86,7 @@ Xstrap_bypass bypass core_bypass coil l=3.6p q=14.2 cp=0 $ bypass cap through th
 .ends bit11p25_wired
 
 .subckt bit90_wired in out ctl ctl_n gnd
-Xbit core_in core_out ctl ctl_n core_lp_in core_lp_mid core_lp_out core_hp_mid gnd bit90
+Xbit core_in core_out ctl ctl_n core_lp_in core_lp_mid core_lp_out core_hp_mid core_hp_in core_hp_out gnd bit90
 
 * STRAPS
 * Each Q is 2 pi 60 GHz L over the strap's sheet resistance times its squares.
@@ -90,12 +96,22 @@ Xstrap_lp_in core_lp_in lp_in coil l=2.2p q=11.3 cp=0 $ riser 5.0 by 2 um on Met
 Xstrap_lp_out lp_out core_lp_out coil l=2.2p q=11.3 cp=0 $ same at the output
 Xstrap_lp_return lp_mid core_lp_mid coil l=10.5p q=6.1 cp=0 $ capacitor's Metal1 ground return 17.65 by 3 um, 0.65 ohm
 Xstrap_hp_mid core_hp_mid hp_mid coil l=4.3p q=5.5 cp=0 $ hp_mid strip 8.5 by 2.54 um on Metal5, 0.29 ohm
+Xstrap_hp_in core_hp_in hp_in coil l=3.4p q=3.9 cp=0 $ hp_in drop 7.5 by 2 um on Metal5, 0.33 ohm
+Xstrap_hp_out hp_out core_hp_out coil l=3.4p q=3.9 cp=0 $ same at the output
 
 * COILS
-Xport_in in gnd coil l=104p q=15 cp=2f $ resonates the off path's switch capacitance and the port's 9 fF, and sets each state's image impedance
-Xport_out out gnd coil l=105p q=15 cp=2f $ same at the output, against the longer feed
-Xlp_arm_in lp_in lp_mid coil l=90p q=15 cp=2f $ with the core's capacitor and switch capacitance, 45 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=93p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=299p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
+* The 45 deg sections add the two switch reflections of a path instead of cancelling
+* them. A shunt coil at each high-pass switch's inner node turns the high-pass T into a
+* pi, and a bridge across each high-pass switch opens the off high-pass path. The worst
+* corner's match is -18.4 dB with them and was -13.8 dB without.
+Xport_in in gnd coil l=179p q=15 cp=2f $ resonates the off low-pass path's switch capacitance and the port's 9 fF
+Xport_out out gnd coil l=179p q=15 cp=2f $ same at the output
+Xlp_arm_in lp_in lp_mid coil l=69p q=15 cp=2f $ with the core's capacitor and switch capacitance, 45 deg of lag
+Xlp_arm_out lp_mid lp_out coil l=65.5p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=935p q=15 cp=2f $ nearly open, as the shunt coils at hp_in and hp_out took its part
+Xhp_bridge_in in hp_in coil l=252p q=15 cp=2f $ resonates the off switch's capacitance and its wiring near 60 GHz
+Xhp_bridge_out hp_out out coil l=252p q=15 cp=2f
+Xhp_shunt_in hp_in gnd coil l=136p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
+Xhp_shunt_out hp_out gnd coil l=136p q=15 cp=2f
 
 .ends bit90_wired
