@@ -304,7 +304,7 @@ build bit180 {
 }
 
 build bit90 {
-    hilo_core {23 22} 0.8 10.70 3.40
+    hilo_core {23 22} 0.8 10.30 3.40
 }
 
 

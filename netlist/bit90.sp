@@ -16,9 +16,9 @@ Xlp_cap lp_mid gnd cap_cmim w=3.4u l=3.4u
 * HIGH-PASS PATH
 Xhp_in in gate_hp_in hp_in gnd sg13_lv_nmos w=45u l=0.13u ng=45
 Xhp_out hp_out gate_hp_out out gnd sg13_lv_nmos w=45u l=0.13u ng=45
-* about 174 fF each, 45 deg of lead with the shunt coils at hp_in and hp_out
-Xhp_cap_in hp_in hp_mid cap_cmim w=10.7u l=10.7u
-Xhp_cap_out hp_mid hp_out cap_cmim w=10.7u l=10.7u
+* about 161 fF each, 45 deg of lead with the shunt coils at hp_in and hp_out
+Xhp_cap_in hp_in hp_mid cap_cmim w=10.3u l=10.3u
+Xhp_cap_out hp_mid hp_out cap_cmim w=10.3u l=10.3u
 
 * GATE RESISTORS
 * about 0.88 kohm each, gate time constant about 100 ps

@@ -101,17 +101,17 @@ Xstrap_hp_out hp_out core_hp_out coil l=3.4p q=3.9 cp=0 $ same at the output
 
 * COILS
 * The 45 deg sections add the two switch reflections of a path instead of cancelling
-* them. A shunt coil at each high-pass switch's inner node turns the high-pass T into a
-* pi, and a bridge across each high-pass switch opens the off high-pass path. The worst
-* corner's match is -18.4 dB with them and was -13.8 dB without.
+* them. A shunt coil at each high-pass switch's inner node widens the high-pass state's
+* match, and a bridge across each high-pass switch opens the off high-pass path. The
+* worst corner's match is -18.5 dB with them and was -13.8 dB without.
 Xport_in in gnd coil l=179p q=15 cp=2f $ resonates the off low-pass path's switch capacitance and the port's 9 fF
-Xport_out out gnd coil l=179p q=15 cp=2f $ same at the output
+Xport_out out gnd coil l=178.5p q=15 cp=2f $ same at the output
 Xlp_arm_in lp_in lp_mid coil l=69p q=15 cp=2f $ with the core's capacitor and switch capacitance, 45 deg of lag
-Xlp_arm_out lp_mid lp_out coil l=65.5p q=15 cp=2f
-Xhp_coil hp_mid gnd coil l=935p q=15 cp=2f $ nearly open, as the shunt coils at hp_in and hp_out took its part
-Xhp_bridge_in in hp_in coil l=252p q=15 cp=2f $ resonates the off switch's capacitance and its wiring near 60 GHz
-Xhp_bridge_out hp_out out coil l=252p q=15 cp=2f
-Xhp_shunt_in hp_in gnd coil l=136p q=15 cp=2f $ with the core's series capacitors, 45 deg of lead
-Xhp_shunt_out hp_out gnd coil l=136p q=15 cp=2f
+Xlp_arm_out lp_mid lp_out coil l=65p q=15 cp=2f
+Xhp_coil hp_mid gnd coil l=280p q=15 cp=2f $ with the shunt coils below and the core's series capacitors, 45 deg of lead
+Xhp_bridge_in in hp_in coil l=247p q=15 cp=2f $ resonates the off switch's capacitance and its wiring near 60 GHz
+Xhp_bridge_out hp_out out coil l=247p q=15 cp=2f
+Xhp_shunt_in hp_in gnd coil l=166p q=15 cp=2f
+Xhp_shunt_out hp_out gnd coil l=166p q=15 cp=2f
 
 .ends bit90_wired
