@@ -30,6 +30,10 @@ TWO_ARM_LEADS = {
     "lp_arm_in": ["lp_in", "lp_mid"],
     "lp_arm_out": ["lp_mid", "lp_out"],
     "hp_coil": ["hp_mid"],
+    "hp_shunt_in": ["hp_in"],
+    "hp_shunt_out": ["hp_out"],
+    "hp_bridge_in": ["in", "hp_in"],
+    "hp_bridge_out": ["hp_out", "out"],
 }
 LOW_PASS_LEADS = {
     "arm_in": ["in", "mid"],
@@ -68,13 +72,22 @@ def two_arm_coils(values, core, pin):
     bottom = min(core.bottom, -GROUND_WIDTH / 2)
     mid = pin["lp_mid"].x
     hp = pin["hp_mid"].x - side["hp_coil"] / 2
-    return {
+    placed = {
         "lp_arm_in": box_at(mid - side["lp_arm_in"], top, side["lp_arm_in"]),
         "lp_arm_out": box_at(mid, top, side["lp_arm_out"]),
         "hp_coil": box_at(hp, bottom - side["hp_coil"], side["hp_coil"]),
-        "port_in": box_at(hp - side["port_in"], bottom - side["port_in"], side["port_in"]),
-        "port_out": box_at(hp + side["hp_coil"], bottom - side["port_out"], side["port_out"]),
     }
+
+    # below the row, outward from the high-pass coil, whichever of these the bit has
+    left, right = hp, hp + side["hp_coil"]
+    for inner, outer in (("hp_shunt_in", "hp_shunt_out"), ("hp_bridge_in", "hp_bridge_out"), ("port_in", "port_out")):
+        if inner in side:
+            left -= side[inner]
+            placed[inner] = box_at(left, bottom - side[inner], side[inner])
+        if outer in side:
+            placed[outer] = box_at(right, bottom - side[outer], side[outer])
+            right += side[outer]
+    return placed
 
 
 def low_pass_coils(values, core, pin):
@@ -90,12 +103,18 @@ def low_pass_coils(values, core, pin):
     }
 
 
+# Coils further out along the tier below a two-arm bit turn their leads nearer the row, so
+# that their runs pass over the inner coils' leads instead of crossing them.
+RING = {"hp_bridge_in": 1, "hp_bridge_out": 1, "port_in": 4, "port_out": 4}
+
+
 def leads(cell, layout, bit, coil, keep, targets):
     """TopMetal2 leads from a coil's outline across the ground strip to its pins, labelled, by pin."""
     outline = keep.enlarged(-KEEP_OUT * 1e6, -KEEP_OUT * 1e6)
     above = outline.bottom > 0
     edge = outline.bottom if above else outline.top
-    turn = edge - KEEP_OUT * 1e6 / 2 if above else edge + KEEP_OUT * 1e6 / 2
+    ring = RING.get(coil, 0) * LEAD_PITCH if bit in TWO_ARM else 0
+    turn = edge - KEEP_OUT * 1e6 / 2 - ring if above else edge + KEEP_OUT * 1e6 / 2 + ring
     low, high = outline.left + LEAD_WIDTH / 2, outline.right - LEAD_WIDTH / 2
     # along the keep-out's margin, two of one coil leaving it a pitch apart
     targets = sorted(targets, key=lambda item: item[1].x)

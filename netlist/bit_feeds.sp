@@ -7,15 +7,15 @@
 * interconnect. Lengths and widths are the drawn ones that make layout prints.
 
 .subckt bit180_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=102.2u width=20u $ from the input pad
+Xfeed_in in feed_in gnd feed_line length=204.1u width=20u $ from the input pad
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit180_wired
 Xend_out port_out feed_out feed_end length=1u width=20u
-Xfeed_out feed_out out gnd feed_line length=77.6u width=20u $ half the line to bit22p5
+Xfeed_out feed_out out gnd feed_line length=128.6u width=20u $ half the line to bit22p5
 .ends bit180_fed
 
 .subckt bit22p5_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=77.6u width=20u $ half the line from bit180
+Xfeed_in in feed_in gnd feed_line length=128.6u width=20u $ half the line from bit180
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit22p5_wired
 Xend_out port_out feed_out feed_end length=29.6u width=20u
@@ -35,13 +35,13 @@ Xfeed_in in feed_in gnd feed_line length=35.5u width=20u $ half the line from bi
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit11p25_wired
 Xend_out port_out feed_out feed_end length=10.2u width=20u
-Xfeed_out feed_out out gnd feed_line length=78u width=20u $ half the line to bit90
+Xfeed_out feed_out out gnd feed_line length=182.0u width=20u $ half the line to bit90
 .ends bit11p25_fed
 
 .subckt bit90_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=78u width=20u $ half the line from bit11p25
+Xfeed_in in feed_in gnd feed_line length=182.0u width=20u $ half the line from bit11p25
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit90_wired
 Xend_out port_out feed_out feed_end length=1u width=20u
-Xfeed_out feed_out out gnd feed_line length=122.4u width=20u $ to the amplifier's input
+Xfeed_out feed_out out gnd feed_line length=330.2u width=20u $ to the amplifier's input
 .ends bit90_fed
