@@ -118,8 +118,11 @@ def main():
     print(f"{'piece':<24} {'length (um)':>11} {'width (um)':>10}")
     for name, (length, width, _) in sorted(pieces.items(), key=lambda item: item[1][2]):
         print(f"{name:<24} {length:>11.2f} {width:>10.2f}")
-        if name.startswith("feed_") and length > LONGEST:
-            faults.append(f"{name}: {length:.2f} um is over the lumped line's {LONGEST:.0f} um")
+        # a line between two bits is two instances, half in each bit's share
+        whole = name.startswith("feed_pad_") or name.endswith("_vga")
+        longest = LONGEST if whole else 2 * LONGEST
+        if name.startswith("feed_") and length > longest:
+            faults.append(f"{name}: {length:.2f} um is over {longest:.0f} um, the lumped lines' {LONGEST:.0f} um an instance")
 
     # LEADS, INSIDE THE COILS' VALUES
     print()

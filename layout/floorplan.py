@@ -18,7 +18,7 @@ LINE_MIN = 20.0  # between cores that the keep-outs would let abut
 
 # Line added ahead of each bit beyond what the keep-outs need, in um. These set the phase
 # between neighbouring bits' reflections and are trimmed on the whole cascade.
-TRIM = {"bit180": 0.0, "bit22p5": 0.0, "bit45": 0.0, "bit11p25": 0.0, "bit90": 0.0, "vga": 0.0}
+TRIM = {"bit180": 0.0, "bit22p5": 0.0, "bit45": 0.0, "bit11p25": 360.0, "bit90": 0.0, "vga": 0.0}
 LEAD_WIDTH = 6.0  # as the coils' turn
 LEAD_SPACE = 2.0  # TopMetal2 spacing
 LEAD_PITCH = LEAD_WIDTH + LEAD_SPACE

@@ -27,11 +27,11 @@ Xfeed_in in feed_in gnd feed_line length=41.6u width=20u $ half the line from bi
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit45_wired
 Xend_out port_out feed_out feed_end length=26.6u width=20u
-Xfeed_out feed_out out gnd feed_line length=35.5u width=20u $ half the line to bit11p25
+Xfeed_out feed_out out gnd feed_line length=215.4u width=20u $ half the line to bit11p25
 .ends bit45_fed
 
 .subckt bit11p25_fed in out ctl ctl_n gnd
-Xfeed_in in feed_in gnd feed_line length=35.5u width=20u $ half the line from bit45
+Xfeed_in in feed_in gnd feed_line length=215.4u width=20u $ half the line from bit45
 Xend_in feed_in port_in feed_end length=1u width=20u
 Xbit port_in port_out ctl ctl_n gnd bit11p25_wired
 Xend_out port_out feed_out feed_end length=10.2u width=20u
