@@ -118,7 +118,7 @@ def test_report_prints_every_figure(capsys):
     assert all(numpy.isfinite(float(value)) for value in printed.values())
 
 
-# WIRE LOADS
+# FEED LINES
 
 
 def centre_rms(bits):
@@ -126,12 +126,9 @@ def centre_rms(bits):
     return errors.rms_phase_error(s21[:, CENTRE_INDEX])
 
 
-# A listed miss in signoff/pending (r7_wire_loads): without their loads the bits still land within
-# 1 deg of the chain at tt, because the loads shift every code's phase nearly alike.
-@pytest.mark.xfail(strict=True, reason="the bare bits also reach the chain's rms figure within 1 deg")
-def test_model_reaches_chain_only_with_wire_loads():
+def test_model_reaches_chain_only_with_feed_lines():
     chain = errors.rms_phase_error(model.read_chain(CASES / "chain")[:, CENTRE_INDEX])
     wired = centre_rms(model.read_bits(CASES / "bits"))
     bare = centre_rms(model.read_bits(CASES / "bare"))
-    assert abs(wired - chain) <= 1, f"wired bits {wired:.3f} deg against the chain's {chain:.3f} deg"
-    assert abs(bare - chain) > 1, f"bare bits {bare:.3f} deg against the chain's {chain:.3f} deg"
+    assert abs(wired - chain) <= 1, f"bits with their feeds {wired:.3f} deg against the chain's {chain:.3f} deg"
+    assert abs(bare - chain) > 1, f"bits without their feeds {bare:.3f} deg against the chain's {chain:.3f} deg"
