@@ -152,3 +152,68 @@ The built first release was read as a designer would read it, and the plan's sec
      - serious
      - Fixed. Each drawn strap in a bit's signal path is a series coil in the bit's wrapper (``netlist/bit_wires.sp``), with its partial inductance as a straight bar and its length by width beside it: 11.7 pH at each port of the 180 deg bit (port bands and inner bus), 13.2 pH in series with its low-pass capacitor, 2.6 and 4.3 pH at its inner pins, 9.4, 14.8, 2.2 and 4.3 pH on the 90 deg bit, and 0.8 to 3.9 pH on the small bits. Every bit's coils are centred with them in place.
      - ``signoff sim signoff/shifter.toml shifter`` at the five corners, every leaf extracted: 1.38 to 3.53 deg rms (ff_hot) against 8, and 1.89 to 3.74 deg with every estimate doubled in a copy of the wrappers. The chain at tt with every estimate doubled (a copy of ``bit_wires.sp``, ``signoff sim signoff/rx_chain.toml chain --corner tt --samples 0``) reads 1.89 deg rms phase error against 1.60 deg, and its input return loss falls from -10.24 to -7.46 dB against -7 dB, so the 180 deg bit's port straps are the estimate that the chain's input match depends on.
+
+Drawn phase shifter and the third release
+-----------------------------------------
+
+The drawn phase shifter and the gate rail were read as a designer would read them, with the ``shifter`` bench run on a perturbed copy of the wrappers, and the plan's section on the third release was reviewed by a reviewer who had no part in it. The results below come from ``signoff sim signoff/rx_chain.toml BENCH`` and ``signoff sim signoff/shifter.toml shifter`` at the five corners, with every drawn leaf extracted and the floorplan's feed lines in place, unless a row names another run. R28, R29, R33, R34 and R35 come with the gate rail's start-up, ratings and CI work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - R26
+     - The feed lines were 5 fF loads with no inductance, and 25 pH at each port took the shifter to 8.82 deg at ff_hot.
+     - serious
+     - The floorplan (``layout/floorplan.py``, a top cell that signoff does not list) places the bit cores, every coil's footprint with its keep-out beyond a Metal1 ground strip, and 20 um TopMetal2 lines over that ground, so the ground runs up to each core. ``make layout`` prints each line, end and coil lead and fails when ``netlist/bit_feeds.sp`` differs from the drawing. ``netlist/feed_line.sp`` models each line in 20 lumped sections from the microstrip expressions (49.5 ohm, 0.128 deg per um at 60 GHz) and each ungrounded end as a straight bar.
+     - The shifter alone reads 1.30 deg rms at tt and 3.52 deg at ss_cold, its worst corner, against 8, with its input match at -17.5 dB or better. The interconnect row follows in R31.
+   * - R27
+     - The coils were centred on the cascade, and alone the bits erred by up to 3.8 deg and matched -9.5 to -14.3 dB.
+     - serious
+     - Each bit is centred alone, extracted, with its straps and its share of the feed lines, and judged by rows of its own on the ``bits`` bench at every corner (step, match in both states, loss difference). The large bits moved to 45 um switches, with high-pass shunt coils and, on the 90 deg bit, bridges across the high-pass switches. bit180's port capacitance fell from 11.7 to 9.0 fF with the smaller comb, and its port coils resonate the rest. Strap Q now follows each strap's sheet resistance.
+     - The 180 deg bit meets every row at every corner (match -21.7 dB at worst). The 90 deg bit meets its step and loss rows, and matches to -18.2 dB at ss_hot against -20. The small bits are centred at tt (0.03 to 0.25 deg) and meet their loss rows but the 45 deg bit (0.34 dB), miss the step at ss_cold and ff_hot (+1.71 and -2.32 deg on the 45 deg bit) and match -12.2 to -17.3 dB. Every miss is in ``signoff/pending`` with its figure. The sum of the five errors is 0.22 deg at tt, +3.85 deg at ss_cold and -4.23 deg at ff_hot.
+   * - R28
+     - The thin-oxide rating skips the gate rail and the logic supply.
+     - moderate
+     - Open.
+     - Comes with the ratings over every domain.
+   * - R29
+     - The start-up bench runs only the fastest ramp and does not judge the peak.
+     - moderate
+     - Open.
+     - Comes with the start-up rows over three ramps.
+   * - R30
+     - A -20 dB match does not make the lines phase-neutral, and a cascade of bits at -20 dB gives 1.52 deg rms median.
+     - serious
+     - The bits' -20 dB stays their row and -26 dB their goal. The cascade is trimmed last with the lines drawn: 360 um more line ahead of the 11.25 deg bit, chosen in a Python cascade of the bits' Touchstone files that reproduces the model bench.
+     - The chain reads 0.96 to 3.65 deg rms at 60 GHz (ss_cold) against the 2 deg target and the specification's 8 deg, at both logic supplies alike. Input return loss is 17.5 dB or more at every corner (8.4 dB before). The band figure of the model is 6.81 deg at tt and 9.64 deg at ss_cold in the trim cascade, against the stretch row's 10 deg. The 2 deg target is missed because of the small bits' spread (R32).
+   * - R31
+     - Scaling a 50 ohm line's length cannot fail the interconnect row.
+     - serious
+     - The project's row ``interconnect`` on the ``chain_feed`` bench takes every line's L' 1.25 and C' 0.8 times, and the reverse, with 10 pH more at every bit port, and is judged at tt against 3 deg. ``make crossings`` runs the same cases at the other four corners.
+     - 1.39 and 1.71 deg at tt, input return loss -14.6 and -14.7 dB. The crossings record is in ``doc/crossings.rst``.
+   * - R32
+     - The small bits' step follows Ron by about 3 deg over the corners.
+     - serious
+     - ``bench/bit_ron.sp`` measures each small bit's slope against the Ron of a reference 10 um switch with the gate supply stepped 3%. With a switched low-pass T both states move the step the same way as Ron rises, so no switch balance cancels it (``doc/failures.rst``). A bridged-T is not built.
+     - -0.055, -0.080 and -0.030 deg per percent (22.5, 45 and 11.25 deg bits, extracted, tt) against 0.015. Extracted, the MIM corner moves the 45 deg bit's step by 1.6 deg either way, more than Ron and temperature together. Open in ``signoff/pending``.
+   * - R33
+     - The thin-oxide maximum is stated two ways.
+     - moderate
+     - Open.
+     - Comes with the ratings over every domain.
+   * - R34
+     - A flat CPU budget for CI cannot hold with the steering ramp at every corner.
+     - serious
+     - Open.
+     - Comes with CI sized for two cores. This release adds the ``bits`` bench at five corners and ``chain_feed`` at tt.
+   * - R35
+     - One mismatch sample's operating point fails at ss_hot with another seed.
+     - serious
+     - Open.
+     - Comes with the 50-sample operating-point record.

@@ -233,3 +233,23 @@ Schematic sizes that broke when drawn
 -------------------------------------
 
 Small-bit sizes centred on the schematic erred by +13.6 deg (45 deg bit) and +12.7 deg (11.25 deg bit) once extracted, and matched -7.4 and -5.7 dB. The comb couplings that the schematic leaves out (bypass_switch to out, about 0.24 fF a finger, and shunt to ground, about 0.34 fF a finger) scale with the wider switches. The sizes are now searched with those capacitors added and the coils re-centred on the extraction. ``lowpass_core`` also placed the rows above each capacitor from its nominal side, while the kit's cap_cmim cell never draws a side under 2 um, so a small capacitor's Metal5 plate ran into the out strap. The rows are now placed from the side that the cell draws.
+
+Large bits' match after the switches were narrowed
+--------------------------------------------------
+
+With 45 um switches the 90 deg bit still matched only -13.7 dB at its worst corner. A fit of the extracted core's 8-port admittance showed a bandwidth limit rather than Ron: in the reference state the high-pass path has a deep notch at the band centre that rises to about -20 dB at the band edges and moves with the corner. Bridges across all four switches gave -15.6 dB (the low-pass bridge ran to its 1 nH limit), bridges with 90 um switches -10.3 dB, a shunt stub at lp_in and lp_out -13.4 and -15.6 dB, and high-pass shunt coils without bridges -15.3 dB, because the off high-pass path then loads the port in the shifted state. High-pass switches of 33, 70 and 90 um gave -17.0, -15.3 and -14.2 dB. The core now brings out hp_in and hp_out, the 90 deg bit has 166 pH shunt coils there and 247 pH bridges across its high-pass switches, and the 180 deg bit 199 pH shunt coils. The 180 deg bit matches to -21.7 dB at its worst corner, and the 90 deg bit to -18.2 dB, which stays a listed miss. A fit weighted on the worst corner reached -19.4 dB but put the ff_cold step at +1.46 deg against 1.5, and was not taken.
+
+Small bits' spread over the corners
+-----------------------------------
+
+Moving one corner setting at a time from tt on the extracted 45 deg bit, the MIM corner moves its step by +1.59 and -1.64 deg, the MOS corner by -0.31 and +0.14 deg and temperature by +0.47 and -0.65 deg (22.5 deg bit +1.03/-1.07, -0.36/+0.18 and +0.51/-0.71 deg). The bypass capacitor was meant to make the reference state track the MIM corner, but extracted it moves the step the same way as the shunt capacitor: 10% more of it moves the 45 deg bit's step by +0.28 deg against the shunt capacitor's +1.30 deg. Bypass capacitor sides from 0.7 to 1.6 times, with the bypass coil re-centred each time, left 1.41 to 1.93 deg a corner, and shunt switches 1.5 and 2.2 times wider 1.64 and 1.62 deg. Coil re-centring alone held the 45 deg bit's match near -10.7 dB, and every gain in match came from weakening the bypass (27 down to 18 fingers), which raises Ron, its slope and the loss difference. That trade was taken (-12.2 dB at the worst corner), and the step and match rows of the small bits stay listed misses. A coil across the 45 deg bit's shunt switch cut its Ron slope from -0.059 to -0.045 deg per percent on the schematic without changing its sign, and was not drawn.
+
+Cascade of bits centred alone
+-----------------------------
+
+With every bit centred alone and the feed lines drawn at the lengths the keep-outs allow, the chain read 2.85 deg rms at tt and 5.32 deg at ss_cold in the model cascade, because the 45 deg bit's -12 dB match sits between bits matched to -16 and -17 dB and its step in the cascade moved by up to 7 deg. The cascade was then trimmed by the line ahead of each bit, the only interconnect that the floorplan leaves free, in a Python cascade of the bits' and the VGA's Touchstone files that reproduces the model bench to 1e-6 deg. Lines of 330 to 360 um ahead of four bits gave 2.75 deg at the worst corner, but 1.4 mm of line costs about 0.9 dB of gain at ss_hot, where the gain row has the least margin. 360 um more line ahead of the 11.25 deg bit alone gives 3.65 deg at ss_cold, 1.38 deg at tt and 9.64 deg for the band figure, for about 0.3 dB.
+
+Cap slip that cannot be drawn
+-----------------------------
+
+The kit's cap_cmim cell draws sides from 2 to 30 um. A decimal-point slip of the 45 deg bit's 5.51 um shunt capacitor gives 0.551 um, which the cell draws at 2 um, so bit45's extraction fails LVS (area 0.30 against 4 um2) and the fault's ``make layout`` stops, and 55.1 um is beyond the cell's largest side. A side written as the capacitance in fF (46 um) was drawn at 30 um and failed LVS the same way. The slip stays a listed miss, with its 14.4 deg move of the step on the schematic at tt.
