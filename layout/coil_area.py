@@ -30,20 +30,6 @@ def footprint(inductance):
     return outer, (outer + 2 * KEEP_OUT) ** 2
 
 
-def coils(wrappers):
-    """Coil values of each bit's wrapper, by bit."""
-    found = {}
-    bit = None
-    for line in pathlib.Path(wrappers).read_text().splitlines():
-        start = re.match(r"\.subckt (\w+)_wired", line)
-        if start:
-            bit = start.group(1)
-        value = re.search(r" coil l=([\d.]+)p q=15", line)
-        if bit and value:
-            found.setdefault(bit, []).append(float(value.group(1)) * 1e-12)
-    return found
-
-
 def named_coils(wrappers):
     """Coil values of each bit's wrapper, by bit and by instance name without its X."""
     found = {}
@@ -61,7 +47,8 @@ def named_coils(wrappers):
 def main():
     total = 0.0
     print("bit        coils (pH)                 footprint (um2)")
-    for bit, values in coils(sys.argv[1]).items():
+    for bit, named in named_coils(sys.argv[1]).items():
+        values = list(named.values())
         area = sum(footprint(value)[1] for value in values) * 1e12
         total += area
         listed = ", ".join(f"{value * 1e12:.0f}" for value in values)

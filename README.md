@@ -115,11 +115,11 @@ ngspice 45 with the kit's OSDI models, Magic 8.3 with the kit's tech files, Icar
 
 ```
 python3 -m pip install numpy scipy scikit-rf pytest klayout   # set up
-make test       # pytest, the layout, the latch netlist, then signoff run on signoff/vga.toml and signoff/rx_chain.toml
+make test       # pytest, the layout, the latch netlist, then signoff run on signoff/vga.toml, signoff/shifter.toml and signoff/rx_chain.toml
 make latch      # synthesises the state latch into build/logic/state_latch.sp with Yosys
 make steer      # the 32-code steering transient at tt through the latch, printing each code's lag, gain and gates against the rail
-make layout     # draws the cores into build/layout with Magic
-make picture    # doc/layout.png from the drawn cores
+make layout     # draws the cores and the phase shifter's leaves into build/layout with Magic, extracts the leaves, draws the shifter's floorplan and prints and checks its feed lines against netlist/bit_feeds.sp
+make picture    # doc/layout.png: the shifter's floorplan above the drawn cells
 bash .ci/run    # what CI runs, installing the Python packages first
 make datasheet  # the results table and curves of doc/datasheet.rst from the last signoff runs and make crossings (needs matplotlib)
 make model-cases  # the Touchstone cases of tests/test_model.py, from the model bench at tt
@@ -136,9 +136,9 @@ make crossings  # each block's shortest bench at the crossings, the logic supply
 |---|---|
 | `netlist/` | one block a file, hand-written SPICE, and the top level `dahlia_steer.sp` |
 | `rtl/`, `tb/`, `synth/`, `flow/` | the state latch, its Icarus testbenches, its synthesis to a SPICE netlist, and its OpenROAD flow script |
-| `layout/` | the Magic script that draws the amplifier cores, and the scripts that finish their GDS and picture |
+| `layout/` | the Magic scripts that draw the amplifier cores (`vga_cores.tcl`) and the phase shifter's leaves (`shifter.tcl`), the phase shifter's floorplan (`floorplan.py`, a top cell that signoff does not list) and its feed-line table and check (`feed_lines.py`), and the scripts that finish the GDS and the picture |
 | `bench/` | ngspice decks, one a bench |
 | `dahlia/` | measurement code that turns the benches' Touchstone and waveform files into figures, the behavioural model and the datasheet's generator |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (`rx_chain.toml` for the chain, `vga.toml` for the drawn amplifier cores, `shifter.toml` for the drawn phase shifter), the locked limits and the pending list |
 | `doc/` | design notes |
