@@ -46,17 +46,17 @@ Xtop rf_in rf_out code4 code3 code2 code1 code0 load rst_n vctrl iref vdd vdd_lo
 
 .control
 save v(rf_out) v(xtop.xchain.xshifter.rail)
-+ v(xtop.xchain.xshifter.xb180.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_lp_out) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_out)
-+ v(xtop.xchain.xshifter.xb22p5.xbit.gate_bypass) v(xtop.xchain.xshifter.xb22p5.xbit.gate_shunt) v(xtop.xchain.xshifter.xb45.xbit.gate_bypass) v(xtop.xchain.xshifter.xb45.xbit.gate_shunt)
-+ v(xtop.xchain.xshifter.xb11p25.xbit.gate_bypass) v(xtop.xchain.xshifter.xb11p25.xbit.gate_shunt) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_out)
-+ v(xtop.xchain.xshifter.xb90.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_hp_out)
++ v(xtop.xchain.xshifter.xb180.xbit.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb180.xbit.xbit.gate_lp_out) v(xtop.xchain.xshifter.xb180.xbit.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb180.xbit.xbit.gate_hp_out)
++ v(xtop.xchain.xshifter.xb22p5.xbit.xbit.gate_bypass) v(xtop.xchain.xshifter.xb22p5.xbit.xbit.gate_shunt) v(xtop.xchain.xshifter.xb45.xbit.xbit.gate_bypass) v(xtop.xchain.xshifter.xb45.xbit.xbit.gate_shunt)
++ v(xtop.xchain.xshifter.xb11p25.xbit.xbit.gate_bypass) v(xtop.xchain.xshifter.xb11p25.xbit.xbit.gate_shunt) v(xtop.xchain.xshifter.xb90.xbit.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb90.xbit.xbit.gate_lp_out)
++ v(xtop.xchain.xshifter.xb90.xbit.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb90.xbit.xbit.gate_hp_out)
 tran 0.5p 12n 0 0.5p
 set wr_singlescale
 set wr_vecnames
 wrdata steer_short.txt v(rf_out) v(xtop.xchain.xshifter.rail)
-+ v(xtop.xchain.xshifter.xb180.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_lp_out) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb180.xbit.gate_hp_out)
-+ v(xtop.xchain.xshifter.xb22p5.xbit.gate_bypass) v(xtop.xchain.xshifter.xb22p5.xbit.gate_shunt) v(xtop.xchain.xshifter.xb45.xbit.gate_bypass) v(xtop.xchain.xshifter.xb45.xbit.gate_shunt)
-+ v(xtop.xchain.xshifter.xb11p25.xbit.gate_bypass) v(xtop.xchain.xshifter.xb11p25.xbit.gate_shunt) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_lp_out)
-+ v(xtop.xchain.xshifter.xb90.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb90.xbit.gate_hp_out)
++ v(xtop.xchain.xshifter.xb180.xbit.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb180.xbit.xbit.gate_lp_out) v(xtop.xchain.xshifter.xb180.xbit.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb180.xbit.xbit.gate_hp_out)
++ v(xtop.xchain.xshifter.xb22p5.xbit.xbit.gate_bypass) v(xtop.xchain.xshifter.xb22p5.xbit.xbit.gate_shunt) v(xtop.xchain.xshifter.xb45.xbit.xbit.gate_bypass) v(xtop.xchain.xshifter.xb45.xbit.xbit.gate_shunt)
++ v(xtop.xchain.xshifter.xb11p25.xbit.xbit.gate_bypass) v(xtop.xchain.xshifter.xb11p25.xbit.xbit.gate_shunt) v(xtop.xchain.xshifter.xb90.xbit.xbit.gate_lp_in) v(xtop.xchain.xshifter.xb90.xbit.xbit.gate_lp_out)
++ v(xtop.xchain.xshifter.xb90.xbit.xbit.gate_hp_in) v(xtop.xchain.xshifter.xb90.xbit.xbit.gate_hp_out)
 .endc
 .end
