@@ -45,7 +45,7 @@ A row with settings (vdd 1.75 V for the ratings, vdd_logic at both ends, vdd at 
 Results
 -------
 
-The table holds every row of ``signoff/rx_chain.toml`` and of ``signoff/vga.toml`` at each corner where the row is judged, from the run named in its first line. The samples column is the worst of ten fixed-seed mismatch samples at tt, and the crossings column the worst case of ``make crossings`` (``doc/crossings.rst``) for the rows whose figure it prints. Every locked row is met at every corner, and so is every row of the project's own.
+The table holds every row of ``signoff/rx_chain.toml`` and of ``signoff/vga.toml`` at each corner where the row is judged, from the run named in its first line. The samples column is the worst of ten fixed-seed mismatch samples at tt. The crossings column holds only the interconnect row's cases at the four other corners, because ``make crossings`` was not rerun in full on the floorplan (``doc/crossings.rst`` records the release before). Every locked row is met at every corner. Of the project's own rows, the bits' rows on match, on the small bits' steps away from tt and on two small bits' loss difference are missed, and ``signoff/pending`` lists each with its figure.
 
 This release places the phase shifter on a floorplan: its bits, centred and matched alone, sit on 20 um TopMetal2 feed lines over a Metal1 ground, modelled as lines of their drawn length, and the cascade is trimmed with 360 um more line ahead of the 11.25 deg bit.
 

@@ -196,7 +196,7 @@ The drawn phase shifter and the gate rail were read as a designer would read the
      - Scaling a 50 ohm line's length cannot fail the interconnect row.
      - serious
      - The project's row ``interconnect`` on the ``chain_feed`` bench takes every line's L' 1.25 and C' 0.8 times, and the reverse, with 10 pH more at every bit port, and is judged at tt against 3 deg. ``make crossings`` runs the same cases at the other four corners.
-     - 1.39 and 1.71 deg at tt, input return loss -14.6 and -14.7 dB. The crossings record is in ``doc/crossings.rst``.
+     - 1.39 and 1.71 deg at tt, input return loss -14.6 and -14.7 dB. At the other corners (``signoff sim signoff/rx_chain.toml chain_feed --corner ss_cold,ss_hot,ff_cold,ff_hot``, the cases that ``make crossings`` runs) the worse case reads 3.92 deg at ss_cold, 1.31 deg at ss_hot, 1.71 deg at ff_cold and 3.06 deg at ff_hot, over the tt row's 3 deg at ss_cold and ff_hot, with input return loss 13.3 dB or more. ``make crossings`` was not rerun in full for this release, so ``doc/crossings.rst`` still records the drawn shifter before the floorplan.
    * - R32
      - The small bits' step follows Ron by about 3 deg over the corners.
      - serious

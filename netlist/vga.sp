@@ -41,7 +41,6 @@ Xle2 out_tap gnd coil l=5p q=15 cp=1f $ Q 15, with the bus steadies the output s
 Xcs out_coll out cap_cmim w=5.4u l=5.4u $ 45 fF, series arm of the L-match
 
 * WIRE LOADS
-Xwin in gnd cparasitic c=5f $ 50 um from the pad
 Xw1 tune_base gnd cparasitic c=3f $ 30 um
 Xw2 out_base gnd cparasitic c=3f $ 30 um
 Xwout out gnd cparasitic c=5f $ 50 um to the pad

@@ -20,32 +20,47 @@ Code k asks for a phase lag of k x 11.25 deg (code[0] is the 11.25 deg bit, code
 
 The switch drivers sit on a 1.2 V gate rail (`netlist/gate_rail.sp`, an hv NMOS error amplifier and a 200 um hv PMOS pass device with a 147 pF cap_cmim bank) regulated from vdd against a Brokaw bandgap (`netlist/bandgap.sp`), so the switch gates no longer follow the logic supply, and the five bits were re-centred on that rail against the chain at every corner. The amplifier's three cores and their bias are drawn (`layout/vga_cores.tcl`), and every chain row runs on their extracted netlists, with the drawn emitter buses estimated as coils in series with Lg, Le and Le2 at the level above. The phase shifter's leaves are drawn too, and the chain runs on their extraction. The coils are lumped models, and the levels above the leaves are schematic. The state latch is synthesised from `rtl/state_latch.sv` onto the kit's transistor-level standard cells for the steering transient.
 
-The figures of this release come from the whole `signoff run signoff/rx_chain.toml` in `.ci/run` on a clean clone of 3341ebf, at the five corners (ss_cold, ss_hot, tt, ff_cold, ff_hot) and the ten mismatch samples, with every drawn leaf extracted: the amplifier cores, the five bits, the switch drivers, the bandgap and the gate rail. The columns before the shifter was drawn are the gate-rail release (clean-clone `.ci/run` of 78f1aed, and again at 727e6cf with the same figures), with the amplifier cores alone extracted. Every locked row is met at every corner in both.
+The phase shifter now sits on a floorplan (`layout/floorplan.py`): the five bit cores in a row on 20 um TopMetal2 feed lines over a Metal1 ground that runs up to each core, with every coil's footprint and keep-out beyond the ground strip and its leads drawn to its pins. `make layout` prints every line, ungrounded end and lead, and fails when `netlist/bit_feeds.sp` differs from the drawing. The lines are lumped microstrip sections (`netlist/feed_line.sp`), so the chain and the model both see lines of their drawn length. Each bit was centred and matched alone on its own rows, and the cascade was trimmed last with 360 um more line ahead of the 11.25 deg bit.
 
-| figure | bench | specification | tt, before | worst corner, before | tt, drawn shifter | worst corner, drawn shifter |
+The figures after come from the whole `signoff run` in `.ci/run` on a clean clone of 5013100, at the five corners and the ten mismatch samples, with every drawn leaf extracted (the amplifier cores, the five bits, the switch drivers, the bandgap and the gate rail) and the coils, feed lines and levels above as schematics. The figures before are the drawn shifter on estimated 5 fF wire loads (clean-clone `.ci/run` of 3341ebf). Every locked row is met at every corner in both. The commit after that run removes the amplifier's own 5 fF input load (`netlist/vga.sp`), which the drawn line from the 90 deg bit now replaces. Rerun with `signoff sim` after it, the chain reads 1.46 deg rms at tt and 3.78 deg at ss_cold, -6.86 dB of gain at ss_hot and -17.56 dB of input match at worst, the interconnect row 1.73 deg, the band figure 9.58 deg at ss_cold, the phase variation 2.85 deg at ss_cold, and `signoff run signoff/vga.toml` ends SIGNOFF PASS. The other rows were not rerun after it.
+
+| figure | bench | specification | tt, before | worst corner, before | tt, after | worst corner, after |
 |---|---|---|---|---|---|---|
 | steering through the latch, steps in order of 32 | steer | 32 | 32 | 32 at every corner | 32 | 32 at every corner |
-| rms phase error, 32 codes, vctrl 0.6 V | chain | at most 8 deg | 0.86 deg | 1.97 deg at ff_hot | 1.60 deg | 3.51 deg at ss_cold |
-| the same with vdd_logic at 1.08 and 1.32 V (the project's row) | chain_mid | at most 8 deg | 0.86 deg | 1.97 deg at ff_hot, 1.08 V | 1.60 deg | 3.51 deg at ss_cold, 1.08 V |
-| rms phase error, 10 mismatch samples at tt | chain | at most 8 deg | 1.18 deg (worst sample) | | 1.80 deg (worst sample) | |
-| rms gain error, 32 codes, vctrl 0.6 V | chain | at most 2 dB | 0.80 dB | 1.14 dB at ff_cold | 0.50 dB | 0.54 dB at ss_cold |
-| gain at vctrl 1.2 V, worst code | chain | at least -8 dB | 1.35 dB | -5.52 dB at ss_hot | 0.78 dB | -6.14 dB at ss_hot |
-| input return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -15.86 dB | -13.17 dB at ss_hot | -10.24 dB | -8.36 dB at ss_hot |
+| rms phase error, 32 codes, vctrl 0.6 V | chain | at most 8 deg | 1.60 deg | 3.51 deg at ss_cold | 1.38 deg | 3.65 deg at ss_cold |
+| the same with vdd_logic at 1.08 and 1.32 V (the project's row) | chain_mid | at most 8 deg | 1.60 deg | 3.51 deg at ss_cold, 1.08 V | 1.39 deg | 3.65 deg at ss_cold, 1.08 V |
+| rms phase error, 10 mismatch samples at tt | chain | at most 8 deg | 1.80 deg (worst sample) | | 1.77 deg (worst sample) | |
+| rms gain error, 32 codes, vctrl 0.6 V | chain | at most 2 dB | 0.50 dB | 0.54 dB at ss_cold | 0.32 dB | 0.38 dB at ss_cold |
+| gain at vctrl 1.2 V, worst code | chain | at least -8 dB | 0.78 dB | -6.14 dB at ss_hot | 0.38 dB | -6.83 dB at ss_hot |
+| input return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -10.24 dB | -8.36 dB at ss_hot | -17.84 dB | -17.48 dB at ff_cold |
 | output return loss, 57 to 64 GHz, all codes | chain | at most -7 dB | -12.56 dB | -9.36 dB at ff_cold | -12.56 dB | -9.36 dB at ff_cold |
-| VGA tuning range, code 0, vctrl 0 to 1.2 V | vga_sweep | at least 6 dB | 14.67 dB | 12.30 dB at ss_cold | 14.66 dB | 12.32 dB at ss_cold |
-| chain phase variation over that span | vga_sweep | at most 5 deg | 1.07 deg | 2.74 deg at ss_cold | 1.72 deg | 3.53 deg at ss_cold |
-| supply power at vctrl 1.2 V, gate rail and latch included | power | at most 26 mW | 24.84 mW | (tt only) | 24.87 mW | (tt only) |
-| Rollett K, 1 to 100 GHz, all codes, vctrl 0, 0.6, 1.2 V | stability | at least 1 | 588 | 291 at ff_cold | 896 | 405 at ff_cold |
-| Rollett delta, same sweep | stability | at most 1 | 0.976 | 0.976 at ff_cold | 0.980 | 0.980 at ff_cold |
-| noise figure at vctrl 1.2 V, worst code, referred to 290 K (estimated from `.noise`, stretch) | noise | at most 28 dB | 18.42 dB | (tt only) | 18.99 dB | (tt only) |
-| model against the transistor chain, rms phase at 60 GHz (model) | model | at most 1 deg | 7e-6 deg | (tt only) | 8e-5 deg | (tt only) |
-| model rms phase error across 57 to 64 GHz (model, stretch) | model | at most 10 deg | 3.97 deg | 7.93 deg at ff_cold | 8.54 deg | 11.57 deg at ss_cold, missed |
-| model rms phase error at 60 GHz (model, the project's row) | model | at most 9 deg | 0.86 deg | (tt only) | 1.60 deg | (tt only) |
+| rms phase error with every feed line's impedance a quarter high and low and 10 pH more at each bit port (the project's row) | chain_feed | at most 3 deg | | | 1.71 deg | (tt only) |
+| VGA tuning range, code 0, vctrl 0 to 1.2 V | vga_sweep | at least 6 dB | 14.66 dB | 12.32 dB at ss_cold | 14.74 dB | 12.37 dB at ss_cold |
+| chain phase variation over that span | vga_sweep | at most 5 deg | 1.72 deg | 3.53 deg at ss_cold | 1.40 deg | 2.98 deg at ss_cold |
+| supply power at vctrl 1.2 V, gate rail and latch included | power | at most 26 mW | 24.87 mW | (tt only) | 24.87 mW | (tt only) |
+| Rollett K, 1 to 100 GHz, all codes, vctrl 0, 0.6, 1.2 V | stability | at least 1 | 896 | 405 at ff_cold | 861 | 397 at ff_cold |
+| Rollett delta, same sweep | stability | at most 1 | 0.980 | 0.980 at ff_cold | 0.907 | 0.907 at ff_cold |
+| noise figure at vctrl 1.2 V, worst code, referred to 290 K (estimated from `.noise`, stretch) | noise | at most 28 dB | 18.99 dB | (tt only) | 19.16 dB | (tt only) |
+| model against the transistor chain, rms phase at 60 GHz (model) | model | at most 1 deg | 8e-5 deg | (tt only) | 1e-4 deg | (tt only) |
+| model rms phase error across 57 to 64 GHz (model, stretch) | model | at most 10 deg | 8.54 deg | 11.57 deg at ss_cold, missed | 6.81 deg | 9.65 deg at ss_cold |
+| model rms phase error at 60 GHz (model, the project's row) | model | at most 9 deg | 1.60 deg | (tt only) | 1.38 deg | (tt only) |
 | latch testbench failures, unknowns after reset (Icarus) | logic | 0, 0 | 0, 0 | (run once) | 0, 0 | (run once) |
 | latch routing and DRC violations (OpenROAD flow) | flow | 0 | 0 | (run once) | 0 | (run once) |
 | latch worst slack with a 5% derate, slow and fast Liberty | flow | at least 0 | 0.23 ns slow, 0.39 ns fast | (run once) | 0.23 ns slow, 0.39 ns fast | (run once) |
 
-The drawn bits match worse than the schematic ones, so the input return loss and the band figure lost most, and the stretch row on the band is missed at ss_cold (`signoff/pending`).
+The input match gained most, and the band figure meets its stretch row again. The chain's rms phase error misses the floorplan's 2 deg target at ss_cold and ff_hot (3.65 and 2.23 deg), because the small bits' steps spread over the corners, and the output return loss stays at 9.36 dB against the 10 dB target (`signoff/pending`, `cascade_targets`).
+
+Each bit alone, extracted, with its straps and its share of the feed lines, between 50 ohm ports, has rows of its own on the `bits` bench (the project's, design review R27). Before is the drawn shifter's bits alone on their 5 fF loads (worst corner, from its pending rows), after is the same clean-clone run:
+
+| bit | step error at tt, after (row 1 deg large, 0.5 deg small) | worst step error, before / after (row 1.5 and 0.75 deg) | worst match, before / after (row -20 dB) | worst loss difference, before / after (row 0.5 and 0.3 dB) |
+|---|---|---|---|---|
+| 180 deg | -0.13 deg | -2.61 / +0.17 deg | -9.5 / -21.7 dB | 0.64 / 0.17 dB |
+| 90 deg | +0.14 deg | -1.27 / +1.03 deg | -12.1 / -18.2 dB, missed | 0.64 / 0.37 dB |
+| 45 deg | -0.05 deg | -3.81 / -2.32 deg, missed | -10.5 / -12.2 dB, missed | 0.66 / 0.34 dB, missed |
+| 22.5 deg | +0.25 deg | -3.29 / +1.47 deg, missed | -14.3 / -15.3 dB, missed | 0.60 / 0.30 dB, missed |
+| 11.25 deg | -0.00 deg | -1.97 / -0.75 deg, missed by 0.005 deg | -10.7 / -17.3 dB, missed | 0.44 / 0.09 dB |
+
+Every missed bit row is in `signoff/pending` with its figure. The small bits' steps follow the MIM corner by about 1.6 deg (45 deg bit) and Ron by 0.03 to 0.08 deg per percent (`bench/bit_ron.sp`), which neither their sizes nor their balance cancels in a switched low-pass T (`doc/failures.rst`). The sum of the five errors is 0.22 deg at tt, +3.85 deg at ss_cold and -4.23 deg at ff_hot.
 
 The gate rail's rows are the project's own, the stability and start-up rows of a feedback amplifier and a self-biased block, from the same run, with the bandgap and the rail extracted:
 
@@ -58,7 +73,7 @@ The gate rail's rows are the project's own, the stability and start-up rows of a
 | loop phase margin, worse of no load and 1 mA | rail_loop | at least 45 deg | 60.5 deg | 52.0 deg at ff_cold |
 | loop crossing at the 0.2 mA steering load | rail_loop | at least 20 MHz | 33.8 MHz | 22.3 MHz at ss_hot |
 | settling within 2% after a 1 us vdd ramp through 1 ohm | rail_start | at most 10 us | 1.23 us | 2.84 us at ss_hot |
-| droop, worse of an all-bits toggle and the 32-code ramp | rail_step | at most 12 mV | 6.3 mV | 7.5 mV at ff_hot |
+| droop, worse of an all-bits toggle and the 32-code ramp | rail_step | at most 12 mV | 5.2 mV | 6.2 mV at ff_hot |
 | largest thin-oxide terminal pair in the blocks on vdd, vdd 1.75 V | ratings | at most 1.2 V | 1.20 V | 1.20 V at every corner |
 | largest thick-oxide terminal pair in the blocks on vdd, vdd 1.75 V | ratings | at most 3.3 V | 1.75 V | 1.75 V at every corner |
 
@@ -66,22 +81,22 @@ The largest thin-oxide pair is the gate of the VGA bias's V-to-I NMOS against it
 
 `signoff run signoff/vga.toml`, in the same clean-clone run, checks the drawn cores alone and ends SIGNOFF PASS: zero DRC errors and an LVS match for all four, and, with the cores extracted, a tuning range of the VGA alone between 50 ohm ports of 12.42 dB at ss_cold, its worst corner, against 6 dB (14.78 dB at tt). The cores take 1149 (vga_input), 2363 (vga_tune), 1357 (vga_output) and 4988 um2 (vga_bias); the V-to-I's cascode and bleed fit in the bias core's spare area.
 
-The phase shifter's leaves are drawn by `layout/shifter.tcl` and checked by `signoff run signoff/shifter.toml`: zero DRC errors and an LVS match for all eight, and the phase shifter alone between 50 ohm ports, every leaf extracted, reads 1.38 deg rms at tt and 3.53 deg at ff_hot, its worst corner, against 8 deg (SIGNOFF PASS). Every chain row runs on the extracted bits, drivers, bandgap and gate rail as well as the amplifier cores. The drawn straps in the bits' signal paths are estimated as coils in the wrappers (`netlist/bit_wires.sp`, design review R25), and the coils were centred with them as a cascade of the five bits in the chain's order (`doc/failures.rst`).
+The phase shifter's leaves are drawn by `layout/shifter.tcl` and checked by `signoff run signoff/shifter.toml`: zero DRC errors and an LVS match for all eight, and the phase shifter alone between 50 ohm ports, every leaf extracted and its feed lines in place, reads 1.30 deg rms at tt and 3.52 deg at ss_cold, its worst corner, against 8 deg (SIGNOFF PASS in the same run, against 1.38 and 3.53 deg before). Every chain row runs on the extracted bits, drivers, bandgap and gate rail as well as the amplifier cores. The drawn straps in the bits' signal paths are estimated as coils in the wrappers (`netlist/bit_wires.sp`, design review R25), with the Q that each strap's sheet resistance gives, and the coils were centred on each bit alone.
 
 | leaf | area (um2) |
 |---|---|
-| bit180 | 2237 |
-| bit90 | 2002 |
-| bit45 | 623 |
-| bit22p5 | 450 |
-| bit11p25 | 780 |
+| bit180 | 1683 |
+| bit90 | 1831 |
+| bit45 | 1050 |
+| bit22p5 | 951 |
+| bit11p25 | 466 |
 | switch_driver, each of five | 97 |
 | bandgap | 37840 |
 | gate_rail | 143540 |
 
-The areas are the lvs figures of `signoff run signoff/shifter.toml`, from the drawn layouts. The drawn leaves take 188,000 um2, most of it the gate rail's 147 pF bank. The nineteen coils are not drawn, and `python3 layout/coil_area.py netlist/bit_wires.sp` estimates 97,000 um2 for them as single square turns with a 10 um keep-out, so the phase shifter comes to about 0.29 mm2 before its feed lines.
+The areas are the lvs figures of `signoff run signoff/shifter.toml`, from the drawn layouts. The drawn leaves take 188,000 um2, most of it the gate rail's 147 pF bank. The 25 coils are not drawn, and `python3 layout/coil_area.py netlist/bit_wires.sp` estimates 189,000 um2 for them as single square turns with a 10 um keep-out. The floorplan that places them, the cores and the feed lines is 2006 by 296 um. Some of its coil leads are longer than their coils can afford (up to 288 um for the 90 deg bit's port coils, `signoff/pending`, `coil_leads`), so those coils still need places beside their pins.
 
-![The drawn cells: the VGA cores, then the bits, the switch driver, the bandgap and the gate rail](doc/layout.png)
+![The phase shifter's floorplan, then the drawn cells: the VGA cores, the bits, the switch driver, the bandgap and the gate rail](doc/layout.png)
 
 The project's own rows hold the VGA's operating point and its cascode (design review R2, R9, R10, R15). These figures are from the same run, with the cores extracted:
 
@@ -97,11 +112,11 @@ The project's own rows hold the VGA's operating point and its cascode (design re
 | tuning current at vctrl 1.2 V | dc | 2 to 8 mA | 3.85 mA | 2.48 to 5.94 mA |
 | decay of a kick on the cascode base, vctrl 1.2 V | kick | at most 0.01 | | 3.9e-4 at ff_cold (ff_cold only) |
 
-Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, the 45 deg bit's control lines swapped in its wrapper fail both the chain's rms phase error at the two ends of the logic supply and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the short steering run (`bench/steer_short.sp`, codes 28 to 31 and back to 0 through the latch) at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`. One more is a listed miss in `signoff/pending`: the 45 deg bit's shunt capacitor side written 4.5 for 5.4 um, in its schematic and its layout script, moves the chain's rms phase error only to 5.70 deg at ff_hot, under the 8 deg row, now that the bit is drawn and extracted.
+Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, the 45 deg bit's control lines swapped in its wrapper fail both the chain's rms phase error at the two ends of the logic supply and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the short steering run (`bench/steer_short.sp`, codes 28 to 31 and back to 0 through the latch) at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`. One more is a listed miss in `signoff/pending`: the 45 deg bit's shunt capacitor side slipped by a decimal point (0.551 for 5.51 um), in its schematic and its layout script, cannot be drawn, because the kit's cap_cmim cell draws no side under 2 um, so the fault's `make layout` stops at bit45's LVS and signoff counts no catch. On the schematic at tt the slip moves the bit's step by 14.4 deg.
 
-The crossings beyond the corners are in `doc/crossings.rst`, made by `make crossings` with every drawn leaf extracted: slow and cold on the high supplies, fast and hot on the low supplies, passives against transistors, the chain at every corner with the logic supply at each end, and the steering transient at ss_cold (vdd 1.75 V) and ff_hot (vdd 1.55 V) with the logic supply at each end. Every case ran and met every row that reads it. The chain's rms phase error reaches 3.71 deg at its worst crossing (ss_hot transistors with bcs passives), where the gain at the maximum setting also falls to -7.97 dB against -8 dB, the thinnest margin of any crossing. Every steering case reads 32 steps, and the chain's phase variation reaches 3.70 deg at its worst crossing (slow and cold on the high supplies).
+The crossings beyond the corners are in `doc/crossings.rst`, made by `make crossings` with every drawn leaf extracted: slow and cold on the high supplies, fast and hot on the low supplies, passives against transistors, the chain at every corner with the logic supply at each end, and the steering transient at ss_cold (vdd 1.75 V) and ff_hot (vdd 1.55 V) with the logic supply at each end. Every case ran and met every row that reads it. The chain's rms phase error reaches 3.71 deg at its worst crossing (ss_hot transistors with bcs passives), where the gain at the maximum setting also falls to -7.97 dB against -8 dB, the thinnest margin of any crossing. Every steering case reads 32 steps, and the chain's phase variation reaches 3.70 deg at its worst crossing (slow and cold on the high supplies). They were made on the drawn shifter before the floorplan, and `make crossings` was not rerun in full for this release (`signoff/pending`, `crossings_floorplan`). Its new interconnect cases were run alone at the four other corners: the worse of the two impedance cases reads 3.92 deg at ss_cold, 1.31 deg at ss_hot, 1.71 deg at ff_cold and 3.06 deg at ff_hot, so it exceeds the tt row's 3 deg at ss_cold and ff_hot.
 
-One test is a listed miss: the bits cascaded without their wire loads should miss the chain's rms phase error by more than 1 deg (design review R7), but land 0.72 deg from it at tt (model against the chain with the first release's bits and the cores extracted, from `make model-cases`), because the loads shift every code's phase nearly alike. It stays in `tests/test_model.py` as an expected failure and in `signoff/pending`.
+The bits cascaded without their feed lines miss the chain's rms phase error at tt by 1.47 deg (2.85 against 1.38 deg, from `make model-cases` on this release), and with them by 1e-4 deg, so `tests/test_model.py` shows that the model needs the lines (design review R7). With the 5 fF loads of the release before, the bare cascade landed only 0.72 deg away, and that test was a listed miss.
 
 The steering transient agreed with the AC phases within 0.37 deg at tt in the run that chose its time step, on the schematic before the cores were drawn and the latch was placed (`doc/steering.rst`). Lg was re-centred from 50 to 35 pH in the chain against the cap corner, and then to 20 pH with the emitter bus in series (`doc/failures.rst`), after Cx and the tuning current span had been chosen in the sweep of the VGA alone (`doc/r1_sweep.rst`, which still records the 50 pH choice of that sweep). Each design failure met so far is in `doc/failures.rst`, and `doc/design_review.rst` tracks the review findings.
 
