@@ -5,10 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-TOP_METAL2 = (134, 0)
-TOP_METAL2_TEXT = (134, 25)
-METAL1 = (8, 0)
-HEIGHT = 9.77  # top of Metal1 to the bottom of TopMetal2
+sys.path.insert(0, str(Path(__file__).parent))
+from floorplan import HEIGHT, METAL1, TOP_METAL2, TOP_METAL2_TEXT  # noqa: E402
+
 TOLERANCE = 1.0  # um
 LONGEST = 400.0  # um, 20 sections of at most 20 um in feed_line.sp
 LANDING = 1.0  # um, the shortest feed_end in the deck, for a pin on the core's edge

@@ -65,11 +65,15 @@ def box_at(left, bottom, side):
     return db.DBox(left, bottom, left + side, bottom + side)
 
 
+def frame(values, core):
+    """Each coil's keep-out side, and the rows above and below the core and ground strip."""
+    side = {name: outer_side(value) * 1e6 + 2 * KEEP_OUT * 1e6 for name, value in values.items()}
+    return side, max(core.top, GROUND_WIDTH / 2), min(core.bottom, -GROUND_WIDTH / 2)
+
+
 def two_arm_coils(values, core, pin):
     """Keep-outs of a bit with port coils and low- and high-pass arms, by coil."""
-    side = {name: outer_side(value) * 1e6 + 2 * KEEP_OUT * 1e6 for name, value in values.items()}
-    top = max(core.top, GROUND_WIDTH / 2)
-    bottom = min(core.bottom, -GROUND_WIDTH / 2)
+    side, top, bottom = frame(values, core)
     mid = pin["lp_mid"].x
     hp = pin["hp_mid"].x - side["hp_coil"] / 2
     placed = {
@@ -92,9 +96,7 @@ def two_arm_coils(values, core, pin):
 
 def low_pass_coils(values, core, pin):
     """Keep-outs of a bit whose arms meet at mid and whose bypass coil leaves from in."""
-    side = {name: outer_side(value) * 1e6 + 2 * KEEP_OUT * 1e6 for name, value in values.items()}
-    top = max(core.top, GROUND_WIDTH / 2)
-    bottom = min(core.bottom, -GROUND_WIDTH / 2)
+    side, top, bottom = frame(values, core)
     mid = pin["mid"].x
     return {
         "bypass_coil": box_at(pin["bypass"].x - side["bypass_coil"] / 2, top, side["bypass_coil"]),

@@ -1,8 +1,12 @@
 import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+
+sys.path.insert(0, str(Path(__file__).parent))
+from floorplan import TOP_METAL2_TEXT  # noqa: E402
 
 parser = argparse.ArgumentParser()
 parser.add_argument("layers", type=Path)
@@ -13,7 +17,6 @@ args = parser.parse_args()
 LAYERS, PICTURE, CELLS = args.layers, args.picture, args.cells
 GAP = 10.0  # um between the cells
 WIDTH = 1600
-TOP_METAL2_TEXT = (134, 25)
 
 # The drawn cells in rows in one top cell, drawn with the kit's layer colours.
 layout = db.Layout()
