@@ -61,23 +61,23 @@ The model cascades the two-ports of the five bits, each with its coils, its stra
 Gate rail
 ---------
 
-The switch drivers run from a 1.2 V rail that a regulator on vdd holds against a Brokaw bandgap (npn13G2, 16 units against 16, run at a 32:1 current ratio by their collector loads). The regulator is an hv NMOS error amplifier biased by a current that rises with temperature, a five-to-one mirror into a 200 um hv PMOS pass device, a lag network, and a bank of 147 pF of cap_cmim at the rail (0.098 mm2). The bank supplies the drivers' charge when a code changes, and the loop restores the rail between codes. The divider is the bleed, so the bandgap and the rail draw 403 uA at tt.
+The switch drivers run from a 1.2 V rail that a regulator on vdd holds against a Brokaw bandgap (npn13G2, 16 units against 16, run at a 32:1 current ratio by their collector loads). The regulator is an hv NMOS error amplifier biased by a current that rises with temperature, a five-to-one mirror into a 200 um hv PMOS pass device, a lag network, and a bank of 147 pF of cap_cmim at the rail (0.098 mm2). The bank supplies the drivers' charge when a code changes, and the loop restores the rail between codes. The divider is the bleed, so the bandgap and the rail draw 422 uA at tt.
 
 ================================================ ===================================
 figure (same run as the results)                 value
 ================================================ ===================================
-rail, every corner, vdd 1.55 and 1.75 V          1.193 to 1.206 V
-rail, ten mismatch samples at tt                 1.193 to 1.205 V
-loop phase margin, no load and 1 mA              49.9 deg or more (ff_cold)
-loop crossing at the 0.2 mA steering load        24.3 MHz or more (ss_hot)
-settling after a 1 us vdd ramp                   3.14 us or less (ss_hot)
-droop, all-bits toggle and 32-code ramp          8.3 mV or less (ff_hot)
+rail, every corner, vdd 1.55 and 1.75 V          1.188 to 1.204 V
+rail, ten mismatch samples at tt                 1.191 to 1.207 V
+loop phase margin, no load and 1 mA              52.0 deg or more (ff_cold)
+loop crossing at the 0.2 mA steering load        22.3 MHz or more (ss_hot)
+settling after a 1 us vdd ramp                   2.84 us or less (ss_hot)
+droop, all-bits toggle and 32-code ramp          6.2 mV or less (ff_hot)
 ================================================ ===================================
 
 State latch
 -----------
 
-The latch is five ``sg13g2_dfrbpq_1`` flip-flops on vdd_logic, whose outputs drive the switch drivers' inputs on the gate rail directly. Its timing was closed in the kit's OpenROAD flow with load as a 2 ns clock and code arriving 0.5 ns before the rising edge, with a 5% derate. The worst slack is 0.23 ns at the slow corner (1.08 V, 125 C, recovery of rst_n) and 0.39 ns at the fast corner (1.32 V, -40 C). The steering transient loads every code through the latch on transistors at each corner, with the drivers on the gate rail. At ss_cold the slowest slot's gates settle 1.31 ns after its first gate edge, and the tightest window closes 0.43 ns before the next gate edge. The rail's least value during the 34 slots is 1.190 V (ss_hot).
+The latch is five ``sg13g2_dfrbpq_1`` flip-flops on vdd_logic, whose outputs drive the switch drivers' inputs on the gate rail directly. Its timing was closed in the kit's OpenROAD flow with load as a 2 ns clock and code arriving 0.5 ns before the rising edge, with a 5% derate. The worst slack is 0.23 ns at the slow corner (1.08 V, 125 C, recovery of rst_n) and 0.39 ns at the fast corner (1.32 V, -40 C). The steering transient loads every code through the latch on transistors at each corner, with the drivers on the gate rail. At ss_cold, the slowest corner, the latest gate settles 0.69 ns after its own edge and the tightest window closes 0.62 ns before the next gate edge. The rail's least value during the 34 slots is 1.186 V (ss_hot).
 
 Curves
 ------

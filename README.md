@@ -62,11 +62,11 @@ Each bit alone, extracted, with its straps and its share of the feed lines, betw
 
 Every missed bit row is in `signoff/pending` with its figure. The small bits' steps follow the MIM corner by about 1.6 deg (45 deg bit) and Ron by 0.03 to 0.08 deg per percent (`bench/bit_ron.sp`), which neither their sizes nor their balance cancels in a switched low-pass T (`doc/failures.rst`). The sum of the five errors is 0.22 deg at tt, +3.85 deg at ss_cold and -4.23 deg at ff_hot.
 
-The gate rail's rows are the project's own, the stability and start-up rows of a feedback amplifier and a self-biased block, from the same run, with the bandgap and the rail extracted:
+The gate rail's rows are the project's own, the stability and start-up rows of a feedback amplifier and a self-biased block, from the same clean-clone run of 5013100, with the bandgap and the rail extracted:
 
 | figure | bench | limit | tt | over the corners |
 |---|---|---|---|---|
-| rail with the drivers idle, vdd 1.55 and 1.75 V | rail_dc | 1.176 to 1.224 V | 1.196 to 1.203 V | 1.188 V (ff_hot, 1.55 V) to 1.204 V (ss_hot, 1.75 V) |
+| rail with the drivers idle, vdd 1.55 and 1.75 V | rail_dc | 1.176 to 1.224 V | 1.193 to 1.201 V | 1.188 V (ff_hot, 1.55 V) to 1.204 V (ss_hot, 1.75 V) |
 | rail over the ten mismatch samples at tt | rail_dc | 1.176 to 1.224 V | 1.191 to 1.207 V | |
 | bandgap output | rail_dc | 1.089 to 1.122 V | 1.105 V | 1.100 (ff_hot) to 1.110 V (ss_hot) |
 | current of the bandgap and the rail, bleed included | rail_dc | at most 500 uA | 422 uA | (tt only) |
