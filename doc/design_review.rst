@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The bits' phase errors add up past the step from code 31 to 0.
      - serious
      - Per-bit budgets of 0.5 and 1 deg, the sum within 6 deg. The transient's maximum step is set by its agreement with AC.
-     - The bits were re-centred after the small bits lost up to 5.4 deg at ss_hot through their bypass switches' Ron (``doc/failures.rst``). The ``model`` bench prints each bit's phase error and their sum at every corner: the sum is at most 3.54 deg (ss_hot), against 6 deg, and ``steer`` scores 32 at every corner. The 180 deg bit misses its 1 deg budget at ss_hot (1.38 deg) and the 45 deg bit its 0.5 deg budget at ff_hot (1.55 deg), both listed in ``signoff/pending``. Step choice in ``doc/steering.rst``.
+     - The bits were re-centred after the small bits lost up to 5.4 deg at ss_hot through their bypass switches' Ron (``doc/failures.rst``). The ``model`` bench prints each bit's phase error and their sum at every corner: the sum is at most 3.54 deg (ss_hot), against 6 deg, and ``steer`` scores 32 at every corner. The 180 deg bit misses its 1 deg budget at ss_hot (1.38 deg) and the 45 deg bit its 0.5 deg budget at ff_hot (1.55 deg), both listed in ``signoff/pending``. Step choice in ``doc/steering.rst``. On the floorplanned shifter (clean-clone ``.ci/run`` of 5013100) the bits centred alone sum to 0.22 deg at tt, +3.85 deg at ss_cold and -4.23 deg at ff_hot (``bits`` bench), within 6 deg, and ``steer`` scores 32 at every corner.
    * - R6
      - Interface mismatch between shifter and VGA moves the phase by up to 4.5 deg.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The model left out the wire loads between bits.
      - serious
      - Each bit sits in a wrapper (``netlist/bit_wires.sp``) with its port wire loads, used by the chain.
-     - ``model_agreement`` at tt: the model lies 4e-6 deg from the chain. ``tests/test_model.py`` cascades the bits with and without their wire loads. Without them the cascade lands 0.72 deg from the chain, inside the 1 deg that the test asks it to miss, because the loads shift every code's phase nearly alike. The test fails and stays in as an expected failure, listed in ``signoff/pending``.
+     - ``model_agreement`` at tt: the model lies 4e-6 deg from the chain. ``tests/test_model.py`` cascades the bits with and without their wire loads. Without them the cascade lands 0.72 deg from the chain, inside the 1 deg that the test asks it to miss, because the loads shift every code's phase nearly alike. The test fails and stays in as an expected failure, listed in ``signoff/pending``. With the floorplan's feed lines in place of the 5 fF loads (``make model-cases`` on this release), the bits cascaded without their lines land 1.47 deg from the chain at tt (2.85 against 1.38 deg) and with them 1e-4 deg, so the test passes and is no longer an expected failure.
    * - R8
      - The power figure as first defined is negative.
      - moderate
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Showing that a fault moves the model needed a judge of our own.
      - moderate
      - A project row on ``model.rms_phase_deg`` at tt, and a second entry of the bit fault.
-     - The ``[[fault]]`` entries bit_cap_unit (``spec:rms_phase_logic_supply``, the chain's rms phase error on the mid-gain bench at both ends of the logic supply; ``spec:rms_phase`` until the gate rail) and bit_cap_unit_model (``spec:model_rms_phase``, a project row at 9 deg) share one patch, and both were caught in ``signoff run signoff/rx_chain.toml`` on the schematic bits. On the drawn and extracted 45 deg bit the slip is a 4.5 for 5.4 um side in the schematic and the layout script, and it moves the chain's rms phase error only to 5.70 deg (ff_hot) and the model's to 2.89 deg (tt), so both entries are listed misses in ``signoff/pending``, and the entries bit_control_swap and bit_control_swap_model (the bit's control lines swapped in its wrapper) are caught on the same two rows. Under the slip the model's rms phase error was 16.2 deg at tt (one ``signoff sim`` of the model bench on a patched copy, with Lg at 50 pH).
+     - The ``[[fault]]`` entries bit_cap_unit (``spec:rms_phase_logic_supply``, the chain's rms phase error on the mid-gain bench at both ends of the logic supply; ``spec:rms_phase`` until the gate rail) and bit_cap_unit_model (``spec:model_rms_phase``, a project row at 9 deg) share one patch, and both were caught in ``signoff run signoff/rx_chain.toml`` on the schematic bits. On the drawn and extracted 45 deg bit the slip is a 4.5 for 5.4 um side in the schematic and the layout script, and it moves the chain's rms phase error only to 5.70 deg (ff_hot) and the model's to 2.89 deg (tt), so both entries are listed misses in ``signoff/pending``, and the entries bit_control_swap and bit_control_swap_model (the bit's control lines swapped in its wrapper) are caught on the same two rows. Under the slip the model's rms phase error was 16.2 deg at tt (one ``signoff sim`` of the model bench on a patched copy, with Lg at 50 pH). With the re-centred 45 deg bit the patch slips its 5.51 um side to 0.551 um, which the kit's cap_cmim cell cannot draw (its sides run from 2 to 30 um), so the fault's ``make layout`` fails LVS and both entries stay listed misses (clean-clone ``.ci/run`` of 5013100). On the schematic at tt the slip moves the bit's step by 14.4 deg.
 
 Gate rail and the first release
 -------------------------------
@@ -151,7 +151,7 @@ The built first release was read as a designer would read it, and the plan's sec
      - Extraction hides the inductance of the bits' drawn straps.
      - serious
      - Fixed. Each drawn strap in a bit's signal path is a series coil in the bit's wrapper (``netlist/bit_wires.sp``), with its partial inductance as a straight bar and its length by width beside it: 11.7 pH at each port of the 180 deg bit (port bands and inner bus), 13.2 pH in series with its low-pass capacitor, 2.6 and 4.3 pH at its inner pins, 9.4, 14.8, 2.2 and 4.3 pH on the 90 deg bit, and 0.8 to 3.9 pH on the small bits. Every bit's coils are centred with them in place.
-     - ``signoff sim signoff/shifter.toml shifter`` at the five corners, every leaf extracted: 1.38 to 3.53 deg rms (ff_hot) against 8, and 1.89 to 3.74 deg with every estimate doubled in a copy of the wrappers. The chain at tt with every estimate doubled (a copy of ``bit_wires.sp``, ``signoff sim signoff/rx_chain.toml chain --corner tt --samples 0``) reads 1.89 deg rms phase error against 1.60 deg, and its input return loss falls from -10.24 to -7.46 dB against -7 dB, so the 180 deg bit's port straps are the estimate that the chain's input match depends on.
+     - ``signoff sim signoff/shifter.toml shifter`` at the five corners, every leaf extracted: 1.38 to 3.53 deg rms (ff_hot) against 8, and 1.89 to 3.74 deg with every estimate doubled in a copy of the wrappers. The chain at tt with every estimate doubled (a copy of ``bit_wires.sp``, ``signoff sim signoff/rx_chain.toml chain --corner tt --samples 0``) reads 1.89 deg rms phase error against 1.60 deg, and its input return loss falls from -10.24 to -7.46 dB against -7 dB, so the 180 deg bit's port straps are the estimate that the chain's input match depends on. With the large bits redrawn on 45 um switches and every bit centred alone (this release), each strap's Q follows its sheet resistance, the 180 and 90 deg bits' port straps are 6.6 pH, and the chain's input return loss is 17.5 dB or more at every corner (clean-clone ``.ci/run`` of 5013100). The doubled-estimate run was not repeated on these bits.
 
 Drawn phase shifter and the third release
 -----------------------------------------
