@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Interface mismatch between shifter and VGA moves the phase by up to 4.5 deg.
      - serious
      - Each bit matched to 20 dB in both states, the VGA input to 15 dB.
-     - ``rms_phase`` is at most 2.10 deg (ss_hot) over the five corners, and at most 1.41 deg over ten mismatch seeds at tt, against 8 deg. The ``model`` bench prints the full cascade against the plain sum of the 50 ohm bit phases: at most 1.92 deg apart (ss_cold) over the 32 codes and five corners. Bit matches remain short of 20 dB (listed in ``signoff/pending``).
+     - ``rms_phase`` is at most 2.10 deg (ss_hot) over the five corners, and at most 1.41 deg over ten mismatch seeds at tt, against 8 deg. The ``model`` bench prints the full cascade against the plain sum of the 50 ohm bit phases: at most 1.92 deg apart (ss_cold) over the 32 codes and five corners. Bit matches remain short of 20 dB (listed in ``signoff/pending``). On the floorplanned shifter (clean-clone ``.ci/run`` of 5013100) ``rms_phase`` is at most 3.65 deg (ss_cold) and 1.77 deg over the ten seeds, and the bits alone match to -21.7 (180 deg), -18.2 (90 deg), -12.2 (45 deg), -15.3 (22.5 deg) and -17.3 dB (11.25 deg) at their worst corners, each a row of its own.
    * - R7
      - The model left out the wire loads between bits.
      - serious
@@ -136,7 +136,7 @@ The built first release was read as a designer would read it, and the plan's sec
      - The bits as centred could not meet 2.8 deg for six bits, and gave 3.86 deg at ss_cold with the gates at exactly 1.2 V.
      - serious
      - The three small bits got a cap_cmim in series with their bypass coil and switch, so the reference state follows the MIM corner that moved their step most, and all five bits were re-centred against the chain at the five corners.
-     - ``rms_phase`` is at most 1.97 deg (ff_hot) over the five corners on the rail, against the 2 deg target and the specification's 8 deg, and 2.68 deg at the worst passive crossing against 3 deg. The sum of the bit errors stays within 3.85 deg at every corner and crossing (``bits`` bench). With the gates driven at 1.176 and 1.224 V (the rail's 2% window, by setting the drivers' supply before the rail was in place) the chain reached 2.25 deg at ss_hot and 2.24 deg at ff_hot, because the small bits' steps move by about 0.3 deg per 24 mV of gate drive. The 6-bit model cascade comes with the 6-bit version.
+     - ``rms_phase`` is at most 1.97 deg (ff_hot) over the five corners on the rail, against the 2 deg target and the specification's 8 deg, and 2.68 deg at the worst passive crossing against 3 deg. The sum of the bit errors stays within 3.85 deg at every corner and crossing (``bits`` bench). With the gates driven at 1.176 and 1.224 V (the rail's 2% window, by setting the drivers' supply before the rail was in place) the chain reached 2.25 deg at ss_hot and 2.24 deg at ff_hot, because the small bits' steps move by about 0.3 deg per 24 mV of gate drive. The 6-bit model cascade comes with the 6-bit version. The floorplanned release centres each bit alone instead (R27): ``rms_phase`` is at most 3.65 deg (ss_cold, clean-clone ``.ci/run`` of 5013100) against the 2 deg target, which stays open in ``signoff/pending`` (``cascade_targets``) with the small bits' corner spread as its cause.
    * - R23
      - The gate rail sags under the drivers' steering load.
      - serious
