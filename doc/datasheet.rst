@@ -28,24 +28,25 @@ gnd         ground
 Operating conditions
 --------------------
 
-===================================== ===================================================
-condition                             range
-===================================== ===================================================
-frequency                             57 to 64 GHz
-vdd                                   1.55 to 1.75 V (1.65 V typical)
-vdd_logic                             1.08 to 1.32 V (1.2 V typical)
-junction temperature                  -40 to 85 C
-iref                                  100 uA
-source and load                       50 ohm
-code setup to the rising edge of load 0.5 ns, as simulated in the steering transient
-===================================== ===================================================
+======================================= ===================================================
+condition                               range
+======================================= ===================================================
+frequency                               57 to 64 GHz
+vdd                                     1.55 to 1.75 V (1.65 V typical)
+vdd_logic                               1.08 to 1.32 V (1.2 V typical)
+junction temperature                    -40 to 85 C
+iref                                    100 uA
+source and load                         50 ohm
+code setup to the rising edge of load   0.5 ns, as simulated in the steering transient
+code hold after the rising edge of load 1.5 ns, as simulated in the steering transient
+======================================= ===================================================
 
 A row with settings (vdd 1.75 V for the ratings, vdd_logic at both ends, vdd at both ends for the rail) shows its worst setting at each corner. The corners are tt (1.65 V, 1.2 V, 27 C), ss_cold and ss_hot (1.55 V, 1.08 V, -40 and 85 C, wcs resistors, capacitors and HBTs) and ff_cold and ff_hot (1.75 V, 1.32 V, -40 and 85 C, bcs).
 
 Results
 -------
 
-The table holds every row of ``signoff/rx_chain.toml`` and of ``signoff/vga.toml`` at each corner where the row is judged, from the run named in its first line. The samples column is the worst of ten fixed-seed mismatch samples at tt. The crossings column holds only the interconnect row's cases at the four other corners, because ``make crossings`` was not rerun in full on the floorplan (``doc/crossings.rst`` records the release before). Every locked row is met at every corner. Of the project's own rows, the bits' rows on match, on the small bits' steps away from tt and on two small bits' loss difference are missed, and ``signoff/pending`` lists each with its figure.
+The table holds every row of ``signoff/rx_chain.toml`` and of ``signoff/vga.toml`` at each corner where the row is judged, from the run named in its first line. The samples column is the worst of ten fixed-seed mismatch samples at tt. The crossings column holds only the interconnect row's cases at the four other corners, because ``make crossings`` was not rerun in full on the floorplan (``doc/crossings.rst`` records the release before). On this release the crossing of ss_hot transistors and HBTs with bcs resistors and capacitors misses the gain row at the maximum setting: its worst code, 00100, reads -8.02 dB against -8 dB (the chain bench of that crossing run alone, extracted, as the README gives). Every locked row is met at every corner. Of the project's own rows, the bits' rows on match, on the small bits' steps away from tt and on two small bits' loss difference are missed, and ``signoff/pending`` lists each with its figure.
 
 This release places the phase shifter on a floorplan: its bits, centred and matched alone, sit on 20 um TopMetal2 feed lines over a Metal1 ground, modelled as lines of their drawn length, and the cascade is trimmed with 360 um more line ahead of the 11.25 deg bit.
 

@@ -217,3 +217,8 @@ The drawn phase shifter and the gate rail were read as a designer would read the
      - serious
      - Open.
      - Comes with the 50-sample operating-point record.
+   * - R36
+     - On the floorplanned chain the gain at the maximum setting misses -8 dB at ss_hot with bcs passives.
+     - serious
+     - None yet; listed in ``signoff/pending`` (``crossings_floorplan``).
+     - Worst code, 00100, -8.02 dB (``slow_passives_fast`` chain bench, run alone).

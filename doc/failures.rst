@@ -253,3 +253,8 @@ Cap slip that cannot be drawn
 -----------------------------
 
 The kit's cap_cmim cell draws sides from 2 to 30 um. A decimal-point slip of the 45 deg bit's 5.51 um shunt capacitor gives 0.551 um, which the cell draws at 2 um, so bit45's extraction fails LVS (area 0.30 against 4 um2) and the fault's ``make layout`` stops, and 55.1 um is beyond the cell's largest side. A side written as the capacitance in fF (46 um) was drawn at 30 um and failed LVS the same way. The slip stays a listed miss, with its 14.4 deg move of the step on the schematic at tt.
+
+Gain at the passive crossing after the floorplan
+------------------------------------------------
+
+On the drawn shifter before the floorplan, the chain at ss_hot transistors and HBTs with bcs resistors and capacitors read -7.97 dB at the maximum setting, 0.03 dB inside the -8 dB row, the thinnest margin of any crossing. ``make crossings`` was not rerun after the floorplan put the bits on drawn feed lines and added 360 um of line ahead of the 11.25 deg bit (about 0.3 dB, "Cascade of bits centred alone"), so the crossing went unjudged. Run alone at 7ce32c3 (the chain bench of ``slow_passives_fast`` through ``passive_case`` in ``bench/crossings.py``), code 00100 reads -8.02 dB and code 00101 -7.95 dB at vctrl 1.2 V, while the ss_hot corner with its own wcs passives reads -6.86 dB in the same run. No fix is made yet: the miss is listed in ``signoff/pending`` (``crossings_floorplan``).
