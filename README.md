@@ -114,7 +114,7 @@ The project's own rows hold the VGA's operating point and its cascode (design re
 
 Six planted faults are caught by `signoff run`: Lg left out of `vga.sp` fails the phase variation with the cores extracted, the 45 deg bit's control lines swapped in its wrapper fail both the chain's rms phase error at the two ends of the logic supply and the project's row on the model's, the latch taking the code on the falling edge of load fails the logic testbench, load tied to ground at the top level leaves the short steering run (`bench/steer_short.sp`, codes 28 to 31 and back to 0 through the latch) at 0 steps, and a missing Via1 in the layout script fails LVS in `signoff/vga.toml`. One more is a listed miss in `signoff/pending`: the 45 deg bit's shunt capacitor side slipped by a decimal point (0.551 for 5.51 um), in its schematic and its layout script, cannot be drawn, because the kit's cap_cmim cell draws no side under 2 um, so the fault's `make layout` stops at bit45's LVS and signoff counts no catch. On the schematic at tt the slip moves the bit's step by 14.4 deg.
 
-The crossings beyond the corners are in `doc/crossings.rst`, made by `make crossings` with every drawn leaf extracted: slow and cold on the high supplies, fast and hot on the low supplies, passives against transistors, the chain at every corner with the logic supply at each end, and the steering transient at ss_cold (vdd 1.75 V) and ff_hot (vdd 1.55 V) with the logic supply at each end. They were made on the drawn shifter before the floorplan, and `make crossings` was not rerun in full for this release (`signoff/pending`, `crossings_floorplan`). On this release the gain at the maximum setting misses -8 dB in its worst code at the ss_hot crossing with bcs resistors and capacitors: code 00100 reads -8.02 dB and code 00101 -7.95 dB at vctrl 1.2 V, where the ss_hot corner itself reads -6.86 dB (the chain bench of the case `slow_passives_fast`, run alone through `passive_case` in `bench/crossings.py` at 7ce32c3, every drawn leaf extracted). The other chain rows hold in that run: rms phase error 3.22 deg, rms gain error 0.28 dB, input return loss 15.8 dB and output return loss 11.9 dB. On the release before, every case ran and met every row that reads it. Its chain's rms phase error reached 3.71 deg at its worst crossing (the same ss_hot crossing with bcs passives), where the gain at the maximum setting fell to -7.97 dB against -8 dB, every steering case read 32 steps, and the chain's phase variation reached 3.70 deg at its worst crossing (slow and cold on the high supplies). The interconnect cases that this release adds were run alone at the four other corners: the worse of the two impedance cases reads 3.92 deg at ss_cold, 1.31 deg at ss_hot, 1.71 deg at ff_cold and 3.06 deg at ff_hot, so it exceeds the tt row's 3 deg at ss_cold and ff_hot.
+The crossings beyond the corners are in `doc/crossings.rst`, made by `make crossings` with every drawn leaf extracted: slow and cold on the high supplies, fast and hot on the low supplies, passives against transistors, the chain at every corner with the logic supply at each end, and the steering transient at ss_cold (vdd 1.75 V) and ff_hot (vdd 1.55 V) with the logic supply at each end. They were made on the drawn shifter before the floorplan, and `make crossings` was not rerun in full for this release (`signoff/pending`, `crossings_floorplan`). On this release the gain at the maximum setting misses -8 dB in its worst code at the ss_hot crossing with bcs resistors and capacitors: code 00100 reads -8.02 dB and code 00101 -7.95 dB at vctrl 1.2 V, where the ss_hot corner itself reads -6.86 dB (the chain bench of the case `slow_passives_fast`, run alone through `passive_case` in `bench/crossings.py` at 7ce32c3, every drawn leaf extracted). The other chain rows hold in that run: rms phase error 3.22 deg, rms gain error 0.28 dB, input return loss 15.8 dB and output return loss 11.9 dB. On the release before, every case ran and met every row that reads it. Its chain's rms phase error reached 3.71 deg at its worst crossing (the same ss_hot crossing with bcs passives), where the gain at the maximum setting fell to -7.97 dB against -8 dB, every steering case read 32 steps, and the chain's phase variation reached 3.70 deg at its worst crossing (slow and cold on the high supplies). The interconnect cases that this release adds were run alone at the four other corners (`signoff sim signoff/rx_chain.toml chain_feed`, every drawn leaf extracted): the worse of the two impedance cases reads 3.92 deg at ss_cold, 1.31 deg at ss_hot, 1.71 deg at ff_cold and 3.06 deg at ff_hot, so it exceeds the tt row's 3 deg at ss_cold and ff_hot.
 
 The bits cascaded without their feed lines miss the chain's rms phase error at tt by 1.47 deg (2.85 against 1.38 deg, from `make model-cases` on this release), and with them by 1e-4 deg, so `tests/test_model.py` shows that the model needs the lines (design review R7). With the 5 fF loads of the release before, the bare cascade landed only 0.72 deg away, and that test was a listed miss.
 
