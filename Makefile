@@ -10,7 +10,8 @@ unit:
 	python3 -m pytest -q tests
 
 # Magic draws the cores and the phase shifter's leaves into build/layout, then the
-# resistors get the layers it leaves off. The leaves' extractions get their MOS fingers
+# resistors get the layers it leaves off. The kit's wide-line space rules, which its
+# deck reports nothing for, are checked on each drawn cell. The leaves' extractions get their MOS fingers
 # merged into build/merged, which the configurations simulate. The floorplan places the
 # drawn bits with their coils' footprints and feed lines, and the feeds' lengths must
 # match netlist/bit_feeds.sp.
@@ -20,6 +21,7 @@ layout:
 	cd build/layout && $(MAGIC) ../../layout/vga_cores.tcl </dev/null > magic.log 2>&1
 	cd build/layout && $(MAGIC) ../../layout/shifter.tcl </dev/null > shifter.log 2>&1
 	for cell in $(CORES) $(SHIFTER); do python3 layout/resistor_blocks.py build/layout/$$cell.gds || exit 1; done
+	python3 layout/wide_space.py $(CORES:%=build/layout/%.gds) $(SHIFTER:%=build/layout/%.gds)
 	mkdir -p build/merged
 	for cell in $(SHIFTER); do signoff extract layout/extract.toml $$cell > build/layout/extract_$$cell.log && python3 layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 	python3 layout/floorplan.py netlist/bit_wires.sp build/layout build/layout/shifter_floorplan.gds

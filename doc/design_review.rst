@@ -222,3 +222,8 @@ The drawn phase shifter and the gate rail were read as a designer would read the
      - serious
      - None yet; listed in ``signoff/pending`` (``crossings_floorplan``).
      - Worst code, 00100, -8.02 dB (``slow_passives_fast`` chain bench, run alone).
+   * - R37
+     - vga_tune's straps from CE collector to CB emitter sit 0.215 um from the CE emitters' Metal2, under M2.e's 0.24 um, and signoff's DRC reports nothing.
+     - serious
+     - Straps start 0.24 um above the emitters. ``make layout`` checks M1.e, M1.f, Mn.e and Mn.f without shielding (``layout/wide_space.py``).
+     - Zero on every drawn cell. ``signoff run signoff/vga.toml`` ends SIGNOFF PASS, with 12.42 dB of range at ss_cold, extracted.

@@ -258,3 +258,8 @@ Gain at the passive crossing after the floorplan
 ------------------------------------------------
 
 On the drawn shifter before the floorplan, the chain at ss_hot transistors and HBTs with bcs resistors and capacitors read -7.97 dB at the maximum setting, 0.03 dB inside the -8 dB row, the thinnest margin of any crossing. ``make crossings`` was not rerun after the floorplan put the bits on drawn feed lines and added 360 um of line ahead of the 11.25 deg bit (about 0.3 dB, "Cascade of bits centred alone"), so the crossing went unjudged. Run alone at 7ce32c3 (the chain bench of ``slow_passives_fast`` through ``passive_case`` in ``bench/crossings.py``), code 00100 reads -8.02 dB and code 00101 -7.95 dB at vctrl 1.2 V, while the ss_hot corner with its own wcs passives reads -6.86 dB in the same run. No fix is made yet: the miss is listed in ``signoff/pending`` (``crossings_floorplan``).
+
+Wide-line space in the cascode core
+-----------------------------------
+
+In vga_tune each strap from a CE collector to its CB emitter starts on Metal2 0.24 um above the CE emitter's own Metal2. Both are 1.85 um wide and run side by side over 1.85 um, so M2.e applies (0.24 um for a line wider than 0.39 um over more than 1 um), and the strap had been drawn 0.215 um away, to M2.b's 0.21 um. The kit's KLayout deck, as signoff runs it, reported no error, because it separates each metal from its own wide part under KLayout's default shielding, so every wide edge shields itself and M1.e, M1.f, Mn.e and Mn.f never fire. ``make layout`` now runs those four rules without shielding on every drawn cell (``layout/wide_space.py``) and stops on a violation.

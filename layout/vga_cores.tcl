@@ -168,9 +168,11 @@ build vga_tune {
         npn ce[expr {$k + 1}] $x 0
         npn cb[expr {$k + 1}] $x $rowcb
 
-        # mid, CE collector up to CB emitter
+        # mid, CE collector up to CB emitter; its Metal2 starts 0.24 um above
+        # the CE emitter's (top at 0.77), the kit's M2.e space for two 1.85 um
+        # wide lines side by side over 1.85 um
         rect metal1 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 2.6
-        rect metal2 [expr {$x - 0.925}] 0.985 [expr {$x + 0.925}] 6.5
+        rect metal2 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 6.5
         rect via1 [expr {$x - 0.8}] 1.06 [expr {$x + 0.8}] 2.5
 
         # emit, CE emitter down to the bus

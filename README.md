@@ -83,6 +83,8 @@ The largest thin-oxide pair is the gate of the VGA bias's V-to-I NMOS against it
 
 The phase shifter's leaves are drawn by `layout/shifter.tcl` and checked by `signoff run signoff/shifter.toml`: zero DRC errors and an LVS match for all eight, and the phase shifter alone between 50 ohm ports, every leaf extracted and its feed lines in place, reads 1.30 deg rms at tt and 3.52 deg at ss_cold, its worst corner, against 8 deg (SIGNOFF PASS in the same run, against 1.38 and 3.53 deg before). Every chain row runs on the extracted bits, drivers, bandgap and gate rail as well as the amplifier cores. The drawn straps in the bits' signal paths are estimated as coils in the wrappers (`netlist/bit_wires.sp`, design review R25), with the Q that each strap's sheet resistance gives, and the coils were centred on each bit alone.
 
+Signoff's DRC runs the kit's KLayout deck, which reports nothing for the wide-line space rules M1.e, M1.f, Mn.e and Mn.f (`signoff/pending`, `drc_wide_space`). `make layout` checks those four rules on every drawn cell with `layout/wide_space.py` and stops on a violation, and every drawn cell reads zero. With vga_tune's straps at M2.e's 0.24 um, `signoff run signoff/vga.toml` run alone on this release, cores extracted, ends SIGNOFF PASS with 12.42 dB of range at ss_cold, as in the clean-clone run above.
+
 | leaf | area (um2) |
 |---|---|
 | bit180 | 1683 |
@@ -151,7 +153,7 @@ make crossings  # each block's shortest bench at the crossings, the logic supply
 |---|---|
 | `netlist/` | one block a file, hand-written SPICE, and the top level `dahlia_steer.sp` |
 | `rtl/`, `tb/`, `synth/`, `flow/` | the state latch, its Icarus testbenches, its synthesis to a SPICE netlist, and its OpenROAD flow script |
-| `layout/` | the Magic scripts that draw the amplifier cores (`vga_cores.tcl`) and the phase shifter's leaves (`shifter.tcl`), the phase shifter's floorplan (`floorplan.py`, a top cell that signoff does not list) and its feed-line table and check (`feed_lines.py`), and the scripts that finish the GDS and the picture |
+| `layout/` | the Magic scripts that draw the amplifier cores (`vga_cores.tcl`) and the phase shifter's leaves (`shifter.tcl`), the phase shifter's floorplan (`floorplan.py`, a top cell that signoff does not list) and its feed-line table and check (`feed_lines.py`), the check of the kit's wide-line space rules (`wide_space.py`), and the scripts that finish the GDS and the picture |
 | `bench/` | ngspice decks, one a bench |
 | `dahlia/` | measurement code that turns the benches' Touchstone and waveform files into figures, the behavioural model and the datasheet's generator |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` |
