@@ -24,9 +24,11 @@ def rules(path=RULES):
 
 def violations(layout, cell, checks):
     """Edge pairs of each rule, as (rule, count, first centres in um)."""
+    regions = {metal: db.Region(cell.begin_shapes_rec(layout.layer(*METALS[metal]))).merged()
+               for metal in {check[1] for check in checks}}
     found = []
     for name, metal, space, width, run in checks:
-        metal_region = db.Region(cell.begin_shapes_rec(layout.layer(*METALS[metal]))).merged()
+        metal_region = regions[metal]
         # a line counts as wide where it survives shrinking by half the width
         half = round(width / 2 / layout.dbu)
         wide = metal_region.sized(-half).sized(half)
